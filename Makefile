@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, simulate and test atalis-sram
+# ----------------------------------------------------------------------------
+
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup build array tables macro test clean
+
+# ============================================================================
+# Set-up
+# ============================================================================
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ============================================================================
+# Generated sources
+# ============================================================================
+
+array: setup
+	python3 scripts/make_array.py
+
+tables: setup
+	python3 scripts/make_tables.py
+
+build: array tables
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+macro: build
+	signoff sim signoff/sram.toml macro --corner tt
+
+test: build
+	python3 -m pytest -q tests
+	signoff run signoff/sram.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# bench.py  shared pieces of the whole-macro benches
+# ----------------------------------------------------------------------------
+"""Deck building, simulator runs and result reading for command benches.
+
+The sign-off tool hands a command bench its corner header and the leaf
+blocks' netlist; the array, replica column and top level are included here
+from cells/.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+ROWS = 16
+COLUMNS = 16
+BITS = 8
+
+UPPER_CELLS = ("sram_array.spice", "replica_column.spice", "atalis_sram32x8.spice")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasurementError(RuntimeError):
+    """A figure that a bench needs is missing or cannot be read."""
+
+
+# ============================================================================
+# Deck pieces
+# ============================================================================
+
+def includes(header: str, netlist: str):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'cells' / name}" for name in UPPER_CELLS]
+    return lines
+
+
+def macro_ports() -> str:
+    return (
+        "clk ce we " + " ".join(f"addr{b}" for b in range(5)) + " "
+        + " ".join(f"din{b}" for b in range(BITS)) + " trim0 trim1 trim2 "
+        + " ".join(f"q{b}" for b in range(BITS)) + " vdd 0"
+    )
+
+
+def cell_states(value_of, vdd: float, prefix: str = "xm.xarr"):
+    """.ic lines that start every array cell in the state value_of(row, column)."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            value = value_of(row, column)
+            lines.append(
+                f".ic v({prefix}.q{row}_{column})={value * vdd:.4f} "
+                f"v({prefix}.qb{row}_{column})={(1 - value) * vdd:.4f}"
+            )
+    return lines
+
+
+FLOPS = ["xfwe"] + [f"xfa{b}" for b in range(5)] + [f"xfd{b}" for b in range(BITS)]
+
+
+def idle_control(vdd: float):
+    """.ic lines for the slaves of every register, holding 0, and the control idle.
+
+    Masters are left free, because they follow their inputs while the clock is low.
+    """
+    lines = [f".ic v(xm.{flop}.s)={vdd:.4f} v(xm.{flop}.sb)=0" for flop in FLOPS]
+    lines.append(f".ic v(xm.xctl.s)={vdd:.4f} v(xm.xctl.sb)=0")
+    return lines
+
+
+def final_cell_measures(at_ns: float, prefix: str = "xm.xarr"):
+    return [
+        f"meas tran cell_{r}_{c} find v({prefix}.q{r}_{c}) at={at_ns}n"
+        for r in range(ROWS) for c in range(COLUMNS)
+    ]
+
+
+def cell_names():
+    return [f"cell_{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
+
+
+# ============================================================================
+# Running
+# ============================================================================
+
+def spiceinit(folder: pathlib.Path):
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder: pathlib.Path, name: str, text: str) -> str:
+    """Write and run one deck; the simulator's output, or MeasurementError."""
+    (folder / f"{name}.sp").write_text(text)
+    spiceinit(folder)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {name}.sp with exit {run.returncode}")
+    return run.stdout
+
+
+def environment():
+    """Folder, supply, header and netlist that the sign-off tool gives."""
+    try:
+        return (
+            pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            float(os.environ["SIGNOFF_VDD"]),
+            os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"],
+        )
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+def read_results(text: str, names) -> dict:
+    """Values printed as `name = number` in simulator output.
+
+    Every name must be present as a finite number; a missing, garbled or
+    contradicting entry raises MeasurementError.
+    """
+    values = {}
+    wanted = set(names)
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, raw = match.groups()
+        if not re.fullmatch(NUMBER, raw):
+            raise MeasurementError(f"{name}: garbled value {raw!r}")
+        value = float(raw)
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name}: value is not finite")
+        if name in values and values[name] != value:
+            raise MeasurementError(f"{name}: printed twice with different values")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError("missing: " + ", ".join(missing[:8]))
+    return values
+
+
+def read_waves(path: pathlib.Path, count: int):
+    """Columns of an ngspice wrdata file: time, then one value per vector."""
+    import numpy
+
+    try:
+        data = numpy.loadtxt(path)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise MeasurementError(f"{path.name}: expected {count} vectors")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times at which values cross level."""
+    import numpy
+
+    above = values > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

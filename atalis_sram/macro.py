@@ -1,0 +1,300 @@
+# ----------------------------------------------------------------------------
+# macro.py  whole-macro write-read bench on transistors
+# ----------------------------------------------------------------------------
+"""Write a pattern into atalis_sram32x8 and read it back on transistors.
+
+The run starts from the settled standby state (the transient's operating
+point holds every cell at its starting value, so avss starts at its clamp
+level), reads a word from standby, writes two words and then reads them
+alternately at the fixed trim code and every slower code. Each read returns
+the complement of the one before, so every q bit must toggle on every read.
+At the end every one of the 256 cells is compared with its expected state.
+"""
+
+import dataclasses
+import sys
+
+from atalis_sram.bench import (
+    BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
+    environment, final_cell_measures, idle_control, includes, macro_ports, read_results,
+    read_waves, run_ngspice,
+)
+
+# fixed code until the trim is built: the fastest code production may choose
+FIXED_CODE = 1
+SLOWEST_CODE = 7
+
+PERIOD_NS = 6.0
+FIRST_EDGE_NS = 1.0
+EDGE_PS = 60.0
+STEP_PS = 20.0
+
+# addresses of the pattern: rows 3, 9 and 6, one in each predecode group
+ADDRESS_STANDBY = 0b00110
+ADDRESS_A = 0b10010
+ADDRESS_B = 0b01100
+
+FIGURES = (
+    "readback_errors",
+    "disturbed_cells",
+    "bitline_split_mv",
+    "access_ns",
+    "read_energy_pj",
+    "steps_per_cycle",
+)
+
+
+# ============================================================================
+# Pattern
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Access:
+    write: bool
+    address: int
+    data: int
+    code: int
+
+
+def initial_cell(row: int, column: int) -> int:
+    """Start state of the array: words of alternating bits, 0x55 and 0xaa."""
+    return ((row + column // 2) % 2) ^ (column % 2)
+
+
+def word_cells(address: int):
+    """(row, column) of each bit of a word, bit 0 first."""
+    row = address >> 1
+    return [(row, 2 * bit + (address & 1)) for bit in range(BITS)]
+
+
+def initial_word(address: int) -> int:
+    return sum(initial_cell(r, c) << bit for bit, (r, c) in enumerate(word_cells(address)))
+
+
+def pattern():
+    """Accesses of the run, in order."""
+    word_b = initial_word(ADDRESS_STANDBY)
+    word_a = word_b ^ 0xFF
+    accesses = [Access(False, ADDRESS_STANDBY, word_b, FIXED_CODE)]
+    accesses.append(Access(True, ADDRESS_A, word_a, FIXED_CODE))
+    accesses.append(Access(True, ADDRESS_B, word_b, FIXED_CODE))
+    for code in range(FIXED_CODE, SLOWEST_CODE + 1):
+        accesses.append(Access(False, ADDRESS_A, word_a, code))
+        accesses.append(Access(False, ADDRESS_B, word_b, code))
+    return accesses
+
+
+def expected_array(accesses):
+    cells = {(r, c): initial_cell(r, c) for r in range(ROWS) for c in range(COLUMNS)}
+    for access in accesses:
+        if access.write:
+            for bit, cell in enumerate(word_cells(access.address)):
+                cells[cell] = (access.data >> bit) & 1
+    return cells
+
+
+def check_toggles(accesses, initial_q: int):
+    """Every read must flip every q bit, so a read that never fires shows."""
+    q = initial_q
+    for access in accesses:
+        if access.write:
+            continue
+        if access.data ^ q != 0xFF:
+            raise ValueError(f"read of {access.address:#x} does not toggle every q bit")
+        q = access.data
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def edge_time_ns(index: int) -> float:
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def pwl(levels, vdd: float) -> str:
+    """PWL text for a pin that changes half a period before each edge."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], start=1):
+        change = edge_time_ns(index) - PERIOD_NS / 2
+        points.append((change, points[-1][1]))
+        points.append((change + EDGE_PS / 1000, level))
+    text = " ".join(f"{t:.4f}n {v * vdd:.4f}" for t, v in points)
+    return f"pwl({text})"
+
+
+def clock_pwl(count: int, vdd: float) -> str:
+    points = [(0.0, 0.0)]
+    edge = EDGE_PS / 1000
+    for index in range(count):
+        rise = edge_time_ns(index)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    text = " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
+    return f"pwl({text})"
+
+
+def deck(accesses, vdd: float, header: str, netlist: str) -> str:
+    count = len(accesses)
+    stop_ns = edge_time_ns(count) + 0.5
+    initial_q = accesses[0].data ^ 0xFF
+    check_toggles(accesses, initial_q)
+
+    # pin levels, one entry per access plus the idle cycle after the last
+    ce = [1] * count + [0]
+    we = [int(a.write) for a in accesses] + [0]
+    pins = {"ce": ce, "we": we}
+    for bit in range(5):
+        pins[f"addr{bit}"] = [(a.address >> bit) & 1 for a in accesses] + [0]
+    for bit in range(BITS):
+        pins[f"din{bit}"] = [(a.data >> bit) & 1 for a in accesses] + [0]
+    for bit in range(3):
+        pins[f"trim{bit}"] = [(a.code >> bit) & 1 for a in accesses] + [(accesses[-1].code >> bit) & 1]
+
+    lines = ["atalis_sram32x8 write-read bench"] + includes(header, netlist) + [
+        "",
+        f"Vdd vdd 0 {vdd}",
+        "",
+        "* clock through two inverters",
+        f"Vclk clks 0 {clock_pwl(count, vdd)}",
+        "XPC1 clkn clks vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "XNC1 clkn clks 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "XPC2 clk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "XNC2 clk clkn 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "",
+        "* other pins through 1 kOhm",
+    ]
+    for name, levels in pins.items():
+        lines.append(f"V{name} {name}s 0 {pwl(levels, vdd)}")
+        lines.append(f"R{name} {name}s {name} 1k")
+    lines += ["", f"XM {macro_ports()} atalis_sram32x8", ""]
+    for bit in range(BITS):
+        lines.append(f"CQ{bit} q{bit} 0 10f")
+
+    # start state
+    lines.append("")
+    lines.append("* array start state")
+    lines += cell_states(initial_cell, vdd)
+    lines.append("* control idle, q holding the complement of the first read")
+    lines += idle_control(vdd)
+    for bit in range(BITS):
+        value = (initial_q >> bit) & 1
+        lines.append(f".ic v(xm.xol{bit}.stateb)={(1 - value) * vdd} v(xm.xol{bit}.state)={value * vdd}")
+
+    saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
+    saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
+    cell_nodes = [f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
+    lines += [
+        "",
+        "* KLU halves the run time of this netlist",
+        ".option klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({name})" for name in saved) + " i(Vdd) " + " ".join(cell_nodes),
+        f"tran {STEP_PS}p {stop_ns}n",
+        "wrdata waves.dat " + " ".join(f"v({name})" for name in saved) + " i(Vdd)",
+        "let points = length(time)",
+        'echo "points = $&points"',
+    ]
+    lines += final_cell_measures(stop_ns)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+def evaluate(accesses, time, vectors, vdd, final_cells):
+    import numpy
+
+    clk, sae = vectors[0], vectors[1]
+    q = vectors[2:2 + BITS]
+    bl = vectors[2 + BITS:2 + BITS + COLUMNS]
+    blb = vectors[2 + BITS + COLUMNS:2 + BITS + 2 * COLUMNS]
+    current = vectors[2 + BITS + 2 * COLUMNS]
+    half = vdd / 2
+    sae_rises = crossings(time, sae, half)
+    clk_rises = crossings(time, clk, half)
+    if len(clk_rises) < len(accesses):
+        raise MeasurementError("clock edges missing")
+
+    readback_errors = 0
+    splits = []
+    access_fixed = []
+    energy_fixed = []
+    for index, access in enumerate(accesses):
+        start = clk_rises[index]
+        stop = start + PERIOD_NS * 1e-9
+        pulses = sae_rises[(sae_rises > start) & (sae_rises < stop)]
+        if access.write:
+            if len(pulses):
+                raise MeasurementError(f"access {index}: sense enable fired on a write")
+            continue
+        if len(pulses) != 1:
+            readback_errors += BITS
+            continue
+        at = pulses[0]
+        worst_arrival = 0.0
+        for bit, (row, column) in enumerate(word_cells(access.address)):
+            value = (access.data >> bit) & 1
+            pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
+            splits.append(pair if value else -pair)
+            window = (time > start) & (time < stop)
+            end_level = q[bit][window][-1]
+            if (end_level > half) != bool(value):
+                readback_errors += 1
+                continue
+            edges = crossings(time[window], q[bit][window], half, rising=bool(value))
+            if len(edges) != 1:
+                readback_errors += 1
+                continue
+            worst_arrival = max(worst_arrival, edges[0] - start)
+        if access.code == FIXED_CODE:
+            access_fixed.append(worst_arrival)
+            window = (time >= start) & (time <= stop)
+            charge = -numpy.trapezoid(current[window], time[window])
+            energy_fixed.append(charge * vdd)
+
+    expected = expected_array(accesses)
+    disturbed = sum(
+        1 for cell, value in expected.items()
+        if (final_cells[cell] > half) != bool(value)
+    )
+    if not splits or not access_fixed or not energy_fixed:
+        raise MeasurementError("no read produced a split, access or energy figure")
+    return {
+        "readback_errors": readback_errors,
+        "disturbed_cells": disturbed,
+        "bitline_split_mv": 1000 * min(splits),
+        "access_ns": 1e9 * max(access_fixed),
+        "read_energy_pj": 1e12 * sum(energy_fixed) / len(energy_fixed),
+    }
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def main() -> int:
+    accesses = pattern()
+    try:
+        folder, vdd, header, netlist = environment()
+        output = run_ngspice(folder, "macro", deck(accesses, vdd, header, netlist))
+        values = read_results(output, ["points"] + cell_names())
+        saved = 2 + BITS + 2 * COLUMNS + 1
+        time, vectors = read_waves(folder / "waves.dat", saved)
+        final = {(r, c): values[f"cell_{r}_{c}"] for r in range(ROWS) for c in range(COLUMNS)}
+        figures = evaluate(accesses, time, vectors, vdd, final)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"macro bench: {error}", file=sys.stderr)
+        return 1
+    figures["steps_per_cycle"] = values["points"] / (len(accesses) + 1)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* input_flop.spice  low-leakage input register, rising edge
+* ----------------------------------------------------------------------------
+* Static transmission-gate master-slave flop. PMOS devices are 0.2 um long
+* and NMOS devices minimum width, because fourteen of these sit idle with the
+* clock low and their off current counts against the macro's leakage.
+.subckt input_flop d clk q qb vdd vss
+
+* local clock phases
+XPC1 ckb clk vdd vdd sg13_lv_pmos w=0.30u l=0.20u
+XNC1 ckb clk vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPC2 ck  ckb vdd vdd sg13_lv_pmos w=0.30u l=0.20u
+XNC2 ck  ckb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* master, transparent while clk is low
+XNT1 d   ckb m   vss sg13_lv_nmos w=0.15u l=0.13u
+XPT1 d   ck  m   vdd sg13_lv_pmos w=0.15u l=0.13u
+XPM1 mb  m   vdd vdd sg13_lv_pmos w=0.30u l=0.20u
+XNM1 mb  m   vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPM2 mf  mb  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
+XNM2 mf  mb  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNT2 mf  ck  m   vss sg13_lv_nmos w=0.15u l=0.13u
+XPT2 mf  ckb m   vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* slave, transparent while clk is high
+XNT3 mb  ck  s   vss sg13_lv_nmos w=0.15u l=0.13u
+XPT3 mb  ckb s   vdd sg13_lv_pmos w=0.15u l=0.13u
+XPS1 sb  s   vdd vdd sg13_lv_pmos w=0.30u l=0.20u
+XNS1 sb  s   vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPS2 sf  sb  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
+XNS2 sf  sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNT4 sf  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u
+XPT4 sf  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* outputs, drive the predecoder or a column driver
+XPO1 qb  sb  vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNO1 qb  sb  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPO2 q   qb  vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNO2 q   qb  vss vss sg13_lv_nmos w=0.30u l=0.13u
+.ends input_flop
