@@ -233,8 +233,7 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
                 raise MeasurementError(f"access {index}: sense enable fired on a write")
             continue
         if len(pulses) != 1:
-            readback_errors += BITS
-            continue
+            raise MeasurementError(f"access {index}: {len(pulses)} sense-enable pulses, so its split is missing")
         at = pulses[0]
         worst_arrival = 0.0
         for bit, (row, column) in enumerate(word_cells(access.address)):
@@ -252,6 +251,8 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
                 continue
             worst_arrival = max(worst_arrival, edges[0] - start)
         if access.code == FIXED_CODE:
+            if worst_arrival == 0.0:
+                raise MeasurementError(f"access {index}: no q bit arrived, so its access time is missing")
             access_fixed.append(worst_arrival)
             window = (time >= start) & (time <= stop)
             charge = -numpy.trapezoid(current[window], time[window])

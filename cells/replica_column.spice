@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------
 * replica_column.spice  replica bitline, trim loads and detector
 * ----------------------------------------------------------------------------
-* Eight of the sixteen cells are read together, so the replica bitline falls
-* eight times faster than a real one and the detector fires at about an
-* eighth of its own swing on the real lines. The cells have qb tied high and
-* hold a 0 on the replica side for good.
+* All sixteen cells are read together, so the replica bitline falls sixteen
+* times faster than a real one. The cells have qb tied high and hold a 0 on
+* the replica side for good.
 .subckt replica_column rwl pcb trim0 trim1 trim2 det vdd avss vss
 
 * ============================================================================
@@ -19,17 +18,16 @@ XR4  rbl vdd rwl rq4  vdd vdd avss vss sram_cell
 XR5  rbl vdd rwl rq5  vdd vdd avss vss sram_cell
 XR6  rbl vdd rwl rq6  vdd vdd avss vss sram_cell
 XR7  rbl vdd rwl rq7  vdd vdd avss vss sram_cell
-XR8  rbl vdd vss rq8  vdd vdd avss vss sram_cell
-XR9  rbl vdd vss rq9  vdd vdd avss vss sram_cell
-XR10 rbl vdd vss rq10 vdd vdd avss vss sram_cell
-XR11 rbl vdd vss rq11 vdd vdd avss vss sram_cell
-XR12 rbl vdd vss rq12 vdd vdd avss vss sram_cell
-XR13 rbl vdd vss rq13 vdd vdd avss vss sram_cell
-XR14 rbl vdd vss rq14 vdd vdd avss vss sram_cell
-XR15 rbl vdd vss rq15 vdd vdd avss vss sram_cell
+XR8  rbl vdd rwl rq8  vdd vdd avss vss sram_cell
+XR9  rbl vdd rwl rq9  vdd vdd avss vss sram_cell
+XR10 rbl vdd rwl rq10 vdd vdd avss vss sram_cell
+XR11 rbl vdd rwl rq11 vdd vdd avss vss sram_cell
+XR12 rbl vdd rwl rq12 vdd vdd avss vss sram_cell
+XR13 rbl vdd rwl rq13 vdd vdd avss vss sram_cell
+XR14 rbl vdd rwl rq14 vdd vdd avss vss sram_cell
+XR15 rbl vdd rwl rq15 vdd vdd avss vss sram_cell
 
-* rwl matched to a real row: 16 more access gates and row wire
-XRWG rwl vss vss vss sg13_lv_nmos w=3.20u l=0.13u
+* rwl matched to a real row: the cells' 32 access gates and row wire
 CRWL rwl vss 8f
 
 * bitline wire, as a real column
@@ -60,10 +58,8 @@ XT2L t2  vss   vss vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
 * Detector
 * ============================================================================
 
-XPD1 dn1 rbl vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XND1 dn1 rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPD2 dn2 dn1 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XND2 dn2 dn1 vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPD3 det dn2 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-XND3 det dn2 vss vss sg13_lv_nmos w=0.60u l=0.13u
+* one inverter skewed to trip at about 0.65 vdd, because each gate between the
+* replica and sense enable lets the real bitlines fall by another 100 mV or so
+XPD1 det rbl vdd vdd sg13_lv_pmos w=2.00u l=0.18u
+XND1 det rbl vss vss sg13_lv_nmos w=0.30u l=0.13u
 .ends replica_column

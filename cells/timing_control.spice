@@ -98,14 +98,21 @@ XNW3 xw2   ready vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPW4 wlen  wlenb vdd vdd sg13_lv_pmos w=2.00u l=0.18u
 XNW4 wlen  wlenb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
-* sae = det & act & rd, 8 sense amplifiers at 6.5 fF each and 15 fF of wire;
-* the edge must be sharp because the latch starts to resolve on it
-XPE1 saeb det vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-XPE2 saeb act vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-XPE3 saeb rd  vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-XNE1 saeb det xe1 vss sg13_lv_nmos w=1.50u l=0.13u
-XNE2 xe1  act xe2 vss sg13_lv_nmos w=1.50u l=0.13u
-XNE3 xe2  rd  vss vss sg13_lv_nmos w=1.50u l=0.13u
+* read gate, settled long before the replica fires
+XPQ1 rab  act vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPQ2 rab  rd  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNQ1 rab  act xq  vss sg13_lv_nmos w=0.30u l=0.13u
+XNQ2 xq   rd  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPQ3 rdact rab vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNQ3 rdact rab vss vss sg13_lv_nmos w=0.30u l=0.13u
+
+* sae = det & rdact, two stages from the detector because each gate there
+* lets the real bitlines fall by another 100 mV; 8 sense amplifiers at
+* 6.5 fF each and 15 fF of wire
+XPE1 saeb det   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPE2 saeb rdact vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNE1 saeb det   xe  vss sg13_lv_nmos w=2.40u l=0.13u
+XNE2 xe   rdact vss vss sg13_lv_nmos w=2.40u l=0.13u
 XPE4 sae  saeb vdd vdd sg13_lv_pmos w=6.00u l=0.18u
 XNE4 sae  saeb vss vss sg13_lv_nmos w=2.00u l=0.13u
 
