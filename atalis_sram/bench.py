@@ -47,16 +47,24 @@ def macro_ports() -> str:
     )
 
 
+def hold_high(high: str, low: str, vdd: float):
+    """Start a latch with node high at vdd.
+
+    The high side is held by .ic, which is exact because a pull-up holds it at
+    vdd. The low side is only node-set, so that it settles where its pull-down
+    leaves it: in a cell that is the standby avss, which an .ic at 0 V would
+    drag down.
+    """
+    return [f".ic v({high})={vdd:.4f}", f".nodeset v({low})=0"]
+
+
 def cell_states(value_of, vdd: float, prefix: str = "xm.xarr"):
-    """.ic lines that start every array cell in the state value_of(row, column)."""
+    """Start lines for every array cell in the state value_of(row, column)."""
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            value = value_of(row, column)
-            lines.append(
-                f".ic v({prefix}.q{row}_{column})={value * vdd:.4f} "
-                f"v({prefix}.qb{row}_{column})={(1 - value) * vdd:.4f}"
-            )
+            q, qb = f"{prefix}.q{row}_{column}", f"{prefix}.qb{row}_{column}"
+            lines += hold_high(q, qb, vdd) if value_of(row, column) else hold_high(qb, q, vdd)
     return lines
 
 
@@ -64,12 +72,13 @@ FLOPS = ["xfwe"] + [f"xfa{b}" for b in range(5)] + [f"xfd{b}" for b in range(BIT
 
 
 def idle_control(vdd: float):
-    """.ic lines for the slaves of every register, holding 0, and the control idle.
+    """Start lines for the slaves of every register, holding 0, and the control idle.
 
     Masters are left free, because they follow their inputs while the clock is low.
     """
-    lines = [f".ic v(xm.{flop}.s)={vdd:.4f} v(xm.{flop}.sb)=0" for flop in FLOPS]
-    lines.append(f".ic v(xm.xctl.s)={vdd:.4f} v(xm.xctl.sb)=0")
+    lines = []
+    for flop in FLOPS + ["xctl"]:
+        lines += hold_high(f"xm.{flop}.s", f"xm.{flop}.sb", vdd)
     return lines
 
 

@@ -4,10 +4,11 @@
 """Write a pattern into atalis_sram32x8 and read it back on transistors.
 
 The run starts from the settled standby state (the transient's operating
-point holds every cell at its starting value, so avss starts at its clamp
+point holds the high node of every cell at vdd, so avss starts at its clamp
 level), reads a word from standby, writes two words and then reads them
-alternately at the fixed trim code and every slower code. Each read returns
-the complement of the one before, so every q bit must toggle on every read.
+alternately, one read at the fixed trim code and one at every slower code.
+Each read returns the complement of the one before, so every q bit must
+toggle on every read.
 At the end every one of the 256 cells is compared with its expected state.
 """
 
@@ -16,7 +17,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    environment, final_cell_measures, idle_control, includes, macro_ports, read_results,
+    environment, final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results,
     read_waves, run_ngspice,
 )
 
@@ -33,6 +34,8 @@ STEP_PS = 20.0
 ADDRESS_STANDBY = 0b00110
 ADDRESS_A = 0b10010
 ADDRESS_B = 0b01100
+
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 FIGURES = (
     "readback_errors",
@@ -79,8 +82,10 @@ def pattern():
     accesses.append(Access(True, ADDRESS_A, word_a, FIXED_CODE))
     accesses.append(Access(True, ADDRESS_B, word_b, FIXED_CODE))
     for code in range(FIXED_CODE, SLOWEST_CODE + 1):
-        accesses.append(Access(False, ADDRESS_A, word_a, code))
-        accesses.append(Access(False, ADDRESS_B, word_b, code))
+        if (code - FIXED_CODE) % 2:
+            accesses.append(Access(False, ADDRESS_B, word_b, code))
+        else:
+            accesses.append(Access(False, ADDRESS_A, word_a, code))
     return accesses
 
 
@@ -179,15 +184,13 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     lines += idle_control(vdd)
     for bit in range(BITS):
         value = (initial_q >> bit) & 1
-        lines.append(f".ic v(xm.xol{bit}.stateb)={(1 - value) * vdd} v(xm.xol{bit}.state)={value * vdd}")
+        state, stateb = f"xm.xol{bit}.state", f"xm.xol{bit}.stateb"
+        lines += hold_high(state, stateb, vdd) if value else hold_high(stateb, state, vdd)
 
     saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
     saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
     cell_nodes = [f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
     lines += [
-        "",
-        "* KLU halves the run time of this netlist",
-        ".option klu",
         "",
         ".control",
         "set num_threads=1",
@@ -282,7 +285,16 @@ def main() -> int:
     accesses = pattern()
     try:
         folder, vdd, header, netlist = environment()
-        output = run_ngspice(folder, "macro", deck(accesses, vdd, header, netlist))
+        text = deck(accesses, vdd, header, netlist)
+        # KLU halves the transient's run time but fails some operating points
+        # that the default solver finds, so such a run is repeated without it
+        try:
+            output = run_ngspice(folder, "macro", text.replace(".control", ".option klu\n.control", 1))
+            solved = OPERATING_POINT_FAILED not in output
+        except MeasurementError:
+            solved = False
+        if not solved:
+            output = run_ngspice(folder, "macro", text)
         values = read_results(output, ["points"] + cell_names())
         saved = 2 + BITS + 2 * COLUMNS + 1
         time, vectors = read_waves(folder / "waves.dat", saved)

@@ -83,7 +83,7 @@ Rblb14 vdd blb14 {rbl}
 Rbl15  vdd bl15  {rbl}
 Rblb15 vdd blb15 {rbl}
 
-* replica column, whose sixteen cells are read with every row and share the footer
+* replica column, eight of whose cells are read with every row and share the footer
 Xrep0  rbl vdd wl rq0  vdd vdd avss 0 sram_cell
 Xrep1  rbl vdd wl rq1  vdd vdd avss 0 sram_cell
 Xrep2  rbl vdd wl rq2  vdd vdd avss 0 sram_cell
@@ -92,14 +92,14 @@ Xrep4  rbl vdd wl rq4  vdd vdd avss 0 sram_cell
 Xrep5  rbl vdd wl rq5  vdd vdd avss 0 sram_cell
 Xrep6  rbl vdd wl rq6  vdd vdd avss 0 sram_cell
 Xrep7  rbl vdd wl rq7  vdd vdd avss 0 sram_cell
-Xrep8  rbl vdd wl rq8  vdd vdd avss 0 sram_cell
-Xrep9  rbl vdd wl rq9  vdd vdd avss 0 sram_cell
-Xrep10 rbl vdd wl rq10 vdd vdd avss 0 sram_cell
-Xrep11 rbl vdd wl rq11 vdd vdd avss 0 sram_cell
-Xrep12 rbl vdd wl rq12 vdd vdd avss 0 sram_cell
-Xrep13 rbl vdd wl rq13 vdd vdd avss 0 sram_cell
-Xrep14 rbl vdd wl rq14 vdd vdd avss 0 sram_cell
-Xrep15 rbl vdd wl rq15 vdd vdd avss 0 sram_cell
+Xrep8  rbl vdd 0  rq8  vdd vdd avss 0 sram_cell
+Xrep9  rbl vdd 0  rq9  vdd vdd avss 0 sram_cell
+Xrep10 rbl vdd 0  rq10 vdd vdd avss 0 sram_cell
+Xrep11 rbl vdd 0  rq11 vdd vdd avss 0 sram_cell
+Xrep12 rbl vdd 0  rq12 vdd vdd avss 0 sram_cell
+Xrep13 rbl vdd 0  rq13 vdd vdd avss 0 sram_cell
+Xrep14 rbl vdd 0  rq14 vdd vdd avss 0 sram_cell
+Xrep15 rbl vdd 0  rq15 vdd vdd avss 0 sram_cell
 Rrbl   vdd rbl   {rbl}
 
 * alternating data, odd cells hold 0

@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------------
 .subckt array_footer avss fen vdd vss
 
-* switch: 24 ohm at ff_hot, so a row read with all 16 replica cells lifts
-* avss by under 60 mV; gate about 40 fF
+* switch: 24 ohm at ff_hot, so a row read with its eight replica cells lifts
+* avss by about 43 mV; gate about 40 fF
 XSW  avss fen  vss vss sg13_lv_nmos w=30.0u l=0.13u ng=10
 
 * Standby clamp. With the switch off, avss rises until the cells' leakage
 * equals what this PMOS and the off switch carry. The nwell is tied to vdd,
-* not to the source, so reverse body bias holds avss at 0.31 to 0.39 V over
+* not to the source, so reverse body bias holds avss at 0.33 to 0.40 V over
 * the corners. With the well on its source the PMOS settles 125 mV lower at
 * ff_hot, and the array then misses its 0.45 nA per bit.
-XCL  avss vss  vss vdd sg13_lv_pmos w=0.50u l=0.50u
+XCL  avss vss  vss vdd sg13_lv_pmos w=0.30u l=0.80u
 .ends array_footer

@@ -1,14 +1,17 @@
 * ----------------------------------------------------------------------------
 * input_flop.spice  low-leakage input register, rising edge
 * ----------------------------------------------------------------------------
-* Static transmission-gate master-slave flop. PMOS devices are 0.2 um long
-* and NMOS devices minimum width, because fourteen of these sit idle with the
-* clock low and their off current counts against the macro's leakage.
+* Static transmission-gate master-slave flop. Between accesses the clock and
+* every input are low and the flop holds 0, so ckb, mb, sf and qb sit high.
+* Their pull-downs are stacked pairs, which leak about a fifth of a single
+* device, and the PMOS devices are 0.2 um or longer: fourteen of these idle
+* together and their off current counts against the macro's leakage.
 .subckt input_flop d clk q qb vdd vss
 
 * local clock phases
 XPC1 ckb clk vdd vdd sg13_lv_pmos w=0.30u l=0.20u
-XNC1 ckb clk vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNC1 ckb clk xc1 vss sg13_lv_nmos w=0.30u l=0.13u
+XNC3 xc1 clk vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPC2 ck  ckb vdd vdd sg13_lv_pmos w=0.30u l=0.20u
 XNC2 ck  ckb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -16,7 +19,8 @@ XNC2 ck  ckb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT1 d   ckb m   vss sg13_lv_nmos w=0.15u l=0.13u
 XPT1 d   ck  m   vdd sg13_lv_pmos w=0.15u l=0.13u
 XPM1 mb  m   vdd vdd sg13_lv_pmos w=0.30u l=0.20u
-XNM1 mb  m   vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNM1 mb  m   xm1 vss sg13_lv_nmos w=0.30u l=0.13u
+XNM3 xm1 m   vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPM2 mf  mb  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
 XNM2 mf  mb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT2 mf  ck  m   vss sg13_lv_nmos w=0.15u l=0.13u
@@ -28,13 +32,15 @@ XPT3 mb  ckb s   vdd sg13_lv_pmos w=0.15u l=0.13u
 XPS1 sb  s   vdd vdd sg13_lv_pmos w=0.30u l=0.20u
 XNS1 sb  s   vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPS2 sf  sb  vdd vdd sg13_lv_pmos w=0.15u l=0.20u
-XNS2 sf  sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNS2 sf  sb  xs2 vss sg13_lv_nmos w=0.15u l=0.13u
+XNS3 xs2 sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT4 sf  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u
 XPT4 sf  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* outputs, drive the predecoder or a column driver
-XPO1 qb  sb  vdd vdd sg13_lv_pmos w=0.60u l=0.18u
-XNO1 qb  sb  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPO2 q   qb  vdd vdd sg13_lv_pmos w=0.60u l=0.18u
-XNO2 q   qb  vss vss sg13_lv_nmos w=0.30u l=0.13u
+* outputs, a few fF of predecoder or column driver each
+XPO1 qb  sb  vdd vdd sg13_lv_pmos w=0.60u l=0.26u
+XNO1 qb  sb  xo1 vss sg13_lv_nmos w=0.30u l=0.13u
+XNO3 xo1 sb  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPO2 q   qb  vdd vdd sg13_lv_pmos w=0.60u l=0.26u
+XNO2 q   qb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends input_flop

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * replica_column.spice  replica bitline, trim loads and detector
 * ----------------------------------------------------------------------------
-* All sixteen cells are read together, so the replica bitline falls sixteen
-* times faster than a real one. The cells have qb tied high and hold a 0 on
-* the replica side for good.
+* Eight of the sixteen cells are read together, so the replica bitline falls
+* eight times faster than a real one. The cells have qb tied high and hold a
+* 0 on the replica side for good. With all sixteen the replica took under
+* 20 ps at tt, too little of the sense delay for the trim to move the split.
 .subckt replica_column rwl pcb trim0 trim1 trim2 det vdd avss vss
 
 * ============================================================================
@@ -18,16 +19,17 @@ XR4  rbl vdd rwl rq4  vdd vdd avss vss sram_cell
 XR5  rbl vdd rwl rq5  vdd vdd avss vss sram_cell
 XR6  rbl vdd rwl rq6  vdd vdd avss vss sram_cell
 XR7  rbl vdd rwl rq7  vdd vdd avss vss sram_cell
-XR8  rbl vdd rwl rq8  vdd vdd avss vss sram_cell
-XR9  rbl vdd rwl rq9  vdd vdd avss vss sram_cell
-XR10 rbl vdd rwl rq10 vdd vdd avss vss sram_cell
-XR11 rbl vdd rwl rq11 vdd vdd avss vss sram_cell
-XR12 rbl vdd rwl rq12 vdd vdd avss vss sram_cell
-XR13 rbl vdd rwl rq13 vdd vdd avss vss sram_cell
-XR14 rbl vdd rwl rq14 vdd vdd avss vss sram_cell
-XR15 rbl vdd rwl rq15 vdd vdd avss vss sram_cell
+XR8  rbl vdd vss rq8  vdd vdd avss vss sram_cell
+XR9  rbl vdd vss rq9  vdd vdd avss vss sram_cell
+XR10 rbl vdd vss rq10 vdd vdd avss vss sram_cell
+XR11 rbl vdd vss rq11 vdd vdd avss vss sram_cell
+XR12 rbl vdd vss rq12 vdd vdd avss vss sram_cell
+XR13 rbl vdd vss rq13 vdd vdd avss vss sram_cell
+XR14 rbl vdd vss rq14 vdd vdd avss vss sram_cell
+XR15 rbl vdd vss rq15 vdd vdd avss vss sram_cell
 
-* rwl matched to a real row: the cells' 32 access gates and row wire
+* rwl matched to a real row: 16 more access gates and row wire
+XRWG rwl vss vss vss sg13_lv_nmos w=3.20u l=0.13u
 CRWL rwl vss 8f
 
 * bitline wire, as a real column
@@ -37,22 +39,27 @@ CRBL rbl vss 9.6f
 * Column periphery copy
 * ============================================================================
 
-* precharge, equalizer and read mux drains of a real line
+* precharge, equalizer, read mux and write mux drains of a real line, the
+* last as a junction only so that it does not leak
 XPRE rbl pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPDM rbl vdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XNDM rbl vss vss vss sg13_lv_nmos w=0.80u l=0.13u
+XNDM rbl vss rbl vss sg13_lv_nmos w=0.80u l=0.13u
 
 * ============================================================================
 * Trim loads
 * ============================================================================
 * Each step adds about 30 percent of the base load as access-device drains.
+* Switch widths follow the loads, so every load charges with the same time
+* constant and the codes stay in order.
+* The load devices have source and drain on one node, so an open switch
+* leaves that node floating near rbl and neither it nor its switch leaks.
 
-XT0S rbl trim0 t0 vss sg13_lv_nmos w=2.00u l=0.13u
-XT0L t0  vss   vss vss sg13_lv_nmos w=6.00u  l=0.13u ng=6
-XT1S rbl trim1 t1 vss sg13_lv_nmos w=2.00u l=0.13u
-XT1L t1  vss   vss vss sg13_lv_nmos w=12.0u  l=0.13u ng=12
-XT2S rbl trim2 t2 vss sg13_lv_nmos w=2.00u l=0.13u
-XT2L t2  vss   vss vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
+XT0S rbl trim0 t0 vss sg13_lv_nmos w=1.50u l=0.13u
+XT0L t0  vss   t0 vss sg13_lv_nmos w=6.00u  l=0.13u ng=6
+XT1S rbl trim1 t1 vss sg13_lv_nmos w=3.00u l=0.13u
+XT1L t1  vss   t1 vss sg13_lv_nmos w=12.0u  l=0.13u ng=12
+XT2S rbl trim2 t2 vss sg13_lv_nmos w=6.00u l=0.13u
+XT2L t2  vss   t2 vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
 
 * ============================================================================
 * Detector

@@ -22,9 +22,12 @@ XNL1  inner  innerb tail   vss  sg13_lv_nmos  w=4.0u  l=0.2u  ng=4
 XNL2  innerb inner  tail   vss  sg13_lv_nmos  w=4.0u  l=0.2u  ng=4
 
 * foot
-* The tail idles near vdd, so the foot is the main idle leak. Kept at
-* minimum length because NMOS off current rises with length in this kit.
-XNF   tail   sae    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u
+* The tail idles near vdd, so the foot is the main idle leak. It is two
+* stacked devices of twice the width, which conduct like the single 1.5 um
+* foot but leak about a fifth as much. Minimum length because NMOS off
+* current rises with length in this kit.
+XNF1  tail   sae    foot   vss  sg13_lv_nmos  w=3.0u  l=0.13u
+XNF2  foot   sae    vss    vss  sg13_lv_nmos  w=3.0u  l=0.13u
 
 * output inverters
 * Both latch nodes sag to about half supply before one recovers. The NMOS

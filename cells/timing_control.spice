@@ -8,8 +8,9 @@
 * ============================================================================
 * Active flop with clear
 * ============================================================================
-* Pull-ups of nodes that idle low are 0.18 um long throughout, which cuts their
-* off current threefold for about a fifth of their drive.
+* Pull-ups of nodes that idle low are 0.18 um long, which cuts their off
+* current threefold for about a fifth of their drive. The wide drivers off
+* the sensing path (pcb, fen, wr0, wr1) are 0.26 um long and a third wider.
 
 * clock phases
 XPC1 ckb clk vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -54,13 +55,13 @@ XNA2 act  actb vss vss sg13_lv_nmos w=0.60u l=0.13u
 * pcb: 17 precharge groups and 8 sense-amplifier precharges, about 80 fF
 XPP1 pcbn act  vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 XNP1 pcbn act  vss vss sg13_lv_nmos w=0.40u l=0.13u
-XPP2 pcb  pcbn vdd vdd sg13_lv_pmos w=3.00u l=0.18u
+XPP2 pcb  pcbn vdd vdd sg13_lv_pmos w=4.00u l=0.26u
 XNP2 pcb  pcbn vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * fen: footer gate, about 60 fF
 XPF1 fenn act  vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 XNF1 fenn act  vss vss sg13_lv_nmos w=0.40u l=0.13u
-XPF2 fen  fenn vdd vdd sg13_lv_pmos w=3.00u l=0.18u
+XPF2 fen  fenn vdd vdd sg13_lv_pmos w=4.00u l=0.26u
 XNF2 fen  fenn vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * ready = pcb & fen, taken after both drivers so the wordline waits for both lines
@@ -72,7 +73,7 @@ XPR3 ready readyb vdd vdd sg13_lv_pmos w=0.30u l=0.18u
 XNR3 ready readyb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wordline driver rail header, on while active; one row and the replica row draw from it
-XPH  wlvdd pcbn vdd vdd sg13_lv_pmos w=4.00u l=0.18u
+XPH  wlvdd pcbn vdd vdd sg13_lv_pmos w=5.00u l=0.26u
 
 * ============================================================================
 * Wordline enable and sense enable
@@ -120,20 +121,22 @@ XNE4 sae  saeb vss vss sg13_lv_nmos w=2.00u l=0.13u
 * Clear
 * ============================================================================
 
-* det_d: six long-channel inverters give the sense amplifier and the write
-* pulse their time after the replica fires
-XPL1 dl1 det vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL1 dl1 det vss vss sg13_lv_nmos w=0.15u l=0.25u
-XPL2 dl2 dl1 vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL2 dl2 dl1 vss vss sg13_lv_nmos w=0.15u l=0.25u
-XPL3 dl3 dl2 vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL3 dl3 dl2 vss vss sg13_lv_nmos w=0.15u l=0.25u
-XPL4 dl4 dl3 vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL4 dl4 dl3 vss vss sg13_lv_nmos w=0.15u l=0.25u
-XPL5 dl5 dl4 vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL5 dl5 dl4 vss vss sg13_lv_nmos w=0.15u l=0.25u
-XPL6 detd dl5 vdd vdd sg13_lv_pmos w=0.30u l=0.25u
-XNL6 detd dl5 vss vss sg13_lv_nmos w=0.15u l=0.25u
+* det_d: six inverters with weak 0.35 um pull-ups give the sense amplifier
+* and the write pulse their time after the replica fires. The pull-downs stay
+* minimum size, because NMOS off current rises with length in this kit and
+* three of them idle off.
+XPL1 dl1  det  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL1 dl1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL2 dl2  dl1  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL2 dl2  dl1  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL3 dl3  dl2  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL3 dl3  dl2  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL4 dl4  dl3  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL4 dl4  dl3  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL5 dl5  dl4  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL5 dl5  dl4  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL6 detd dl5  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
+XNL6 detd dl5  vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * clr = detd & act
 XPK1 clrb detd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -168,7 +171,7 @@ XPG03 wn0 a0qb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNG01 wn0 wlen xg01 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG02 xg01 weq xg02 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG03 xg02 a0qb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=2.00u l=0.18u
+XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=2.40u l=0.26u
 XNG04 wr0 wn0 vss vss sg13_lv_nmos w=1.00u l=0.13u
 XPG11 wn1 wlen vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG12 wn1 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -176,7 +179,7 @@ XPG13 wn1 a0q  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNG11 wn1 wlen xg11 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG12 xg11 weq xg12 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG13 xg12 a0q  vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=2.00u l=0.18u
+XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=2.40u l=0.26u
 XNG14 wr1 wn1 vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * control wires
