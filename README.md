@@ -45,7 +45,26 @@ The macro's pins are listed below.
 
 The figures below come from the project's benches through `signoff`, on the schematic (no block is drawn yet), with the array's bitline and wordline wire loads estimated per cell. The macro reads at trim code 1 and every slower code, because the trim and the model that chooses the code are not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Bench |
+|-----|-------|--------|-------|-------|
+| Read SNM, worst corner, cell in a read row on the footer | at least 130 mV | 155.1 mV | ff_hot, 85 C, 1.08 V | snm |
+| Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 108.2 mV | ff_hot, 1.08 V | snm |
+| Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV (212.2 to 231.5 mV) | tt | snm_supply |
+| Write trip on the bitline, worst | at least 200 mV | 341.3 mV | ss_cold, -20 C, 1.08 V | write_trip |
+| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.998 nA (no margin) | ff_hot, 1.32 V, 85 C | leakage |
+| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 7.39 to 7.60 mV | all five corners | sa_offset |
+| Readback errors at typical | 0 | 0 | tt | macro |
+| Readback errors, codes 1 to 7 | 0 | 0 | all five corners | macro |
+| Cells changed by reads | 0 | 0 | all five corners | macro |
+| Bitline split at sense enable, least over all reads | at least 60 mV | 379 mV (503 mV at tt) | sf_cold | macro |
+| Clock to data out at code 1 | at most 4 ns | 3.00 ns (1.94 ns at tt) | ss_cold | macro |
+| Energy per read | at most 2.5 pJ | 2.40 pJ | tt, 1.2 V, 27 C | macro |
+| Timing control idle after a supply ramp | 0 | 0 | all five corners | powerup |
+| Hold SNM at the standby avss (project row) | at least 130 mV | 313.8 mV | sf_cold | standby |
+| Settled standby avss (project row) | at most 500 mV | 325.7 to 403.9 mV | all five corners | standby |
+| Model agreement, March C- on the model, self-test, controller flow | as specified | not built | | pending |
+
+The read SNM rows come from `signoff sim signoff/sram.toml snm` after its sweep was changed to a slow ramp (see the design note "Read SNM bench: the row went metastable at one corner"), and the spread from `snm_supply` at tt; every other figure comes from one whole `signoff run signoff/sram.toml`. The leakage row is met with no margin: the periphery at ff_hot uses nearly all of the 1 nA per bit (see the design note "Macro idle leakage: first cut over the limit"). The split is far above its limit at code 1 at every corner, so the replica's base load leaves access time unused; the trim is still to be sized against the model. None of the runs at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply) has been made.
 
 Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
 
@@ -80,4 +99,4 @@ The repository is laid out as below.
 
 ## 7. Run time
 
-RUN_TIME
+One whole `signoff run signoff/sram.toml` (all benches at the five corners, with mismatch samples) took 9 min 10 s of wall time and 54 min of CPU time (3248 s user, 38 s system) on eight cores. The macro transient, one ngspice thread per corner, took 218 s (ss_cold) to 245 s (ff_hot) of wall time, 232 s at tt, with 313 to 358 time steps per clock cycle (336 at tt). The CI run on a clean clone, with the set-up, the pytest cases and the sign-off, took CI_TIME.
