@@ -99,4 +99,4 @@ The repository is laid out as below.
 
 ## 7. Run time
 
-One whole `signoff run signoff/sram.toml` (all benches at the five corners, with mismatch samples) took 9 min 10 s of wall time and 54 min of CPU time (3248 s user, 38 s system) on eight cores. The macro transient, one ngspice thread per corner, took 218 s (ss_cold) to 245 s (ff_hot) of wall time, 232 s at tt, with 313 to 358 time steps per clock cycle (336 at tt). The CI run on a clean clone, with the set-up, the pytest cases and the sign-off, took CI_TIME.
+The CI run on a clean clone (`.ci/run` with an empty HOME: set-up, generated files, 51 pytest cases, then `signoff run signoff/sram.toml` at the five corners with mismatch samples) took 9 min 11 s of wall time and 53 min of CPU time (3150 s user, 29 s system) on eight cores; the sign-off's spec stage took 514 s of it. In the whole sign-off run before the last change to the SNM benches, which left the macro unchanged, the macro transient (one ngspice thread per corner) took 218 s (ss_cold) to 245 s (ff_hot) of wall time, 232 s at tt, with 313 to 358 time steps per clock cycle (336 at tt).
