@@ -128,49 +128,39 @@ let tstop = top / 1e6
 set top = $&top
 set tstop = $&tstop
 
-* q forced
-alter rfq = 1m
-tran 2n $tstop 0 2n
-let lost = 0
-foreach n 1 3 5 7 9 11 13 15
-  if vecmax(v(q$n) - v(qb$n)) > -$top/2
-    let lost = lost + 1
-  end
-end
-foreach n 2 4 6 8 10 12 14
-  if vecmin(v(q$n) - v(qb$n)) < $top/2
-    let lost = lost + 1
-  end
-end
-if lost = 0
-  linearize fq qb
-  setscale fq
-  wrdata vtc_q.dat qb
-else
-  echo "error: row cells lost their data with q forced"
-end
+* One side of the cell is forced in each pass: q with qb read, then qb with
+* q read. The index lives in the const plot so that it survives each new plot.
+set forced = ( "q" "qb" )
+set other  = ( "qb" "q" )
+setplot const
+let side = 0
 
-* qb forced
-alter rfq = 1e12
-alter rfqb = 1m
-tran 2n $tstop 0 2n
-let lost = 0
-foreach n 1 3 5 7 9 11 13 15
-  if vecmax(v(q$n) - v(qb$n)) > -$top/2
-    let lost = lost + 1
+repeat 2
+  let side = side + 1
+  set f = "$forced[$&side]"
+  set o = "$other[$&side]"
+  alter rfq = 1e12
+  alter rfqb = 1e12
+  alter rf{$f} = 1m
+  tran 2n $tstop 0 2n
+  let lost = 0
+  foreach n 1 3 5 7 9 11 13 15
+    if vecmax(v(q$n) - v(qb$n)) > -$top/2
+      let lost = lost + 1
+    end
   end
-end
-foreach n 2 4 6 8 10 12 14
-  if vecmin(v(q$n) - v(qb$n)) < $top/2
-    let lost = lost + 1
+  foreach n 2 4 6 8 10 12 14
+    if vecmin(v(q$n) - v(qb$n)) < $top/2
+      let lost = lost + 1
+    end
   end
-end
-if lost = 0
-  linearize fqb q
-  setscale fqb
-  wrdata vtc_qb.dat q
-else
-  echo "error: row cells lost their data with qb forced"
+  if lost = 0
+    linearize f{$f} {$o}
+    setscale f{$f}
+    wrdata vtc_{$f}.dat {$o}
+  else
+    echo "error: row cells lost their data with $f forced"
+  end
 end
 .endc
 

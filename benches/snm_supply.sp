@@ -123,9 +123,11 @@ save vdd fq fqb q qb q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 q8 qb8
 + q9 qb9 q10 qb10 q11 qb11 q12 qb12 q13 qb13 q14 qb14 q15 qb15
 
 * Tags and supplies are quoted so that ngspice keeps them as strings, and
-* the index lives in the const plot so that it survives each new plot.
+* the indices live in the const plot so that they survive each new plot.
 set tags     = ( "1p08" "1p20" "1p32" )
 set supplies = ( "1.08" "1.20" "1.32" )
+set forced   = ( "q" "qb" )
+set other    = ( "qb" "q" )
 setplot const
 let index = 0
 
@@ -138,50 +140,34 @@ repeat 3
   let tstop = $supply / 1e6
   set tstop = $&tstop
 
-  * q forced
-  alter rfqb = 1e12
-  alter rfq = 1m
-  tran 2n $tstop 0 2n
-  let lost = 0
-  foreach n 1 3 5 7 9 11 13 15
-    if vecmax(v(q$n) - v(qb$n)) > -$supply/2
-      let lost = lost + 1
+  * one side of the cell forced in each pass, q and then qb
+  let side = 0
+  repeat 2
+    let side = side + 1
+    set f = "$forced[$&side]"
+    set o = "$other[$&side]"
+    alter rfq = 1e12
+    alter rfqb = 1e12
+    alter rf{$f} = 1m
+    tran 2n $tstop 0 2n
+    let lost = 0
+    foreach n 1 3 5 7 9 11 13 15
+      if vecmax(v(q$n) - v(qb$n)) > -$supply/2
+        let lost = lost + 1
+      end
     end
-  end
-  foreach n 2 4 6 8 10 12 14
-    if vecmin(v(q$n) - v(qb$n)) < $supply/2
-      let lost = lost + 1
+    foreach n 2 4 6 8 10 12 14
+      if vecmin(v(q$n) - v(qb$n)) < $supply/2
+        let lost = lost + 1
+      end
     end
-  end
-  if lost = 0
-    linearize fq qb
-    setscale fq
-    wrdata vtc_q_{$tag}.dat qb
-  else
-    echo "error: row cells lost their data with q forced at $supply V"
-  end
-
-  * qb forced
-  alter rfq = 1e12
-  alter rfqb = 1m
-  tran 2n $tstop 0 2n
-  let lost = 0
-  foreach n 1 3 5 7 9 11 13 15
-    if vecmax(v(q$n) - v(qb$n)) > -$supply/2
-      let lost = lost + 1
+    if lost = 0
+      linearize f{$f} {$o}
+      setscale f{$f}
+      wrdata vtc_{$f}_{$tag}.dat {$o}
+    else
+      echo "error: row cells lost their data with $f forced at $supply V"
     end
-  end
-  foreach n 2 4 6 8 10 12 14
-    if vecmin(v(q$n) - v(qb$n)) < $supply/2
-      let lost = lost + 1
-    end
-  end
-  if lost = 0
-    linearize fqb q
-    setscale fqb
-    wrdata vtc_qb_{$tag}.dat q
-  else
-    echo "error: row cells lost their data with qb forced at $supply V"
   end
 end
 .endc
