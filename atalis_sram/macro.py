@@ -239,11 +239,11 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
             raise MeasurementError(f"access {index}: {len(pulses)} sense-enable pulses, so its split is missing")
         at = pulses[0]
         worst_arrival = 0.0
+        window = (time > start) & (time < stop)
         for bit, (row, column) in enumerate(word_cells(access.address)):
             value = (access.data >> bit) & 1
             pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
             splits.append(pair if value else -pair)
-            window = (time > start) & (time < stop)
             end_level = q[bit][window][-1]
             if (end_level > half) != bool(value):
                 readback_errors += 1
