@@ -40,6 +40,7 @@ macro: build
 test: build
 	python3 -m pytest -q tests
 	signoff run signoff/sram.toml
+	signoff run signoff/tile.toml
 
 clean:
 	rm -rf build
