@@ -5,7 +5,7 @@
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build array tables macro test clean
+.PHONY: setup build tile loads array tables macro test clean
 
 # ============================================================================
 # Set-up
@@ -22,7 +22,15 @@ $(VENV)/.installed: requirements.txt
 # Generated sources
 # ============================================================================
 
-array: setup
+tile: setup
+	python3 scripts/draw_tile.py
+
+loads: tile
+	signoff extract signoff/tile.toml sram_tile
+	signoff extract signoff/sram.toml sram_cell
+	python3 scripts/tile_loads.py
+
+array: loads
 	python3 scripts/make_array.py
 
 tables: setup

@@ -28,12 +28,15 @@ XR13 rbl vdd vss rq13 vdd vdd avss vss sram_cell
 XR14 rbl vdd vss rq14 vdd vdd avss vss sram_cell
 XR15 rbl vdd vss rq15 vdd vdd avss vss sram_cell
 
-* rwl matched to a real row: 16 more access gates and row wire
+* rwl matched to a real row: 16 more access gates
 XRWG rwl vss vss vss sg13_lv_nmos w=3.20u l=0.13u
-CRWL rwl vss 8f
 
-* bitline wire, as a real column
-CRBL rbl vss 9.6f
+* row and column wire of the extracted tile, set by scripts/make_array.py;
+* the coupling to the next column's bitline goes to vss, and that to the
+* replica's own blb to vdd, where the replica cells tie it
+CRWL  rwl vss 0.640f
+CRBL  rbl vss 0.144f
+CRBLB rbl vdd 0.000f
 
 * ============================================================================
 * Column periphery copy

@@ -4,22 +4,35 @@
 # ----------------------------------------------------------------------------
 """Write cells/sram_array.spice: 16 rows by 16 columns of sram_cell.
 
-Each cell adds its share of bitline and wordline wire as a capacitor. The
-values are estimates until the drawn tile gives its extracted figures.
+Each cell adds its share of wire as capacitors, taken from the per-cell
+loads of the extracted tile less the wire that the extracted bitcell already
+holds within its own frame. The same loads are written into the replica
+column's wire capacitors.
 """
 
+import csv
 import pathlib
+import re
 import sys
 
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire per cell
-BITLINE_WIRE_F = 0.6e-15
-WORDLINE_WIRE_F = 0.5e-15
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LOADS = ROOT / "tables" / "tile_loads.csv"
+REPLICA = ROOT / "cells" / "replica_column.spice"
 
 
-def netlist() -> str:
+def read_loads() -> dict:
+    """Wire to add per cell. Where the lone cell's frame holds more than its
+    share of the tile's line, because its open edges face nothing, none is
+    added."""
+    lines = [line for line in LOADS.read_text().splitlines() if not line.startswith("#")]
+    return {row["load"]: max(float(row["per_cell_ff"]) - float(row["in_cell_ff"]), 0.0)
+            for row in csv.DictReader(lines)}
+
+
+def netlist(loads: dict) -> str:
     bitlines = " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     lines = [
@@ -37,26 +50,69 @@ def netlist() -> str:
                 f"XC{row}_{column} bl{column} blb{column} wl{row} "
                 f"q{row}_{column} qb{row}_{column} vdd avss vss sram_cell"
             )
+
+    # The loads of one line's sixteen cells are in parallel, so each line
+    # gets one capacitor of sixteen times the per-cell value.
     lines.append("")
     lines.append("* bitline wire")
     for column in range(COLUMNS):
-        total = BITLINE_WIRE_F * ROWS
-        lines.append(f"CBL{column} bl{column} vss {total * 1e15:.2f}f")
-        lines.append(f"CBLB{column} blb{column} vss {total * 1e15:.2f}f")
+        lines.append(f"CBL{column} bl{column} vss {loads['bl_ground'] * ROWS:.3f}f")
+        lines.append(f"CBLB{column} blb{column} vss {loads['blb_ground'] * ROWS:.3f}f")
+        lines.append(f"CPAIR{column} bl{column} blb{column} {loads['bl_blb'] * ROWS:.3f}f")
+
+    # Columns are mirrored in pairs as in the tile, so blb faces blb across
+    # the edge after an even column and bl faces bl after an odd one. The two
+    # outer lines face a dummy column, whose bitlines are a supply.
+    lines.append("")
+    lines.append("* coupling to the next column")
+    lines.append(f"CEDGE0 bl0 vss {loads['bl_neighbour'] * ROWS:.3f}f")
+    for column in range(COLUMNS - 1):
+        line = "blb" if column % 2 == 0 else "bl"
+        value = loads[f"{line}_neighbour"] * ROWS
+        lines.append(f"CNEXT{column} {line}{column} {line}{column + 1} {value:.3f}f")
+    last = COLUMNS - 1
+    lines.append(f"CEDGE{last} blb{last} vss {loads['blb_neighbour'] * ROWS:.3f}f")
+
     lines.append("")
     lines.append("* wordline wire")
     for row in range(ROWS):
-        total = WORDLINE_WIRE_F * COLUMNS
-        lines.append(f"CWL{row} wl{row} vss {total * 1e15:.2f}f")
+        lines.append(f"CWL{row} wl{row} vss {loads['wl_ground'] * COLUMNS:.3f}f")
+
+    lines.append("")
+    lines.append("* storage node wire")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"{row}_{column}"
+            lines.append(f"CQ{cell} q{cell} vss {loads['q_ground']:.3f}f")
+            lines.append(f"CQB{cell} qb{cell} vss {loads['qb_ground']:.3f}f")
     lines.append(".ends sram_array")
+
+    # loads that the extracted cell already holds come out as zero
+    lines = [line for line in lines if not (line.startswith("C") and line.endswith(" 0.000f"))]
     return "\n".join(lines) + "\n"
 
 
+def replica(loads: dict) -> str:
+    """The replica column with its wire capacitors set to a real row and column."""
+    values = {
+        "CRWL": loads["wl_ground"] * COLUMNS,
+        "CRBL": (loads["bl_ground"] + loads["bl_neighbour"]) * ROWS,
+        "CRBLB": loads["bl_blb"] * ROWS,
+    }
+    text = REPLICA.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^({name}\s+\S+\s+\S+\s+)\S+", rf"\g<1>{value:.3f}f", text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"{REPLICA.name}: expected one {name} line, found {count}")
+    return text
+
+
 def main() -> int:
-    root = pathlib.Path(__file__).resolve().parent.parent
-    target = root / "cells" / "sram_array.spice"
-    target.write_text(netlist())
-    print(f"wrote {target.relative_to(root)}")
+    loads = read_loads()
+    target = ROOT / "cells" / "sram_array.spice"
+    target.write_text(netlist(loads))
+    REPLICA.write_text(replica(loads))
+    print(f"wrote {target.relative_to(ROOT)} and the wire loads of {REPLICA.relative_to(ROOT)}")
     return 0
 
 
