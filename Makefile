@@ -5,7 +5,7 @@
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build tile loads array tables macro test clean
+.PHONY: setup build tile loads array tables macro groups test clean crossings
 
 # ============================================================================
 # Set-up
@@ -44,6 +44,12 @@ build: array tables
 
 macro: build
 	signoff sim signoff/sram.toml macro --corner tt
+
+groups: build
+	python3 scripts/measure_groups.py
+
+crossings: build
+	python3 scripts/crossings.py
 
 test: build
 	python3 -m pytest -q tests

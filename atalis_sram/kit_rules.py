@@ -27,7 +27,6 @@ PWELL_BLOCK = (46, 21)
 GRID      = 0.001
 PRECISION = 1e-4
 
-LUB_LIMIT_UM  = 20.0
 LUB_STEP_UM   = 0.05
 LUB_REFINE_UM = 0.005
 
@@ -317,8 +316,8 @@ def wide_space(cell, rule):
     metal = layer_polygons(cell, rule.layer, rule.layer_name)
     sides = wide_sides(metal, rule.width_um)
     if not sides:
-        raise MeasurementError(f"cell {cell.name} has no {rule.layer_name} line wider than "
-                               f"{rule.width_um} um")
+        raise MeasurementError(f"{rule.rule}: cell {cell.name} has no {rule.layer_name} line wider "
+                               f"than {rule.width_um} um")
     starts, ends, normals = polygon_edges(metal)
     boxes = [polygon.bounding_box() for polygon in metal]
 
@@ -349,7 +348,7 @@ def wide_space(cell, rule):
                 middle = base + 0.5 * (run_low + run_high) * direction
                 return gap, (float(middle[0]), float(middle[1]))
 
-    raise MeasurementError(f"no {rule.layer_name} line wider than {rule.width_um} um in cell "
+    raise MeasurementError(f"{rule.rule}: no {rule.layer_name} line wider than {rule.width_um} um in cell "
                            f"{cell.name} has a neighbour over a parallel run above {rule.run_um} um")
 
 

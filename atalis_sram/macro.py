@@ -10,6 +10,9 @@ alternately, one read at the fixed trim code and one at every slower code.
 Each read returns the complement of the one before, so every q bit must
 toggle on every read.
 At the end every one of the 256 cells is compared with its expected state.
+The bench also prints how far the low bitline of a read still falls after
+sense enable, the worst over all reads, which shows how soon the wordline
+stops the cells.
 """
 
 import dataclasses
@@ -43,6 +46,7 @@ FIGURES = (
     "bitline_split_mv",
     "access_ns",
     "read_energy_pj",
+    "bitline_overshoot_mv",
     "steps_per_cycle",
 )
 
@@ -209,6 +213,15 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
 # Results
 # ============================================================================
 
+def fall_after(time, values, at: float, stop: float) -> float:
+    """How far values fall below their level at time at, up to time stop."""
+    import numpy
+
+    window = (time >= at) & (time <= stop)
+    level = numpy.interp(at, time, values)
+    return float(level - min(level, values[window].min())) if window.any() else 0.0
+
+
 def evaluate(accesses, time, vectors, vdd, final_cells):
     import numpy
 
@@ -225,6 +238,7 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
 
     readback_errors = 0
     splits = []
+    overshoots = []
     access_fixed = []
     energy_fixed = []
     for index, access in enumerate(accesses):
@@ -244,6 +258,8 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
             value = (access.data >> bit) & 1
             pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
             splits.append(pair if value else -pair)
+            low = blb[column] if value else bl[column]
+            overshoots.append(fall_after(time, low, at, stop))
             end_level = q[bit][window][-1]
             if (end_level > half) != bool(value):
                 readback_errors += 1
@@ -274,6 +290,7 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
         "bitline_split_mv": 1000 * min(splits),
         "access_ns": 1e9 * max(access_fixed),
         "read_energy_pj": 1e12 * sum(energy_fixed) / len(energy_fixed),
+        "bitline_overshoot_mv": 1000 * max(overshoots),
     }
 
 

@@ -9,8 +9,9 @@ XSW  avss fen  vss vss sg13_lv_nmos w=30.0u l=0.13u ng=10
 
 * Standby clamp. With the switch off, avss rises until the cells' leakage
 * equals what this PMOS and the off switch carry. The nwell is tied to vdd,
-* not to the source, so reverse body bias holds avss at 0.33 to 0.40 V over
-* the corners. With the well on its source the PMOS settles 125 mV lower at
-* ff_hot, and the array then misses its 0.45 nA per bit.
-XCL  avss vss  vss vdd sg13_lv_pmos w=0.30u l=0.80u
+* not to the source, so reverse body bias holds avss at 0.35 to 0.46 V over
+* the corners. The clamp is long and narrow to put ff_hot, the corner with
+* the highest bias, about 40 mV under the 500 mV row; the cold corners, where
+* hold margin is smallest, stay near 0.35 V.
+XCL  avss vss  vss vdd sg13_lv_pmos w=0.15u l=2.50u
 .ends array_footer

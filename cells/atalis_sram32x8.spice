@@ -31,7 +31,7 @@ CCLK clk vss 15f
 * Control
 * ============================================================================
 
-XCTL clk ce weq a0q a0qb det pcb fen wlen sae rdb0 rdb1 wr0 wr1 wlvdd vdd vss
+XCTL clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd vss
 + timing_control
 
 XFOOT avss fen vdd vss array_footer
@@ -46,28 +46,31 @@ CAVSS avss vss 50f
 XPRE a1q a1qb a2q a2qb a3q a3qb a4q a4qb pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3
 + vdd vss predecoder
 
-XWL0  pa0 pb0 wlen wl0 wlvdd vdd vss wl_driver
-XWL1  pa1 pb0 wlen wl1 wlvdd vdd vss wl_driver
-XWL2  pa2 pb0 wlen wl2 wlvdd vdd vss wl_driver
-XWL3  pa3 pb0 wlen wl3 wlvdd vdd vss wl_driver
-XWL4  pa0 pb1 wlen wl4 wlvdd vdd vss wl_driver
-XWL5  pa1 pb1 wlen wl5 wlvdd vdd vss wl_driver
-XWL6  pa2 pb1 wlen wl6 wlvdd vdd vss wl_driver
-XWL7  pa3 pb1 wlen wl7 wlvdd vdd vss wl_driver
-XWL8  pa0 pb2 wlen wl8 wlvdd vdd vss wl_driver
-XWL9  pa1 pb2 wlen wl9 wlvdd vdd vss wl_driver
-XWL10 pa2 pb2 wlen wl10 wlvdd vdd vss wl_driver
-XWL11 pa3 pb2 wlen wl11 wlvdd vdd vss wl_driver
-XWL12 pa0 pb3 wlen wl12 wlvdd vdd vss wl_driver
-XWL13 pa1 pb3 wlen wl13 wlvdd vdd vss wl_driver
-XWL14 pa2 pb3 wlen wl14 wlvdd vdd vss wl_driver
-XWL15 pa3 pb3 wlen wl15 wlvdd vdd vss wl_driver
+XWL0  pa0 pb0 wlenb wl0 wlvdd vdd vss wl_driver
+XWL1  pa1 pb0 wlenb wl1 wlvdd vdd vss wl_driver
+XWL2  pa2 pb0 wlenb wl2 wlvdd vdd vss wl_driver
+XWL3  pa3 pb0 wlenb wl3 wlvdd vdd vss wl_driver
+XWL4  pa0 pb1 wlenb wl4 wlvdd vdd vss wl_driver
+XWL5  pa1 pb1 wlenb wl5 wlvdd vdd vss wl_driver
+XWL6  pa2 pb1 wlenb wl6 wlvdd vdd vss wl_driver
+XWL7  pa3 pb1 wlenb wl7 wlvdd vdd vss wl_driver
+XWL8  pa0 pb2 wlenb wl8 wlvdd vdd vss wl_driver
+XWL9  pa1 pb2 wlenb wl9 wlvdd vdd vss wl_driver
+XWL10 pa2 pb2 wlenb wl10 wlvdd vdd vss wl_driver
+XWL11 pa3 pb2 wlenb wl11 wlvdd vdd vss wl_driver
+XWL12 pa0 pb3 wlenb wl12 wlvdd vdd vss wl_driver
+XWL13 pa1 pb3 wlenb wl13 wlvdd vdd vss wl_driver
+XWL14 pa2 pb3 wlenb wl14 wlvdd vdd vss wl_driver
+XWL15 pa3 pb3 wlenb wl15 wlvdd vdd vss wl_driver
 
 * gated driver rail
 CWLV wlvdd vss 20f
 
-* replica row, always selected
-XWLR  vdd vdd wlen rwl wlvdd vdd vss wl_driver
+* Replica row, always selected. It is the output stage of a wordline driver
+* with its pass gate tied on, because a full driver's select NAND would idle
+* with both pull-ups off.
+XRWP  rwl vss   wlvdd vdd sg13_lv_pmos w=2.50u l=0.13u
+XRWK  rwl wlenb vss   vss sg13_lv_nmos w=0.60u l=0.13u
 
 * ============================================================================
 * Array and replica

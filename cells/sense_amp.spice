@@ -33,8 +33,8 @@ XNF2  foot   sae    vss    vss  sg13_lv_nmos  w=3.0u  l=0.13u
 * Both latch nodes sag to about half supply before one recovers. The NMOS
 * holds the trip point there, so the losing output stays low, and the PMOS
 * is long because it is off, with full supply across it, between accesses.
-XPO1  dout   innerb vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.3u
+XPO1  dout   innerb vdd    vdd  sg13_lv_pmos  w=1.2u  l=0.4u
 XNO1  dout   innerb vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u
-XPO2  doutb  inner  vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.3u
+XPO2  doutb  inner  vdd    vdd  sg13_lv_pmos  w=1.2u  l=0.4u
 XNO2  doutb  inner  vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u
 .ends sense_amp

@@ -1,19 +1,22 @@
 * ----------------------------------------------------------------------------
-* wl_driver.spice  wordline driver, NAND3 and inverter
+* wl_driver.spice  wordline driver, row select and rail pass
 * ----------------------------------------------------------------------------
-.subckt wl_driver pa pb en wl wlvdd vdd vss
+.subckt wl_driver pa pb enb wl wlvdd vdd vss
 
-* NAND3, stack widened to keep the fall near an inverter's
-XPN1 nw pa vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPN2 nw pb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPN3 nw en vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNN1 nw en x1  vss sg13_lv_nmos w=0.60u l=0.13u
-XNN2 x1 pa x2  vss sg13_lv_nmos w=0.60u l=0.13u
-XNN3 x2 pb vss vss sg13_lv_nmos w=0.60u l=0.13u
+* row select, settled from the predecoder before the rail rises; the
+* pull-ups of the one row selected between accesses idle off
+XPN1 nsel pa vdd vdd sg13_lv_pmos w=0.30u l=0.18u
+XPN2 nsel pb vdd vdd sg13_lv_pmos w=0.30u l=0.18u
+XNN1 nsel pa x1  vss sg13_lv_nmos w=0.60u l=0.13u
+XNN2 x1   pb vss vss sg13_lv_nmos w=0.60u l=0.13u
 
-* output, about 25 fF of row: 32 access gates and wire. The source is the
-* rail that the control gates off between accesses, so the idle drivers leak
-* through one header instead of seventeen pull-ups.
-XPO  wl nw wlvdd vdd sg13_lv_pmos w=1.50u l=0.13u
-XNO  wl nw vss vss sg13_lv_nmos w=0.60u l=0.13u
+* output, about 25 fF of row: 32 access gates and wire. The selected row
+* passes the rail that the control drives from wlenb, so the rise is one
+* stage after the enable and the idle drivers leak through no pull-up.
+XPO  wl nsel wlvdd vdd sg13_lv_pmos w=2.50u l=0.13u
+XNO  wl nsel vss   vss sg13_lv_nmos w=0.40u l=0.13u
+
+* The enable ends the wordline. The rail has no pull-down, so it follows the
+* row down through the pass device to a PMOS threshold.
+XNK  wl enb  vss   vss sg13_lv_nmos w=0.60u l=0.13u
 .ends wl_driver

@@ -52,6 +52,13 @@ def test_crossings_find_both_edges_of_a_ramp():
     assert crossings(time, value, 0.6, rising=False) == pytest.approx([2.5])
 
 
+def test_fall_after_sense_enable_is_measured_from_its_level():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    low = numpy.array([1.2, 1.0, 0.8, 0.9, 1.2])
+    assert macro.fall_after(time, low, 1.0, 4.0) == pytest.approx(0.2)
+    assert macro.fall_after(time, low, 2.0, 4.0) == pytest.approx(0.0)
+
+
 # ============================================================================
 # Pattern
 # ============================================================================
