@@ -115,6 +115,26 @@ def run_ngspice(folder: pathlib.Path, name: str, text: str) -> str:
     return run.stdout
 
 
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+
+
+def run_ngspice_klu_first(folder: pathlib.Path, name: str, text: str) -> str:
+    """Run a whole-macro deck with KLU, and again without it where KLU fails.
+
+    KLU halves a macro transient's run time, and it finds the idle operating
+    point at sf, 1.32 V, 85 C where the default solver's gmin stepping runs
+    on for over ten minutes. It fails some operating points that the default
+    solver finds, so such a run is repeated without it.
+    """
+    try:
+        output = run_ngspice(folder, name, text.replace(".control", ".option klu\n.control", 1))
+        if OPERATING_POINT_FAILED not in output:
+            return output
+    except MeasurementError:
+        pass
+    return run_ngspice(folder, name, text)
+
+
 def environment():
     """Folder, supply, header and netlist that the sign-off tool gives."""
     try:

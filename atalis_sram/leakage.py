@@ -14,7 +14,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, environment,
-    final_cell_measures, idle_control, includes, macro_ports, read_results, run_ngspice,
+    final_cell_measures, idle_control, includes, macro_ports, read_results, run_ngspice_klu_first,
 )
 
 SETTLE_NS = 20.0
@@ -54,7 +54,7 @@ def deck(vdd: float, header: str, netlist: str) -> str:
 def main() -> int:
     try:
         folder, vdd, header, netlist = environment()
-        output = run_ngspice(folder, "leakage", deck(vdd, header, netlist))
+        output = run_ngspice_klu_first(folder, "leakage", deck(vdd, header, netlist))
         values = read_results(output, ["idle_current"] + cell_names())
     except (MeasurementError, OSError) as error:
         print(f"leakage bench: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ import sys
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
     environment, final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results,
-    read_waves, run_ngspice,
+    read_waves, run_ngspice_klu_first,
 )
 
 # fixed code until the trim is built: the fastest code production may choose
@@ -38,7 +38,6 @@ ADDRESS_STANDBY = 0b00110
 ADDRESS_A = 0b10010
 ADDRESS_B = 0b01100
 
-OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 FIGURES = (
     "readback_errors",
@@ -303,15 +302,7 @@ def main() -> int:
     try:
         folder, vdd, header, netlist = environment()
         text = deck(accesses, vdd, header, netlist)
-        # KLU halves the transient's run time but fails some operating points
-        # that the default solver finds, so such a run is repeated without it
-        try:
-            output = run_ngspice(folder, "macro", text.replace(".control", ".option klu\n.control", 1))
-            solved = OPERATING_POINT_FAILED not in output
-        except MeasurementError:
-            solved = False
-        if not solved:
-            output = run_ngspice(folder, "macro", text)
+        output = run_ngspice_klu_first(folder, "macro", text)
         values = read_results(output, ["points"] + cell_names())
         saved = 2 + BITS + 2 * COLUMNS + 1
         time, vectors = read_waves(folder / "waves.dat", saved)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from atalis_sram import leakage, macro  # noqa: E402
 from atalis_sram.bench import (  # noqa: E402
-    BITS, MeasurementError, crossings, read_results, read_waves, run_ngspice,
+    BITS, MeasurementError, crossings, read_results, read_waves, run_ngspice_klu_first,
 )
 
 # ============================================================================
@@ -246,13 +246,7 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
         "",
     ]
     text = text[:text.index(".control")] + "\n".join(control)
-    try:
-        output = run_ngspice(folder, "groups", text.replace(".control", ".option klu\n.control", 1))
-        solved = macro.OPERATING_POINT_FAILED not in output
-    except MeasurementError:
-        solved = False
-    if not solved:
-        run_ngspice(folder, "groups", text)
+    run_ngspice_klu_first(folder, "groups", text)
     time, vectors = read_waves(folder / "waves.dat", len(nodes) + len(currents()))
     waves = dict(zip(nodes + currents(), vectors))
     return accesses, vdd, time, waves, events
@@ -322,7 +316,7 @@ def idle_run(folder: pathlib.Path, corner: dict, options: str, schematic=False):
         control.append(f"meas tran {label} avg {name} from={leakage.AVERAGE_FROM_NS}n to={leakage.SETTLE_NS}n")
     control += [".endc", ".end", ""]
     text = text[:text.index(".control")] + "\n".join(control)
-    values = read_results(run_ngspice(folder, "idle", text), names)
+    values = read_results(run_ngspice_klu_first(folder, "idle", text), names)
     return {name: -1e9 * values["idle_" + name[3:-1].lower()] for name in currents()}
 
 
