@@ -135,3 +135,111 @@ it. "Pending" names the part that will cover a case not yet built.
      - The input registers are the project's own flops with minimum-width
        NMOS and 0.2 um PMOS, and idle-low drivers use 0.18 um PMOS.
      - ``leakage`` bench (leakage_per_bit row, ff_hot).
+
+2. Review of the first landing
+==============================
+
+The first whole-macro landing was reviewed from the macro bench's waveforms
+at tt (code 1, read of row 9) and by a reading of the specification, the
+changed plan and the circuit. Rows R15 to R23 are findings 11 to 19 of the
+second review in the design review of the architecture, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At tt the wordline enable falls 0.30 ns after the replica detector
+       and the wordline 0.21 ns later, so the low bitline of every selected
+       column discharges to 0 V on every read.
+     - serious
+     - The detector ends the wordline through one NAND of the detector and
+       the read state, the wordline enable and each row's pull-down. The
+       wordline now falls 0.28 ns after the detector at tt and the low
+       bitline falls a further 181 mV after sense enable, against targets of
+       0.15 ns and 150 mV that were missed after seven recorded attempts (a
+       rail pull-down reached 0.20 ns and 58 mV but read above 2.5 pJ).
+     - ``macro`` bench (bitline_overshoot_mv); design note "Retimed read
+       control: targets missed".
+   * - R16
+     - At tt the wordline reaches half supply 1.25 ns after the edge,
+       because the gates from the registers to the wordline were drawn long
+       and narrow for leakage.
+     - serious
+     - The path from the active state through precharge release and the
+       footer gate to a rail-driven wordline is sized for speed: the
+       wordline is at half supply 0.80 ns after the edge at tt, and the
+       access time at ss_cold fell from 3.00 to 2.26 ns.
+     - ``macro`` bench (access_time row); stage table of ``make groups``.
+   * - R17
+     - Precharge that returns as the wordline falls would overlap sense
+       enable and fight the regenerating latch.
+     - serious
+     - Precharge, the sense amplifiers' own included, returns only after
+       the active state clears and sense enable has fallen. The sense-enable
+       pulse is 1.83 ns at ss_cold against 0.61 ns from sense enable to q.
+     - ``macro`` bench (readback and read_energy rows at every corner).
+   * - R18
+     - The energy target did not follow from the arithmetic of the bitline
+       swing and the restore.
+     - serious
+     - The target after the retime is 2.2 pJ at tt, with each block group
+       measured on its own supply. The retimed macro reads at 2.488 pJ: the
+       replica fires when the low bitline is near 0.3 V, so the restore is
+       set by the replica's delay, and the faster control's own nodes cost
+       more than the shorter wordline saves. The target is missed and
+       recorded; the 2.5 pJ row is met with 12 fJ of margin.
+     - ``macro`` bench (read_energy row); ``make groups``.
+   * - R19
+     - A faster clock-to-wordline path adds about 17 nA at ff_hot to a
+       macro already at 0.998 nA per bit.
+     - serious
+     - The standby clamp is weaker (avss 345 to 462 mV, hold SNM at least
+       303 mV), and the off-path drivers are longer. The macro idles at
+       0.950 nA per bit at ff_hot with the retimed path, against a target
+       of 0.92 nA that was missed after seven recorded attempts.
+     - ``leakage`` bench (leakage_per_bit row); ``standby`` bench.
+   * - R20
+     - In a tile of mirrored cells each row shares one poly wordline, so the
+       side dummies' access gates sit on the live wordlines. A tile schematic
+       with every dummy on vss shows 8 access gates per live wordline against
+       12 drawn, and a per-cell wordline load over four cells is 1.5 times
+       too large.
+     - serious
+     - The tile schematic puts the side dummies on the live wordlines with
+       their bitlines on vdd, and each line's capacitance is divided by the
+       six cells that it spans.
+     - Tile configuration's lvs (216 devices, 17 ports match);
+       ``tables/tile_loads.csv`` from ``scripts/tile_loads.py``.
+   * - R21
+     - A tile of minimum-width bitlines under 18 um across has no Metal1 line
+       over 0.3 um, no Metal2 line over 0.39 um and no N+ point 20 um from a
+       tie, so the kit-rule figures would be taken over an empty set.
+     - serious
+     - The ring's vdd and vss straps are 0.5 um wide on Metal1 and Metal2.
+       The measurement exits with an error when it finds no qualifying pair.
+     - ``kit_rules`` bench (lub_distance, m1_wide_space, m2_wide_space rows);
+       ``tests/test_kit_rules.py``.
+   * - R22
+     - Clamping the tile's bitlines through a precharge device (about 3 kOhm)
+       instead of the snm bench's 100 ohm lets the 0-side bitline sag about
+       0.26 V, so the extracted figure is read under a milder disturb.
+     - minor
+     - The tile_snm bench clamps every live bitline through 100 ohm and holds
+       avss at the largest rise of a row read through the footer (44 mV,
+       snm bench at ff, 1.32 V, 85 C).
+     - ``tile_snm`` bench (read_snm_extracted row) beside the ``snm`` bench.
+   * - R23
+     - Putting all line capacitance to ground loses the coupling between
+       neighbouring bitlines, and the split of a column reads high.
+     - minor
+     - Ground parts go to vss, and the pair and neighbour coupling are
+       capacitors between the lines. The drawn tile shields each bitline
+       with vdd and avss lines on Metal2, so the coupling is 3 to 9 aF per
+       cell, far below the 0.15 fF assumed in the review.
+     - ``tables/tile_loads.csv``; ``macro`` bench (bitline_split row).
