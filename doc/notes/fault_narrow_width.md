@@ -11,3 +11,7 @@ The first patch exchanged the pull-up and access widths (pull-ups 0.20 um, acces
 ## 3. Fix
 
 The planted fault exchanges the driver and access widths (drivers 0.20 um, access devices 0.42 um), which puts the cell ratio below one. The read_snm row then fails at the fast corners (39.2 mV at ff, 85 C, 1.32 V, schematic cell). The narrow-width behaviour also means that the access width is a weak lever on SNM in this kit; the driver width is the strong one.
+
+## 4. Second failure
+
+Once the macro configuration simulated the extracted bitcell, the same patch, which changed only `cells/sram_cell.spice`, no longer reached any simulation, and the CI run's faults check reported that no item of spec:read_snm went from pass to fail. The patch now makes the slip alike in the schematic and in `scripts/draw_tile.py`, as a designer who edited both views would, and the fault rebuilds the layout with `make tile`. The cell still matches its layout, and the read_snm row fails at 39.24 mV (snm bench, ff, 85 C, 1.32 V, extracted cell).
