@@ -232,7 +232,7 @@ second review in the design review of the architecture, in that order.
      - minor
      - The tile_snm bench clamps every live bitline through 100 ohm and holds
        avss at the largest rise of a row read through the footer (44 mV,
-       snm bench at ff, 1.32 V, 85 C).
+       snm bench at ff, 1.32 V, 85 C, schematic cell).
      - ``tile_snm`` bench (read_snm_extracted row) beside the ``snm`` bench.
    * - R23
      - Putting all line capacitance to ground loses the coupling between

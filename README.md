@@ -11,9 +11,9 @@ The 6T cell is sized from the closed-form static-noise margin of Seevinck, List 
    |   |  |     |        |                             |
    |  input registers (input_flop x14, ce in the control)
    |   |  |     |        |                             |
- timing_control -- pcb, fen, wlvdd      array_footer   |
+ timing_control -- pcb, fen            array_footer   |
    |   |      \                          (avss)        |
-   |   |       wlen                                    |
+   |   |       wlenb, wordline rail wlvdd              |
    |  predecoder -> 16 wl_driver -> sram_array 16 x 16   replica_column
    |                               precharge x16         (16 cells, trim loads,
    |                                    |                 detector -> det)
@@ -24,7 +24,7 @@ The 6T cell is sized from the closed-form static-noise margin of Seevinck, List 
                                  output_latch x8 -> q[7:0]
 ```
 
-Bit i of a word is stored on columns 2i and 2i+1, and addr[0] selects the column of the pair. Between accesses every bitline is held at vdd by static precharge, and the array source avss floats up to a clamp level of about 0.33 to 0.40 V that cuts cell leakage.
+Bit i of a word is stored on columns 2i and 2i+1, and addr[0] selects the column of the pair. Between accesses every bitline is held at vdd by static precharge, and the array source avss floats up to a clamp level of about 0.35 to 0.46 V that cuts cell leakage.
 
 ## 2. Pins
 
@@ -43,60 +43,125 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the project's benches through `signoff`, on the schematic (no block is drawn yet), with the array's bitline and wordline wire loads estimated per cell. The macro reads at trim code 1 and every slower code, because the trim and the model that chooses the code are not built yet.
+The figures below come from the project's benches in one whole `signoff run` of each configuration, the CI run on a clean clone of commit 09ff9ad. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The macro reads at trim code 1 and every slower code, because the trim and the model that chooses the code are not built yet.
 
-| Row | Limit | Figure | Where | Bench |
-|-----|-------|--------|-------|-------|
-| Read SNM, worst corner, cell in a read row on the footer | at least 130 mV | 155.1 mV | ff_hot, 85 C, 1.08 V | snm |
-| Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 108.2 mV | ff_hot, 1.08 V | snm |
-| Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV (212.2 to 231.5 mV) | tt | snm_supply |
-| Write trip on the bitline, worst | at least 200 mV | 341.3 mV | ss_cold, -20 C, 1.08 V | write_trip |
-| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.998 nA (no margin) | ff_hot, 1.32 V, 85 C | leakage |
-| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 7.39 to 7.60 mV | all five corners | sa_offset |
-| Readback errors at typical | 0 | 0 | tt | macro |
-| Readback errors, codes 1 to 7 | 0 | 0 | all five corners | macro |
-| Cells changed by reads | 0 | 0 | all five corners | macro |
-| Bitline split at sense enable, least over all reads | at least 60 mV | 379 mV (503 mV at tt) | sf_cold | macro |
-| Clock to data out at code 1 | at most 4 ns | 3.00 ns (1.94 ns at tt) | ss_cold | macro |
-| Energy per read | at most 2.5 pJ | 2.40 pJ | tt, 1.2 V, 27 C | macro |
-| Timing control idle after a supply ramp | 0 | 0 | all five corners | powerup |
-| Hold SNM at the standby avss (project row) | at least 130 mV | 313.8 mV | sf_cold | standby |
-| Settled standby avss (project row) | at most 500 mV | 325.7 to 403.9 mV | all five corners | standby |
-| Model agreement, March C- on the model, self-test, controller flow | as specified | not built | | pending |
+| Row | Limit | Figure | Where | Bench | Netlist |
+|-----|-------|--------|-------|-------|---------|
+| Read SNM, worst corner, cell in a read row on the footer | at least 130 mV | 155.2 mV | ff_hot, 85 C, 1.08 V | snm | extracted cell |
+| Read SNM of the tile's inner live cell, worst corner | at least 130 mV | 154.9 mV | ff_hot, 85 C, 1.08 V | tile_snm | extracted tile |
+| Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 115.5 mV | ff_hot, 1.08 V | snm | extracted cell |
+| Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | tt | snm_supply | extracted cell |
+| Write trip on the bitline, worst | at least 200 mV | 341.3 mV | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
+| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.950 nA | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.283 nA | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 7.39 to 7.62 mV | all five corners | sa_offset | schematic |
+| Readback errors, typical and codes 1 to 7 | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
+| Cells changed by reads | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
+| Bitline split at sense enable, least over all reads | at least 60 mV | 420.5 mV (584.6 mV at tt) | sf_cold | macro | extracted cell, tile loads, schematic periphery |
+| Clock to data out at code 1 | at most 4 ns | 2.255 ns (1.490 ns at tt) | ss_cold | macro | extracted cell, tile loads, schematic periphery |
+| Energy per read | at most 2.5 pJ | 2.488 pJ | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
+| Timing control idle after a supply ramp | 0 | 0 | all five corners | powerup | extracted cell, schematic periphery |
+| Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | sf_cold | standby | extracted cell, schematic footer |
+| Settled standby avss (project row) | at most 500 mV | 344.8 to 461.8 mV | all five corners | standby | extracted cell, schematic footer |
+| Tile DRC, LVS and kit-rule measurements | as specified | met | drawn tile | drc, lvs, kit_rules | drawn tile |
+| Model agreement, March C- on the model, self-test, controller flow | as specified | not built | | pending | |
 
-The read SNM rows come from `signoff sim signoff/sram.toml snm` after its sweep was changed to a slow ramp (see the design note "Read SNM bench: the row went metastable at one corner"), and the spread from `snm_supply` at tt; every other figure comes from one whole `signoff run signoff/sram.toml`. The leakage row is met with no margin: the periphery at ff_hot uses nearly all of the 1 nA per bit (see the design note "Macro idle leakage: first cut over the limit"). The split is far above its limit at code 1 at every corner, so the replica's base load leaves access time unused; the trim is still to be sized against the model. None of the runs at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply) has been made.
+The energy row is met with 12 fJ of margin, and the leakage row with 0.05 nA per bit. The low bitline falls a further 163 to 203 mV after sense enable (181 mV at tt, `bitline_overshoot_mv` of the macro bench), and the split is far above its limit at code 1 at every corner, so the replica fires later than the amplifiers need. The extracted tile's SNM agrees with the read-row bench within 0.3 mV. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`: every row holds there except read energy at ss, 1.32 V, -20 C (2.957 pJ), where the specification sets no limit, since its energy row is at tt alone.
 
-Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason.
+Every row that is not met, every design target of the retime that was missed, and every part of the specification not built yet stands in `signoff/pending` with its reason.
 
-## 4. Cell sizing
+## 4. Read path
+
+The read control was retimed after the first landing. The wordline enable (wlenb) is a NAND of precharge release, the footer gate and the replica stop, so a wordline still never rises against a precharge device or onto a raised avss. It drives a wordline rail that feeds every row driver, and the path from the clock edge to that rail is sized for speed. The replica detector ends the wordline through one NAND with the read state. Precharge, the sense amplifiers' own included, returns only after the active state clears and sense enable has fallen. The design note "Retimed read control" gives the failures met on the way.
+
+The table below gives the events of a read of row 9 at code 1, in ns after the clock edge at the macro pin, before and after the retime (`make groups`, which reads the macro bench's waveforms). The figures before come from the earlier control on the schematic cell with estimated wire loads (commit f92539c), those after from the retimed control on the extracted bitcell with the extracted tile's wire loads.
+
+| Event                          | Before, ss_cold | Before, tt | After, ss_cold | After, tt |
+|--------------------------------|-----------------|------------|----------------|-----------|
+| Active state set               | 0.47            | 0.29       | 0.59           | 0.39      |
+| Footer gate up                 | 0.79            | 0.52       | 0.66           | 0.45      |
+| Precharge released             | 1.04            | 0.70       | 0.67           | 0.46      |
+| Wordline enable                | 1.62            | 1.07       | 0.88           | 0.60      |
+| Wordline at half supply        | 1.93            | 1.26       | 1.19           | 0.80      |
+| Replica detector               | 2.21            | 1.43       | 1.31           | 0.92      |
+| Sense enable                   | 2.42            | 1.58       | 1.64           | 1.09      |
+| Wordline falls                 | 3.04            | 1.94       | 1.83           | 1.20      |
+| Sense enable falls             | 3.84            | 2.52       | 3.47           | 2.35      |
+| Precharge returns              | 3.56            | 2.35       | 3.93           | 2.64      |
+| q at half supply, last bit     | 2.93            | 1.91       | 2.25           | 1.48      |
+
+Before the retime, precharge returned while sense enable was still high. The access budget of the architecture is 2.10 ns at ss_cold, of which register, decode and wordline take 0.90 ns. The retimed path puts the wordline at half supply at 1.19 ns, so the register and control stages still take about 0.3 ns more than budgeted, and the replica, detector and sense stages together take less.
+
+Idle leakage at ff_hot and energy per read for each block group are given below, each group on its own supply (`make groups`, same runs as above). The energy is that of a read at code 1 in the macro bench's pattern, and the budget is the architecture's at tt.
+
+| Group                              | Leakage before (nA) | Leakage after (nA) | Energy before, tt (pJ) | Energy after, tt (pJ) | Energy after, ss_cold (pJ) | Budget (pJ) |
+|------------------------------------|---------------------|--------------------|------------------------|-----------------------|----------------------------|-------------|
+| Input flops and clock wiring       | 40.63               | 40.54              | 0.313                  | 0.329                 | 0.254                      | 0.50        |
+| Predecode, WL drivers, wordline    | 21.02               | 28.73              | 0.125                  | 0.172                 | 0.131                      | 0.20        |
+| Precharge and bitline restore      | 17.25               | 17.88              | 0.588                  | 0.465                 | 0.367                      | 0.35        |
+| Replica and trim loads             | 9.11                | 7.02               | 0.086                  | 0.081                 | 0.063                      | 0.10        |
+| Sense amplifiers and sense enable  | 32.46               | 29.94              | 0.719                  | 0.675                 | 0.513                      | 0.20        |
+| Output latches and q               | 24.53               | 18.17              | 0.166                  | 0.165                 | 0.129                      | 0.15        |
+| Timing control and footer          | 30.40               | 29.21              | 0.282                  | 0.435                 | 0.332                      | 0.15        |
+| Array                              | 80.45               | 71.82              | 0.118                  | 0.165                 | 0.140                      | (in restore) |
+| Total                              | 255.85              | 243.29             | 2.396                  | 2.488                 | 1.929                      | 1.65        |
+
+The leakage budget is 0.45 nA per bit for the array and 0.45 nA per bit for the periphery, with 0.14 nA per bit for the clock-to-wordline path. The array now takes 0.28 nA per bit and the periphery 0.67 nA per bit. The sense amplifiers exceed their energy budget most, by 0.48 pJ, and the retimed control adds 0.15 pJ of its own. The targets after the retime (at most 0.92 nA per bit, 2.2 pJ, a wordline that falls within 0.15 ns of the detector, a low bitline that falls less than 150 mV after sense enable) were missed after seven recorded attempts; the design note "Retimed read control: targets missed" gives the attempts and the reasons, and signoff/pending lists them.
+
+## 5. Bitcell tile
+
+The core is drawn as the tile `sram_tile`: 4 x 4 live cells in a ring of dummy cells, 36 placements of one bitcell mirrored about every shared edge, with substrate and NWell ties and 0.5 um vdd and vss straps on Metal1 and Metal2 in a ring outside. `scripts/draw_tile.py` draws it with gdstk under the kit's ordinary rules, and `make build` writes it to `build/gds/`. Each row shares one poly wordline across all six cells, so the side dummies sit on the live wordlines with their bitlines on vdd, and the tile schematic `cells/sram_tile.spice` says the same.
+
+![sram_tile](doc/sram_tile.png)
+
+The tile's figures come from `signoff run signoff/tile.toml` in the CI run, on the extracted tile.
+
+| Item                                        | Figure                              |
+|---------------------------------------------|-------------------------------------|
+| Bitcell pitch                               | 3.88 x 1.89 um (7.33 um2)           |
+| Tile                                        | 27.78 x 15.84 um (440.04 um2)       |
+| DRC (kit deck)                              | no violation                        |
+| LVS                                         | 216 devices and 17 ports match      |
+| Wiring capacitance of the tile              | 109.4 fF                            |
+| Read SNM of the inner live cell, worst      | 154.9 mV (ff_hot, 85 C, 1.08 V)                            |
+| LU.b, largest N+ distance to a tie          | 7.52 um (at most 20)                |
+| Space beside a wide Metal1 or Metal2 line   | 0.300 um (at least 0.22 and 0.24)   |
+
+The extracted tile loads the schematic column. `scripts/tile_loads.py` takes each line's wiring capacitance from `signoff extract` and divides it by the six cells that it spans, and `scripts/make_array.py` adds to every cell of the array and the replica column the part that the lone extracted bitcell does not already hold (`tables/tile_loads.csv`, generated). The bitcell matches its schematic on its own, so every bench of the macro configuration simulates the extracted cell. Its frame already holds nearly all of its lines' wire, and what the array adds is the wordline between cells (0.04 fF per cell), the storage nodes' coupling to neighbours (0.01 fF) and the coupling between neighbouring columns' bitlines (0.009 fF per cell, as capacitors between the lines). The drawn bitlines are shielded by vdd and avss lines on Metal2, so that coupling is far below the 0.15 fF per cell that the architecture allowed for.
+
+## 6. Cell sizing
 
 The cell has r = 2.1 (driver 0.42/0.13 um against access 0.20/0.13 um) and a long pull-up (0.15/0.40 um), which gives q of 0.11 to 0.15 in a square-law fit at half supply. `python3 -m atalis_sram.sizing` tabulates eq. (2) and a square-law write trip for r from 1.5 to 3 and q from 0.1 to 0.4 at each corner, with VT fitted from the generated gm/ID table. At r = 2, q = 0.1 eq. (2) gives 152 mV at ff_hot and 1.08 V, the worst corner, and the write trip is 310 mV there. A larger q flattens eq. (2) over supply (its flat point at ff_hot is near q = 0.3) but lowers the write trip by about 40 mV per 0.1. The simulated SNM already varies by less than 20 mV over supply at tt with q near 0.1, so the long pull-up was kept for write margin and leakage. Eq. (2) has no value at 1.08 V at the cold corners, where the radicand of k is negative, and the table says so.
 
-## 5. Use
+## 7. Use
 
 Two commands each set up what they need on a fresh machine (a Python virtual environment under `build/`, with the packages of `requirements.txt`):
 
 | Command     | What it does                                                             |
 |-------------|--------------------------------------------------------------------------|
-| `make macro` | Regenerates the array netlist and tables, then simulates the whole macro at tt and prints its figures |
-| `make test`  | Regenerates them, runs the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make build` | Draws the tile, extracts it and the bitcell, and regenerates the wire-load table, the array netlist and the sizing tables |
+| `make macro` | Builds, then simulates the whole macro at tt and prints its figures |
+| `make test`  | Builds, runs the pytest cases, then `signoff run` on `signoff/sram.toml` and `signoff/tile.toml` |
+| `make groups` | Builds, then measures idle leakage, energy per read and the read's events for each block group (outside CI) |
+| `make crossings` | Builds, then runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` (outside CI) |
 
-`signoff` is a required tool. It is installed on the project's machines, not by this repository, and it judges every bench against the locked limits in `signoff/sram.limits.toml`. Only a last line of `SIGNOFF PASS` means the macro is signed off; `SIGNOFF OPEN` means every failing item is on the pending list. ngspice and the IHP SG13G2 PDK under `PDK_ROOT` are required as well.
+`signoff` is a required tool. It is installed on the project's machines, not by this repository, and it judges every bench against the locked limits in `signoff/sram.limits.toml` and `signoff/tile.limits.toml`. Only a last line of `SIGNOFF PASS` means the macro is signed off; `SIGNOFF OPEN` means every failing item is on the pending list. ngspice and the IHP SG13G2 PDK under `PDK_ROOT` are required as well.
 
-## 6. Files
+## 8. Files
 
 The repository is laid out as below.
 
 | Path                | Contents                                                         |
 |---------------------|------------------------------------------------------------------|
-| `cells/`            | One hand-written subcircuit per block; `sram_array.spice` is generated by `scripts/make_array.py` |
+| `cells/`            | One hand-written subcircuit per block and the tile schematic; `sram_array.spice` and the replica column's wire capacitors are generated by `scripts/make_array.py` |
 | `benches/`          | ngspice decks of the deck benches                                |
-| `atalis_sram/`      | SNM measurement, cell sizing, and the command benches (macro, leakage, powerup, standby post) |
-| `tables/`           | Sizing decks and the generated gm/ID, off-current and delay tables (`scripts/make_tables.py`) |
-| `signoff/`          | Sign-off configuration, locked limits and the pending list       |
-| `tests/`            | pytest cases; `tests/cases/` holds inputs written for them       |
-| `doc/`              | Design review table and notes on design failures                 |
+| `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, and the command benches (macro, leakage, powerup, standby post) |
+| `scripts/`          | Tile drawing and plot, wire-load table, array generator, sizing tables, per-group measurement, crossing runs |
+| `tables/`           | Sizing decks, the generated gm/ID, off-current and delay tables (`scripts/make_tables.py`) and the tile's wire loads (`scripts/tile_loads.py`) |
+| `signoff/`          | Sign-off configurations, locked limits and the pending list      |
+| `tests/`            | pytest cases; `tests/cases/` holds inputs written for them and `tests/faults/` the planted faults |
+| `doc/`              | Design review table, crossing runs, tile plot and notes on design failures |
 
-## 7. Run time
+## 9. Run time
 
-The CI run on a clean clone (`.ci/run` with an empty HOME: set-up, generated files, 51 pytest cases, then `signoff run signoff/sram.toml` at the five corners with mismatch samples) took 9 min 11 s of wall time and 53 min of CPU time (3150 s user, 29 s system) on eight cores; the sign-off's spec stage took 514 s of it. In the whole sign-off run before the last change to the SNM benches, which left the macro unchanged, the macro transient (one ngspice thread per corner) took 218 s (ss_cold) to 245 s (ff_hot) of wall time, 232 s at tt, with 313 to 358 time steps per clock cycle (336 at tt).
+The CI run on a clean clone of commit 09ff9ad (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 72 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its planted fault, and on `signoff/tile.toml`) took 12 min 26 s of wall time and 72 min of CPU time (4319 s user, 38 s system) on eight cores. The sram configuration's spec stage took 667 s of it, its faults stage 12 s, and the whole tile configuration under 30 s. The macro transient (one ngspice thread per corner, eight runs sharing the cores) took 258 s (ss_cold) to 306 s (fs_hot) of wall time, 294 s at tt, with 318 to 355 time steps per clock cycle (337 at tt).
