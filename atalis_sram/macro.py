@@ -217,8 +217,18 @@ def fall_after(time, values, at: float, stop: float) -> float:
     import numpy
 
     window = (time >= at) & (time <= stop)
+    if not window.any():
+        raise MeasurementError(f"no simulated point between {at:.4g} and {stop:.4g} s")
     level = numpy.interp(at, time, values)
-    return float(level - min(level, values[window].min())) if window.any() else 0.0
+    return float(level - min(level, values[window].min()))
+
+
+def cycle_energy(time, current, start: float, vdd: float) -> float:
+    """Energy drawn through current over one clock period from start, in J."""
+    import numpy
+
+    window = (time >= start) & (time <= start + PERIOD_NS * 1e-9)
+    return -numpy.trapezoid(current[window], time[window]) * vdd
 
 
 def evaluate(accesses, time, vectors, vdd, final_cells):
@@ -272,9 +282,7 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
             if worst_arrival == 0.0:
                 raise MeasurementError(f"access {index}: no q bit arrived, so its access time is missing")
             access_fixed.append(worst_arrival)
-            window = (time >= start) & (time <= stop)
-            charge = -numpy.trapezoid(current[window], time[window])
-            energy_fixed.append(charge * vdd)
+            energy_fixed.append(cycle_energy(time, current, start, vdd))
 
     expected = expected_array(accesses)
     disturbed = sum(

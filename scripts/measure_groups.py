@@ -254,17 +254,11 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
 
 def read_energy(accesses, vdd, time, waves, events):
     """pJ per group, averaged over the reads at the fixed code."""
-    import numpy
-
     edges = crossings(time, waves["clk"], vdd / 2)
     reads = [i for i, a in enumerate(accesses) if not a.write and a.code == macro.FIXED_CODE]
     energy = {}
     for name in currents():
-        total = 0.0
-        for index in reads:
-            start = edges[index]
-            window = (time >= start) & (time <= start + macro.PERIOD_NS * 1e-9)
-            total += -numpy.trapezoid(waves[name][window], time[window]) * vdd
+        total = sum(macro.cycle_energy(time, waves[name], edges[index], vdd) for index in reads)
         energy[name] = 1e12 * total / len(reads)
     return energy
 

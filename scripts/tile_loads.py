@@ -45,19 +45,21 @@ def read_capacitors(path):
     return pairs
 
 
+def line_total(pairs, node):
+    """All capacitance that touches node."""
+    return sum(value for key, value in pairs.items() if node in key)
+
+
 def lone_cell_loads(pairs):
     """The wire that the lone extracted cell already carries, per load."""
-    def total(node):
-        return sum(value for key, value in pairs.items() if node in key)
-
     pair = pairs.get(("bl", "blb"), 0.0)
     return {
-        "bl_ground":  total("bl") - pair,
-        "blb_ground": total("blb") - pair,
+        "bl_ground":  line_total(pairs, "bl") - pair,
+        "blb_ground": line_total(pairs, "blb") - pair,
         "bl_blb":     pair,
-        "wl_ground":  total("wl"),
-        "q_ground":   total("q"),
-        "qb_ground":  total("qb"),
+        "wl_ground":  line_total(pairs, "wl"),
+        "q_ground":   line_total(pairs, "q"),
+        "qb_ground":  line_total(pairs, "qb"),
     }
 
 
@@ -75,11 +77,8 @@ def main() -> int:
     def between(a, b):
         return pairs.get(tuple(sorted((a, b))), 0.0)
 
-    def total(node):
-        return sum(value for key, value in pairs.items() if node in key)
-
     for node in (BITLINE, BITLINE_BAR, BITLINE_NEXT, BITLINE_BAR_NEXT, WORDLINE, "q", "qb"):
-        if total(node) <= 0:
+        if line_total(pairs, node) <= 0:
             print(f"no capacitance on {node} in the extracted tile", file=sys.stderr)
             return 1
 
@@ -91,14 +90,14 @@ def main() -> int:
     bl_next = between(BITLINE, BITLINE_NEXT)
     blb_next = between(BITLINE_BAR, BITLINE_BAR_NEXT)
     loads = [
-        ("bl_ground",     "bl",  "vss", (total(BITLINE) - pair - bl_next) / CELLS_PER_LINE),
-        ("blb_ground",    "blb", "vss", (total(BITLINE_BAR) - pair - blb_next) / CELLS_PER_LINE),
+        ("bl_ground",     "bl",  "vss", (line_total(pairs, BITLINE) - pair - bl_next) / CELLS_PER_LINE),
+        ("blb_ground",    "blb", "vss", (line_total(pairs, BITLINE_BAR) - pair - blb_next) / CELLS_PER_LINE),
         ("bl_blb",        "bl",  "blb", pair / CELLS_PER_LINE),
         ("bl_neighbour",  "bl",  "bl",  bl_next / CELLS_PER_LINE),
         ("blb_neighbour", "blb", "blb", blb_next / CELLS_PER_LINE),
-        ("wl_ground",     "wl",  "vss", total(WORDLINE) / CELLS_PER_LINE),
-        ("q_ground",      "q",   "vss", total("q")),
-        ("qb_ground",     "qb",  "vss", total("qb")),
+        ("wl_ground",     "wl",  "vss", line_total(pairs, WORDLINE) / CELLS_PER_LINE),
+        ("q_ground",      "q",   "vss", line_total(pairs, "q")),
+        ("qb_ground",     "qb",  "vss", line_total(pairs, "qb")),
     ]
 
     # ------------------------------------------------------------------------
