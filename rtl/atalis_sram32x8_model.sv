@@ -1,0 +1,155 @@
+// ----------------------------------------------------------------------------
+// atalis_sram32x8_model.sv  real-number model of the SRAM macro
+// ----------------------------------------------------------------------------
+// The timing of each trim code comes from the block characterization at one
+// corner and supply. A read fails when its bitline split at sense enable is
+// under 90 mV, six offset sigmas at the specification's 15 mV bound, or when
+// its data would arrive after the next clock edge. All eight bits share one
+// sense enable, so a failing read returns X on every bit and counts once in
+// failed_reads.
+
+module atalis_sram32x8 (
+  input  logic       clk,
+  input  logic       ce,
+  input  logic       we,
+  input  logic [4:0] addr,
+  input  logic [7:0] din,
+  input  logic [2:0] trim,
+  output logic [7:0] q
+);
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  localparam int  WORDS        = 32;
+  localparam int  CODES        = 8;
+  localparam real SPLIT_MIN_MV = 90.0;
+
+  // ==========================================================================
+  // Parameters of the corner and supply
+  // ==========================================================================
+
+  real access_ns [CODES];
+  real split_mv  [CODES];
+  real snm_mv    [CODES];
+
+  string corner;
+  int    vdd_mv;
+
+  initial begin
+    string path, line, row_corner;
+    int    file, row_vdd, row_code, fields, line_number;
+    real   row_access, row_split, row_snm;
+    bit    found [CODES];
+
+    if (!$value$plusargs("sram_params=%s", path))
+      $fatal(1, "atalis_sram32x8: no +sram_params=FILE");
+    if (!$value$plusargs("sram_corner=%s", corner))
+      $fatal(1, "atalis_sram32x8: no +sram_corner=NAME");
+    if (!$value$plusargs("sram_vdd_mv=%d", vdd_mv))
+      $fatal(1, "atalis_sram32x8: no +sram_vdd_mv=N");
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "atalis_sram32x8: cannot open %s", path);
+
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      if (is_blank(line))
+        continue;
+      fields = $sscanf(line, "%s %d %d %f %f %f", row_corner, row_vdd, row_code,
+                       row_access, row_split, row_snm);
+      if (fields != 6)
+        $fatal(1, "atalis_sram32x8: %s line %0d is garbled", path, line_number);
+      if (row_corner != corner || row_vdd != vdd_mv)
+        continue;
+      if (row_code < 0 || row_code >= CODES)
+        $fatal(1, "atalis_sram32x8: %s line %0d has code %0d", path, line_number, row_code);
+      if (found[row_code])
+        $fatal(1, "atalis_sram32x8: %s gives code %0d twice", path, row_code);
+      if (!(row_access > 0.0) || !(row_split > -1.0e6) || !(row_snm > -1.0e6))
+        $fatal(1, "atalis_sram32x8: %s line %0d has an invalid value", path, line_number);
+      access_ns[row_code] = row_access;
+      split_mv[row_code]  = row_split;
+      snm_mv[row_code]    = row_snm;
+      found[row_code]     = 1'b1;
+    end
+    $fclose(file);
+
+    for (int code = 0; code < CODES; code++)
+      if (!found[code])
+        $fatal(1, "atalis_sram32x8: %s has no code %0d for %s at %0d mV", path, code, corner, vdd_mv);
+  end
+
+  function automatic bit is_blank(string line);
+    for (int i = 0; i < line.len(); i++) begin
+      if (line[i] == "#")
+        return 1'b1;
+      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r")
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // ==========================================================================
+  // Array
+  // ==========================================================================
+
+  logic [7:0] mem [WORDS];
+  int         failed_reads = 0;
+
+  // An unknown address may have selected any row, so every word is lost.
+  task automatic store(input logic [4:0] address, input logic [7:0] value);
+    if ($isunknown(address))
+      for (int word = 0; word < WORDS; word++)
+        mem[word] = 'x;
+    else
+      mem[address] = value;
+  endtask
+
+  // ==========================================================================
+  // Access
+  // ==========================================================================
+
+  real last_edge_ns = -1.0;
+  real period_ns    = 0.0;
+
+  initial q = 'x;
+
+  always @(posedge clk) begin : access
+    real now_ns;
+    int  code;
+    bit  valid;
+
+    now_ns = $realtime;
+    if (last_edge_ns >= 0.0)
+      period_ns = now_ns - last_edge_ns;
+    last_edge_ns = now_ns;
+
+    if (ce === 1'b1 && we === 1'b1) begin
+      store(addr, din);
+    end else if (ce === 1'b1 && we === 1'b0) begin
+      valid = !$isunknown(addr) && !$isunknown(trim);
+      if (valid) begin
+        code  = trim;
+        valid = split_mv[code] >= SPLIT_MIN_MV
+                && (period_ns == 0.0 || access_ns[code] < period_ns);
+      end
+      if (valid) begin
+        q <= #(access_ns[code]) mem[addr];
+        if (snm_mv[code] <= 0.0)
+          store(addr, 'x);
+      end else begin
+        q <= 'x;
+        failed_reads++;
+      end
+    end else if (ce !== 1'b0) begin
+      // enable unknown: a write may have happened, and q is lost
+      if (we !== 1'b0)
+        store(addr, 'x);
+      q <= 'x;
+      failed_reads++;
+    end
+  end
+
+endmodule
