@@ -296,7 +296,8 @@ def idle_run(folder: pathlib.Path, corner: dict, options: str, schematic=False):
     head.write_text(header(corner, options))
     cells = netlist(folder, schematic)
     vdd = float(corner["vdd"])
-    text = grouped_deck(leakage.deck(vdd, str(head), str(cells)), folder, vdd)
+    # q = 1, the output latches' state that leaks more at ff_hot (leakage bench)
+    text = grouped_deck(leakage.deck(vdd, str(head), str(cells), q_high=True), folder, vdd)
     control = [
         ".control",
         "set num_threads=1",
