@@ -1,0 +1,785 @@
+# ----------------------------------------------------------------------------
+# characterize.py  block characterization for the real-number model
+# ----------------------------------------------------------------------------
+"""Access time, bitline split and read SNM of atalis_sram32x8 per trim code.
+
+Short decks of the macro's own blocks, each loaded as the top level loads
+it, give the clock-to-wordline path, the replica delay at every code and one
+column read. A read is composed from them at the half-supply crossings of
+the wordline, the replica wordline, the detector and sense enable.
+"""
+
+import dataclasses
+import pathlib
+import re
+
+from atalis_sram import snm
+from atalis_sram.bench import ROOT, MeasurementError, read_results, run_ngspice
+
+CELLS = ROOT / "cells"
+TOP = CELLS / "atalis_sram32x8.spice"
+CONTROL = CELLS / "timing_control.spice"
+REPLICA = CELLS / "replica_column.spice"
+ARRAY = CELLS / "sram_array.spice"
+BITCELL = CELLS / "sram_cell.spice"
+DRIVER = CELLS / "wl_driver.spice"
+FOOTER = CELLS / "array_footer.spice"
+
+CODES = tuple(range(8))
+ROWS = 16
+COLUMNS = 16
+BITS = 8
+REGISTERS = 15
+REPLICA_READ_CELLS = 8
+
+# the read whose stages the project's read path table lists: row 9, column 0
+ROW = 9
+COLUMN = 0
+
+PERIOD_NS = 10.0
+EDGE_PS = 60.0
+SOURCE_OHMS = "1k"
+STATES = ("first", "repeat")
+
+
+# ============================================================================
+# Results
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Characterization:
+    vdd: float
+    access_ns: tuple
+    split_mv: tuple
+    snm_mv: float
+    events: dict
+    cpu_s: float
+    unresolved: tuple = ()
+
+
+# ============================================================================
+# Netlist reading
+# ============================================================================
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?", text.lower())
+    if not match:
+        raise MeasurementError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def subckt_elements(path: pathlib.Path, name: str) -> dict:
+    """Element name (upper case) to its tokens, within subcircuit name."""
+    lines = []
+    for raw in pathlib.Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    elements, inside = {}, False
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return elements
+        elif inside and not keyword.startswith("."):
+            elements[tokens[0].upper()] = tokens
+    raise MeasurementError(f"{pathlib.Path(path).name}: subcircuit {name} not found or not closed")
+
+
+def element(path: pathlib.Path, subckt: str, name: str) -> list:
+    elements = subckt_elements(path, subckt)
+    if name.upper() not in elements:
+        raise MeasurementError(f"{pathlib.Path(path).name}: {name} not found in {subckt}")
+    return elements[name.upper()]
+
+
+def parameter(tokens: list, key: str) -> str:
+    for token in tokens:
+        if token.lower().startswith(key + "="):
+            return token.split("=", 1)[1]
+    raise MeasurementError(f"{tokens[0]} has no {key}")
+
+
+def device_copy(path: pathlib.Path, subckt: str, name: str, new_name: str, nodes: str) -> str:
+    """A transistor of a block, renamed and reconnected, with its own sizes."""
+    tokens = element(path, subckt, name)
+    return " ".join([new_name, nodes] + tokens[5:])
+
+
+def width(path: pathlib.Path, subckt: str, name: str) -> float:
+    return spice_number(parameter(element(path, subckt, name), "w")) * 1e6
+
+
+def capacitor(path: pathlib.Path, subckt: str, name: str, node: str, scale: float = 1.0) -> str:
+    """A wire capacitor of a block or the top level, moved onto node."""
+    value = spice_number(element(path, subckt, name)[3]) * scale
+    return f"{name} {node} 0 {value * 1e15:.4f}f"
+
+
+def cell_wire(netlist: str, node: str) -> float:
+    """Capacitance on node inside the simulated bitcell (its extracted wire)."""
+    total = 0.0
+    for name, tokens in subckt_elements(pathlib.Path(netlist), "sram_cell").items():
+        if name.startswith("C") and node in tokens[1:3]:
+            total += spice_number(tokens[3])
+    return total
+
+
+def array_column_wire(column: int, bl: str, blb: str) -> list:
+    """The tile's bitline capacitors of one column, other lines taken to vss."""
+    rename = {f"bl{column}": bl, f"blb{column}": blb}
+    lines = []
+    for name, tokens in subckt_elements(ARRAY, "sram_array").items():
+        if name.startswith("C") and (tokens[1] in rename or tokens[2] in rename):
+            nodes = [rename.get(tokens[1], "0"), rename.get(tokens[2], "0")]
+            lines.append(f"{name} {nodes[0]} {nodes[1]} {tokens[3]}")
+    return lines
+
+
+# ============================================================================
+# Deck pieces
+# ============================================================================
+
+def includes(header: str, netlist: str, *upper: str):
+    return [f".include {header}", f".include {netlist}"] + [f".include {CELLS / name}" for name in upper]
+
+
+def pwl(name: str, node: str, points, vdd: float):
+    """A source through a series resistor; points are (ns, fraction of vdd)."""
+    text = " ".join(f"{t:.4f}n {v * vdd:.4f}" for t, v in points)
+    return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def static(name: str, node: str, high: bool, vdd: float):
+    return [f"V{name} {node}_src 0 {vdd if high else 0.0:.4f}", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def load(name: str, node: str, at: str, parts) -> list:
+    """Gates of devices outside the deck, summed by model and length.
+
+    parts holds (file, subcircuit, device, count). Each sum becomes one
+    device with its source and drain at node at.
+    """
+    widths = {}
+    for path, subckt, device, count in parts:
+        tokens = element(path, subckt, device)
+        key = (tokens[5], parameter(tokens, "l"))
+        widths[key] = widths.get(key, 0.0) + count * width(path, subckt, device)
+    lines = []
+    for index, ((model, length), total) in enumerate(sorted(widths.items())):
+        bulk = "vdd" if "pmos" in model else "0"
+        lines.append(f"XL{name}{index} {at} {node} {at} {bulk} {model} w={total:.3f}u l={length}")
+    return lines
+
+
+def row_load(name: str, node: str, cells: int, netlist: str):
+    """Access gates and extracted wire of cells on a wordline. Half the access
+    devices face a stored 0 and conduct, the other half stay off."""
+    lines = load(f"{name}ON", node, "0", [(BITCELL, "sram_cell", "XPG1", cells)])
+    lines += load(f"{name}OFF", node, "vdd", [(BITCELL, "sram_cell", "XPG2", cells)])
+    wire = cells * cell_wire(netlist, "wl")
+    if wire > 0:
+        lines.append(f"C{name}W {node} 0 {wire * 1e15:.4f}f")
+    return lines
+
+
+def replica_row_load(netlist: str):
+    """What the replica column puts on rwl, for a deck without the column."""
+    lines = load("RWON", "rwl", "0", [(BITCELL, "sram_cell", "XPG1", REPLICA_READ_CELLS),
+                                      (REPLICA, "replica_column", "XRWG", 1)])
+    lines += load("RWOFF", "rwl", "vdd", [(BITCELL, "sram_cell", "XPG2", REPLICA_READ_CELLS)])
+    lines.append(capacitor(REPLICA, "replica_column", "CRWL", "rwl"))
+    wire = REPLICA_READ_CELLS * cell_wire(netlist, "wl")
+    if wire > 0:
+        lines.append(f"CRWW rwl 0 {wire * 1e15:.4f}f")
+    return lines
+
+
+def footer_share(reading_cells: int):
+    """The footer switch's share of a read row, for a deck with fewer cells.
+
+    Every read draws the current of a whole row and of the replica's eight
+    cells through the one footer, which lifts avss. A deck that reads
+    reading_cells of them gets that share of the switch's width and of the
+    grid capacitance, so that avss rises as in the macro. The rest of the
+    switch stays on fen as a gate load.
+    """
+    share = reading_cells / (COLUMNS + REPLICA_READ_CELLS)
+    tokens = element(FOOTER, "array_footer", "XSW")
+    switch_width = width(FOOTER, "array_footer", "XSW") * share
+    fingers = max(1, round(int(parameter(tokens, "ng")) * share))
+    others = [t for t in tokens[6:] if not t.lower().startswith(("w=", "ng="))]
+    switch = ["XSW avss fen 0 0", tokens[5], f"w={switch_width:.3f}u"] + others + [f"ng={fingers}"]
+    rest = (1 - share) * width(FOOTER, "array_footer", "XSW")
+    return [
+        " ".join(switch),
+        device_copy(FOOTER, "array_footer", "XCL", "XCL", "avss 0 0 vdd"),
+        capacitor(TOP, "atalis_sram32x8", "CAVSS", "avss", share),
+        f"XLFEN 0 fen 0 0 {tokens[5]} w={rest:.3f}u {' '.join(others)}",
+    ]
+
+
+def pulses(name: str, node: str, accesses, rising: bool, vdd: float, delay_ns: float = 0.0):
+    """A control line that changes at the start of each access and back after its end."""
+    idle, active = (0.0, 1.0) if rising else (1.0, 0.0)
+    points = [(0.0, idle)]
+    for start, end in accesses:
+        points += [(start, idle), (start + EDGE_PS / 1000, active)]
+        if end is not None:
+            points += [(end + delay_ns, active), (end + delay_ns + EDGE_PS / 1000, idle)]
+    return pwl(name, node, points, vdd)
+
+
+PRECHARGE_AFTER_NS = 0.3
+
+
+def rail(vdd: float, accesses, reading_cells: int):
+    """Footer gate, wordline enable, the wordline rail and the replica row
+    driver, as in the top level, for a deck with one real wl_driver.
+
+    actb falls at the start of each access and rises at its end; fen, wlenb,
+    the rail and the footer follow through copies of the control's own
+    drivers. Precharge is released with actb and returns after it.
+    """
+    lines = ["* footer gate and precharge release"]
+    lines += pulses("actb", "actb", accesses, False, vdd)
+    lines += pulses("pcb", "pcb", accesses, True, vdd, PRECHARGE_AFTER_NS)
+    lines.append(device_copy(CONTROL, "timing_control", "XPF1", "XPF1", "fen actb vdd vdd"))
+    lines.append(device_copy(CONTROL, "timing_control", "XNF1", "XNF1", "fen actb 0 0"))
+    lines.append(capacitor(CONTROL, "timing_control", "CFEN", "fen"))
+    lines += footer_share(reading_cells)
+
+    lines.append("* wordline enable, stop held high")
+    lines += static("stop", "stop", True, vdd)
+    for device, nodes in (("XPW1", "wlenb pcb vdd vdd"), ("XPW2", "wlenb fen vdd vdd"),
+                          ("XPW3", "wlenb stop vdd vdd"), ("XNW1", "wlenb stop xw1 0"),
+                          ("XNW2", "xw1 pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
+                          ("XPN", "wlen wlenb vdd vdd"), ("XNN", "wlen wlenb 0 0")):
+        lines.append(device_copy(CONTROL, "timing_control", device, device, nodes))
+    lines.append(capacitor(CONTROL, "timing_control", "CWLEN", "wlenb"))
+
+    lines.append("* rail, with the other fifteen drivers' pull-ups and kill devices")
+    lines.append(device_copy(CONTROL, "timing_control", "XPH", "XPH", "wlvdd wlenb vdd vdd"))
+    lines.append(capacitor(TOP, "atalis_sram32x8", "CWLV", "wlvdd"))
+    lines += idle_drivers(ROWS - 1)
+
+    lines.append("* replica row driver")
+    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWP", "XRWP", "rwl 0 wlvdd vdd"))
+    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWK", "XRWK", "rwl wlenb 0 0"))
+    return lines
+
+
+def idle_drivers(count: int):
+    """Unselected wl_drivers: the pull-up on the rail, off with its row low,
+    and the kill device's gate on wlenb."""
+    tokens = element(DRIVER, "wl_driver", "XPO")
+    pull_up = width(DRIVER, "wl_driver", "XPO") * count
+    others = [t for t in tokens[6:] if not t.lower().startswith("w=")]
+    lines = [" ".join(["XIDLE 0 vdd wlvdd vdd", tokens[5], f"w={pull_up:.3f}u"] + others)]
+    lines += load("KILL", "wlenb", "0", [(DRIVER, "wl_driver", "XNK", count)])
+    return lines
+
+
+def hold(high: str, low: str, vdd: float):
+    return [f".ic v({high})={vdd:.4f}", f".nodeset v({low})=0"]
+
+
+def half(vdd: float) -> str:
+    return f"{vdd / 2:.4f}"
+
+
+# ============================================================================
+# Control deck
+# ============================================================================
+# Three reads a period apart: row 9 from idle (row 8 selected), row 8, and
+# row 9 again, when the rail still sits near a PMOS threshold from the read
+# before. The first and the last are measured. Both select row 9 through the
+# register's qb, the later of its outputs, so the predecode is on the path.
+# The detector fires late in each read through a copy of the replica's
+# detector, well after both wordlines are up, so that detector to sense
+# enable is measured on its own.
+
+CONTROL_EDGE_NS = 0.5
+DETECTOR_AFTER_NS = 3.5
+DETECTOR_RAMP_PS = 150.0
+DETECTOR_HIGH_NS = 1.5
+CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 0.8
+
+
+def control_deck(vdd: float, header: str, netlist: str) -> str:
+    edges = [CONTROL_EDGE_NS + index * PERIOD_NS for index in range(3)]
+    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+
+    lines.append("* clock through two inverters, with the other registers' clock inputs")
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE_PS / 1000, 1.0),
+                   (edge + PERIOD_NS / 2, 1.0), (edge + PERIOD_NS / 2 + EDGE_PS / 1000, 0.0)]
+    text = " ".join(f"{t:.4f}n {v * vdd:.4f}" for t, v in points)
+    lines += [
+        f"Vclk clks 0 pwl({text})",
+        "XPC1 clkn clks vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "XNC1 clkn clks 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "XPC2 clk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "XNC2 clk clkn 0 0 sg13_lv_nmos w=2u l=0.13u",
+        capacitor(TOP, "atalis_sram32x8", "CCLK", "clk"),
+    ]
+    flop = CELLS / "input_flop.spice"
+    others = REGISTERS - 2
+    lines += load("CKP", "clk", "vdd", [(flop, "input_flop", "XPC1", others)])
+    lines += load("CKN", "clk", "0", [(flop, "input_flop", "XNC1", others), (flop, "input_flop", "XNC3", others)])
+
+    lines.append("* address register and predecode")
+    change = [edge + PERIOD_NS / 2 for edge in edges[:2]]
+    lines += pwl("a1", "addr1", [(0.0, 1.0), (change[0], 1.0), (change[0] + EDGE_PS / 1000, 0.0),
+                                 (change[1], 0.0), (change[1] + EDGE_PS / 1000, 1.0)], vdd)
+    lines.append("XFA1 addr1 clk a1q a1qb vdd 0 input_flop")
+    for name, node, high in (("a2", "a2q", False), ("a2b", "a2qb", True), ("a3", "a3q", False),
+                             ("a3b", "a3qb", True), ("a4", "a4q", True), ("a4b", "a4qb", False)):
+        lines += static(name, node, high, vdd)
+    lines.append("XPRE a1q a1qb a2q a2qb a3q a3qb a4q a4qb pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 predecoder")
+    for node, nmos, pmos, count in (("pa0", "XNN1", "XPN1", 3), ("pa1", "XNN1", "XPN1", 3),
+                                    ("pb2", "XNN2", "XPN2", 2)):
+        lines += load(f"{node.upper()}N", node, "0", [(DRIVER, "wl_driver", nmos, count)])
+        lines += load(f"{node.upper()}P", node, "vdd", [(DRIVER, "wl_driver", pmos, count)])
+
+    lines.append("* control, reads of column 0")
+    lines += static("ce", "ce", True, vdd)
+    lines += static("weq", "weq", False, vdd)
+    lines += static("a0", "a0q", False, vdd)
+    lines += static("a0b", "a0qb", True, vdd)
+    lines.append("XCTL clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd 0 timing_control")
+    lines.append("XFOOT avss fen vdd 0 array_footer")
+    lines.append(capacitor(TOP, "atalis_sram32x8", "CAVSS", "avss"))
+
+    lines.append("* loads of the control's outputs")
+    precharge = CELLS / "precharge.spice"
+    amplifier = CELLS / "sense_amp.spice"
+    column_io = CELLS / "column_io.spice"
+    lines += load("PCB", "pcb", "vdd",
+                  [(precharge, "precharge", device, COLUMNS) for device in ("XPB", "XPBB", "XPEQ")]
+                  + [(amplifier, "sense_amp", device, BITS) for device in ("XPP1", "XPP2", "XPEQ")]
+                  + [(REPLICA, "replica_column", "XPRE", 1)])
+    lines += load("SAEP", "sae", "vdd", [(amplifier, "sense_amp", device, BITS) for device in ("XPI1", "XPI2")])
+    lines += load("SAEN", "sae", "0", [(amplifier, "sense_amp", device, BITS) for device in ("XNF1", "XNF2")])
+    for node in ("rdb0", "rdb1"):
+        lines += load(node.upper(), node, "vdd", [(column_io, "column_io", device, BITS)
+                                                  for device in ("XPR0", "XPR0B")])
+    for node in ("wr0", "wr1"):
+        lines += load(node.upper(), node, "0", [(column_io, "column_io", device, BITS)
+                                                for device in ("XNW0", "XNW0B")])
+
+    lines.append("* rows 8 and 9, other drivers on the enable and rail")
+    for row, select in ((8, "pa0"), (9, "pa1")):
+        lines.append(f"XWL{row} {select} pb2 wlenb wl{row} wlvdd vdd 0 wl_driver")
+        lines += row_load(f"ROW{row}", f"wl{row}", COLUMNS, netlist)
+        lines.append(capacitor(ARRAY, "sram_array", f"CWL{row}", f"wl{row}"))
+    lines.append(capacitor(TOP, "atalis_sram32x8", "CWLV", "wlvdd"))
+    lines += idle_drivers(ROWS - 2)
+
+    lines.append("* replica row driver and the replica column's rwl")
+    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWP", "XRWP", "rwl 0 wlvdd vdd"))
+    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWK", "XRWK", "rwl wlenb 0 0"))
+    lines += replica_row_load(netlist)
+
+    lines.append("* detector copy, fed by a replica bitline that falls late in each read")
+    ramp = DETECTOR_RAMP_PS / 1000
+    points = [(0.0, 1.0)]
+    for edge in edges:
+        fall = edge + DETECTOR_AFTER_NS
+        points += [(fall, 1.0), (fall + ramp, 0.0), (fall + DETECTOR_HIGH_NS, 0.0),
+                   (fall + DETECTOR_HIGH_NS + ramp, 1.0)]
+    lines += pwl("rbl", "rbl", points, vdd)
+    lines.append(device_copy(REPLICA, "replica_column", "XPD1", "XPD1", "det rbl vdd vdd"))
+    lines.append(device_copy(REPLICA, "replica_column", "XND1", "XND1", "det rbl 0 0"))
+
+    lines.append("* idle start: registers and control hold 0")
+    for name in ("xfa1", "xctl"):
+        lines += hold(f"{name}.s", f"{name}.sb", vdd)
+
+    level = half(vdd)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk) v(wl9) v(rwl) v(det) v(sae)",
+        f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
+    ]
+    for state, index in zip(STATES, (1, 3)):
+        lines += [
+            f"meas tran clock_wordline_{state} trig v(clk) val={level} rise={index} "
+            f"targ v(wl9) val={level} rise={(index + 1) // 2}",
+            f"meas tran clock_replica_{state} trig v(clk) val={level} rise={index} "
+            f"targ v(rwl) val={level} rise={index}",
+            f"meas tran clock_detector_{state} trig v(clk) val={level} rise={index} "
+            f"targ v(det) val={level} rise={index}",
+            f"meas tran detector_sense_{state} trig v(det) val={level} rise={index} "
+            f"targ v(sae) val={level} rise={index}",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Replica deck
+# ============================================================================
+# The replica column at each code, its row driven from the rail beside row 9.
+# Each code reads twice a period apart, because a trim load behind an on
+# switch is left a threshold below vdd by the first read and gives up less
+# charge in the second. The trim pins are altered between runs.
+
+RAIL_AT_NS = 0.3
+READ_LENGTH_NS = 1.5
+REPLICA_STOP_AFTER_NS = 1.7
+
+
+def replica_deck(vdd: float, header: str, netlist: str) -> str:
+    accesses = [(RAIL_AT_NS + index * PERIOD_NS, RAIL_AT_NS + index * PERIOD_NS + READ_LENGTH_NS)
+                for index in range(len(STATES))]
+    lines = ["atalis_sram32x8 characterization, replica column"]
+    lines += includes(header, netlist, "replica_column.spice")
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+    lines += rail(vdd, accesses, REPLICA_READ_CELLS)
+
+    lines.append("* row 9")
+    lines += static("pa", "pa", True, vdd)
+    lines += static("pb", "pb", True, vdd)
+    lines.append("XWL9 pa pb wlenb wl wlvdd vdd 0 wl_driver")
+    lines += row_load("ROW", "wl", COLUMNS, netlist)
+    lines.append(capacitor(ARRAY, "sram_array", f"CWL{ROW}", "wl"))
+
+    lines.append("* replica column and the control's detector inputs")
+    for bit in range(3):
+        lines += static(f"trim{bit}", f"trim{bit}", False, vdd)
+    lines.append("XREP rwl pcb trim0 trim1 trim2 det vdd avss 0 replica_column")
+    lines += load("DETP", "det", "vdd", [(CONTROL, "timing_control", device, 1)
+                                         for device in ("XPX1", "XPE1", "XPL1")])
+    lines += load("DETN", "det", "0", [(CONTROL, "timing_control", device, 1)
+                                       for device in ("XNX1", "XNE1", "XNL1")])
+
+    level = half(vdd)
+    stop = accesses[-1][0] + REPLICA_STOP_AFTER_NS
+    lines += ["", ".control", "set num_threads=1", "save v(rwl) v(det)"]
+    for code in CODES:
+        for bit in range(3):
+            lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0.0:.4f}")
+        lines.append(f"tran 10p {stop:.4f}n")
+        for index, state in enumerate(STATES, start=1):
+            lines.append(f"meas tran replica_detector_{state}_{code} trig v(rwl) val={level} rise={index} "
+                         f"targ v(det) val={level} rise={index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Column deck
+# ============================================================================
+# Column 0 with its sixteen cells, row 9 selected, read through the column
+# mux into a sense amplifier and output latch. Sense enable comes from a copy
+# of the control's driver, whose input edge is placed so that sense enable
+# follows the wordline by the delay that the control and replica decks give
+# for the code. The output latch starts on the complement of the data, so q
+# toggles as in the macro bench.
+
+COLUMN_STOP_AFTER_NS = 1.2
+PLACEMENT_S = 2e-12
+
+# The model fails a read whose split at sense enable is under 90 mV
+# (section 6 of the atalis-sram architecture), so q need not resolve below that.
+SPLIT_FAIL_MV = 90.0
+
+
+def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: float) -> str:
+    lines = [f"atalis_sram32x8 characterization, column read of {data}"] + includes(header, netlist)
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+    lines += rail(vdd, [(RAIL_AT_NS, None)], 1)
+    lines += replica_row_load(netlist)
+
+    lines.append("* row 9 driver and the rest of its row")
+    lines += static("pa", "pa", True, vdd)
+    lines += static("pb", "pb", True, vdd)
+    lines.append("XWL9 pa pb wlenb wl wlvdd vdd 0 wl_driver")
+    lines += row_load("ROW", "wl", COLUMNS - 1, netlist)
+    lines.append(capacitor(ARRAY, "sram_array", f"CWL{ROW}", "wl"))
+
+    lines.append("* column 0 and its tile wire")
+    for row in range(ROWS):
+        wordline = "wl" if row == ROW else "0"
+        lines.append(f"XC{row} bl blb {wordline} q{row} qb{row} vdd avss 0 sram_cell")
+    lines += array_column_wire(COLUMN, "bl", "blb")
+    lines.append("XPC bl blb pcb vdd precharge")
+
+    lines.append("* column mux and write driver, column 1 of the pair precharged")
+    for name, high in (("rdb0", False), ("rdb1", True), ("wr0", False), ("wr1", False),
+                       ("weq", False), ("din", False), ("dinb", True)):
+        lines += static(name, name, high, vdd)
+    lines.append("XIO bl blb vdd vdd rdb0 rdb1 wr0 wr1 weq din dinb sa sab vdd 0 column_io")
+
+    lines.append("* sense enable driver and the other amplifiers on it")
+    lines += pwl("saeb", "saeb", [(0.0, 1.0), (sense_at_ns, 1.0), (sense_at_ns + EDGE_PS / 1000, 0.0)], vdd)
+    lines.append(device_copy(CONTROL, "timing_control", "XPE4", "XPE4", "sae saeb vdd vdd"))
+    lines.append(device_copy(CONTROL, "timing_control", "XNE4", "XNE4", "sae saeb 0 0"))
+    lines.append(capacitor(CONTROL, "timing_control", "CSAE", "sae"))
+    amplifier = CELLS / "sense_amp.spice"
+    lines += load("SAEP", "sae", "vdd", [(amplifier, "sense_amp", device, BITS - 1) for device in ("XPI1", "XPI2")])
+    lines += load("SAEN", "sae", "0", [(amplifier, "sense_amp", device, BITS - 1) for device in ("XNF1", "XNF2")])
+
+    lines.append("* sense amplifier, output latch and q pin load")
+    lines.append("XSA sa sab sae pcb dout doutb vdd 0 sense_amp")
+    lines.append("XOL dout doutb q vdd 0 output_latch")
+    lines.append("CQ q 0 10f")
+
+    lines.append("* start: alternating column, q holding the complement of the data")
+    for row in range(ROWS):
+        value = data if row == ROW else row % 2
+        lines += hold(f"q{row}", f"qb{row}", vdd) if value else hold(f"qb{row}", f"q{row}", vdd)
+    lines += hold("xol.stateb", "xol.state", vdd) if data else hold("xol.state", "xol.stateb", vdd)
+
+    level = half(vdd)
+    edge = "rise" if data else "fall"
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(wl) v(sae) v(bl) v(blb) v(q)",
+        f"tran 10p {sense_at_ns + COLUMN_STOP_AFTER_NS:.4f}n",
+        f"meas tran wordline_at when v(wl)={level} rise=1",
+        f"meas tran sense_at when v(sae)={level} rise=1",
+        f"meas tran wordline_sense trig v(wl) val={level} rise=1 targ v(sae) val={level} rise=1",
+        "let pair = v(bl) - v(blb)",
+        f"meas tran split find pair when v(sae)={level} rise=1",
+        f"meas tran sense_q trig v(sae) val={level} rise=1 targ v(q) val={level} {edge}=1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# SNM deck
+# ============================================================================
+# Two cells in a read on the footer, the first with q forced and the second
+# with qb forced, swept together. The bitlines are held at vdd through
+# 100 ohm as in the snm bench. The whole footer is kept: the forcing source
+# drives milliamperes through a cell's driver, which a share of the switch
+# would turn into a lift of avss that no row shows.
+
+SNM_STEP_MV = 2.0
+
+
+def snm_deck(vdd: float, header: str, netlist: str) -> str:
+    lines = ["atalis_sram32x8 characterization, read SNM"] + includes(header, netlist)
+    lines += [
+        "",
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Rwl vdd wl 200",
+        "Rfen vdd fen 200",
+        "XFOOT avss fen vdd 0 array_footer",
+        "",
+        "XC1 bl1 blb1 wl q1 qb1 vdd avss 0 sram_cell",
+        "XC2 bl2 blb2 wl q2 qb2 vdd avss 0 sram_cell",
+        "Rbl1 vdd bl1 100",
+        "Rblb1 vdd blb1 100",
+        "Rbl2 vdd bl2 100",
+        "Rblb2 vdd blb2 100",
+        "",
+        "Vforce force 0 0",
+        "Rq1 force q1 1m",
+        "Rqb2 force qb2 1m",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"dc Vforce 0 {vdd:.4f} {SNM_STEP_MV / 1000:.4f}",
+        "wrdata snm_q.dat v(qb1)",
+        "wrdata snm_qb.dat v(q2)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Composition
+# ============================================================================
+
+def sense_timing(control: dict, replica: dict):
+    """Clock to sense enable for each read state and code, and for each code
+    the shortest time from the wordline to sense enable over the states."""
+    clock_sense = {
+        state: [control[f"clock_replica_{state}"] + replica[f"replica_detector_{state}_{code}"]
+                + control[f"detector_sense_{state}"] for code in CODES]
+        for state in STATES
+    }
+    after_wordline = [
+        min(clock_sense[state][code] - control[f"clock_wordline_{state}"] for state in STATES)
+        for code in CODES
+    ]
+    return clock_sense, after_wordline
+
+
+def column_result(reads):
+    """Smaller split and slower sense enable to q of one code's reads.
+
+    reads holds (data, bl - blb at sense enable, sense enable to q) for a
+    read of 1 and a read of 0; the delay is None where q never reached its
+    value. A split of the wrong sign stays negative.
+    """
+    if sorted(data for data, _, _ in reads) != [0, 1]:
+        raise MeasurementError("a code needs one read of 1 and one of 0")
+    split = min(pair if data else -pair for data, pair, _ in reads)
+    delays = [delay for _, _, delay in reads]
+    if None in delays:
+        if 1000 * split >= SPLIT_FAIL_MV:
+            raise MeasurementError(f"q did not resolve with a split of {1000 * split:.1f} mV")
+        return split, None
+    return split, max(delays)
+
+
+def access_times(clock_sense: dict, sense_q):
+    """Clock to q per code, from the slower read state."""
+    return [max(clock_sense[state][code] for state in STATES) + sense_q[code] for code in CODES]
+
+
+# ============================================================================
+# Characterization
+# ============================================================================
+
+def check_log(folder: pathlib.Path, name: str):
+    """A start line on a node that is not there leaves a latch unset."""
+    text = (folder / f"{name}.log").read_text()
+    if "non-existent node" in text:
+        raise MeasurementError(f"{name}.sp: a start line names a node that does not exist")
+
+
+def simulate(folder: pathlib.Path, name: str, text: str, names) -> dict:
+    output = run_ngspice(folder, name, text)
+    check_log(folder, name)
+    return read_results(output, names)
+
+
+def read_snm(folder: pathlib.Path, vdd: float) -> float:
+    try:
+        result = snm.measure_files(folder / "snm_q.dat", folder / "snm_qb.dat", vdd)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"read SNM: {error}") from error
+    return 1000 * result.snm
+
+
+def read_column(folder: pathlib.Path, vdd: float, header: str, netlist: str, code: int,
+                target: float, at_ns: float):
+    """Both reads of one code, sense enable target seconds after the wordline."""
+    reads = []
+    for data in (1, 0):
+        name = f"column_{code}_{data}"
+        output = run_ngspice(folder, name, column_deck(vdd, header, netlist, data, at_ns))
+        check_log(folder, name)
+        values = read_results(output, ["wordline_sense", "split"])
+        if abs(values["wordline_sense"] - target) > PLACEMENT_S:
+            raise MeasurementError(f"column deck, code {code}: sense enable placed "
+                                   f"{1e12 * (values['wordline_sense'] - target):.1f} ps off")
+        if re.search(r"meas tran sense_q .*failed", output):
+            delay = None
+        else:
+            delay = read_results(output, ["sense_q"])["sense_q"]
+        reads.append((data, values["split"], delay))
+    return column_result(reads)
+
+
+def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) -> Characterization:
+    """Per-code access time and split, and the read SNM, at supply vdd.
+
+    A read from idle and a repeated read are composed for each code. The
+    access time is the slower of the two and the split the smaller, since
+    sense enable is placed in the column deck where it follows the wordline
+    most closely.
+    """
+    import resource
+
+    folder = pathlib.Path(folder)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # control and replica
+    names = [f"{event}_{state}" for state in STATES
+             for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense")]
+    control = simulate(folder, "control", control_deck(vdd, header, netlist), names)
+    for state in STATES:
+        if control[f"clock_detector_{state}"] < max(control[f"clock_wordline_{state}"],
+                                                    control[f"clock_replica_{state}"]):
+            raise MeasurementError(f"control deck, {state} read: the detector fired before the wordlines rose")
+    names = [f"replica_detector_{state}_{code}" for state in STATES for code in CODES]
+    replica = simulate(folder, "replica", replica_deck(vdd, header, netlist), names)
+    clock_sense, after_wordline = sense_timing(control, replica)
+
+    # sense enable driver delay, then each code
+    guess = RAIL_AT_NS + 1e9 * after_wordline[0] + 0.5
+    placed = simulate(folder, "column_place", column_deck(vdd, header, netlist, 1, guess),
+                      ["wordline_at", "sense_at"])
+    driver = placed["sense_at"] - guess * 1e-9
+    splits, sense_q, unresolved = [], [], []
+    for code, target in zip(CODES, after_wordline):
+        at_ns = 1e9 * (placed["wordline_at"] + target - driver)
+        split, delay = read_column(folder, vdd, header, netlist, code, target, at_ns)
+        splits.append(split)
+
+        # A read that never resolves fails in the model on its split. Its
+        # access is taken as the time q was watched in vain, a lower bound.
+        if delay is None:
+            unresolved.append(code)
+            delay = COLUMN_STOP_AFTER_NS * 1e-9 - driver
+        sense_q.append(delay)
+
+    run_ngspice(folder, "snm", snm_deck(vdd, header, netlist))
+    read_snm_mv = read_snm(folder, vdd)
+
+    stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return Characterization(
+        vdd=vdd,
+        access_ns=tuple(1e9 * value for value in access_times(clock_sense, sense_q)),
+        split_mv=tuple(1000 * value for value in splits),
+        snm_mv=read_snm_mv,
+        events={
+            **{f"{name}_ns": 1e9 * value for name, value in control.items()},
+            **{f"{name}_ns": 1e9 * value for name, value in replica.items()},
+            **{f"sense_q_{code}_ns": 1e9 * value for code, value in zip(CODES, sense_q)},
+        },
+        cpu_s=(stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime),
+        unresolved=tuple(unresolved),
+    )
+
+
+# ============================================================================
+# Parameter file
+# ============================================================================
+
+HEADER = "# corner  vdd_mv  code  access_ns  split_mv  snm_mv"
+
+
+def parameter_rows(corner: str, vdd_mv: int, result: Characterization):
+    return [
+        f"{corner:<9} {vdd_mv:<7d} {code:<5d} {access:<10.3f} {split:<9.1f} {result.snm_mv:.1f}"
+        for code, access, split in zip(CODES, result.access_ns, result.split_mv)
+    ]
+
+
+def write_parameters(path: pathlib.Path, corner: str, vdd_mv: int, result: Characterization):
+    """Append one corner and supply to a parameter file, the header first if
+    the file is new."""
+    path = pathlib.Path(path)
+    if not re.fullmatch(r"[A-Za-z]\w*", corner):
+        raise ValueError(f"corner name {corner!r} cannot be a column of the parameter file")
+    if len(result.access_ns) != len(CODES) or len(result.split_mv) != len(CODES):
+        raise ValueError("a parameter row needs every code from 0 to 7")
+    lines = [] if path.exists() and path.stat().st_size else [HEADER]
+    lines += parameter_rows(corner, int(vdd_mv), result)
+    with path.open("a") as handle:
+        handle.write("\n".join(lines) + "\n")
