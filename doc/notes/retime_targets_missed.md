@@ -31,6 +31,6 @@ The energy of attempts 3, 6 and 7 is the macro bench's `read_energy_pj`; the res
 
 Leakage. The retimed path's own drivers idle off with full supply across them (pcb, fen, the rail header, actb and the slave NOR), about 20 nA at ff_hot, and the cuts found off the path were taken: the weaker footer clamp (8 nA), the replica row's stage, the stop and predecoder gates and longer off-path pull-ups. What is left sits in blocks that are shared with the path. The fourteen registers (40.5 nA) are one cell, so the eight data registers, which only a write needs, cannot be drawn slower than the address registers that set the predecoder's timing. The sense amplifiers (29.9 nA) and output latches (18 to 24 nA) would need slower resolve and q edges.
 
-Energy. With the extracted loads, a selected bitline falls by about 7 mV/ps, and the replica at code 1 fires only when the low bitline is near 0.3 V, so the split at sense enable is 585 mV at tt. That swing is set by the replica's delay, not by the wordline path, and the restore costs about 0.45 pJ whichever path stops the wordline. The faster path costs energy of its own: wlenb carries the rail header's gate and eighteen pull-downs (about 60 fF), and actb carries the wide precharge and footer drivers. The old control, simulated on the same array, reads at 2.34 pJ (`make groups` with the earlier cells). A lower figure needs the replica to fire sooner relative to the bitline, which is a change of the replica column.
+Energy. With the extracted loads, a selected bitline falls by about 7 mV/ps, and the replica at code 1 fires only when the low bitline is near 0.3 V, so the split at sense enable is 585 mV at tt. That swing is set by the replica's delay, not by the wordline path, and the restore costs about 0.45 pJ whichever path stops the wordline. The faster path costs energy of its own: wlenb carries the rail header's gate and eighteen pull-downs (about 60 fF), and actb carries the wide precharge and footer drivers. The old control, simulated on the same array, reads at 2.34 pJ (`make groups` with the earlier cells). A lower figure needs the replica to fire sooner relative to the bitline, which is a change of the replica column. That lever was estimated once the model was built, and not tried. The restore energy scales with the low bitline's final swing, which is the split at sense enable plus its further fall (585 and 181 mV at tt). Firing the replica early enough to bring the split down to 250 mV would cut the restore from 0.465 pJ to about 0.26 pJ, which still leaves about 2.29 pJ per read. The least split over the corners would fall with it, from 410 mV at code 1 at sf_cold (model bench), so the lever cannot reach 2.2 pJ by itself.
 
 Wordline fall and bitline fall. The detector reaches the wordline through stop, wlenb and each row's pull-down, and without a rail pull-down that pull-down must also discharge the rail through the pass device. Every version with a rail pull-down ended the wordline 0.20 to 0.22 ns after the detector and kept the bitline's further fall at 58 to 105 mV, but the last of them read at 2.52 pJ, above the 2.5 pJ row, so the slower fall was kept.
