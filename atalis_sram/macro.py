@@ -3,19 +3,22 @@
 # ----------------------------------------------------------------------------
 """Write a pattern into atalis_sram32x8 and read it back on transistors.
 
-The run starts from the settled standby state (the transient's operating
-point holds the high node of every cell at vdd, so avss starts at its clamp
-level), reads a word from standby, writes two words and then reads them
-alternately, one read at the fixed trim code and one at every slower code.
-Each read returns the complement of the one before, so every q bit must
-toggle on every read.
+The blocks are characterized first at 1.08 V, and the production trim run
+on the real-number model chooses the code. The run starts from the settled
+standby state (the transient's operating point holds the high node of every
+cell at vdd, so avss starts at its clamp level), reads a word from standby,
+writes two words and then reads them alternately, one read at code 1, at the
+chosen code and at every slower code. Each read returns the complement of the
+one before, so every q bit must toggle on every read.
 At the end every one of the 256 cells is compared with its expected state.
 The bench also prints how far the low bitline of a read still falls after
 sense enable, the worst over all reads, which shows how soon the wordline
-stops the cells.
+stops the cells. The model, characterized again at the corner's own supply,
+is compared with the reads at the chosen code on access time and split.
 """
 
 import dataclasses
+import os
 import sys
 
 from atalis_sram.bench import (
@@ -23,9 +26,12 @@ from atalis_sram.bench import (
     environment, final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results,
     read_waves, run_ngspice_klu_first,
 )
+from atalis_sram.characterize import characterize, write_parameters
+from atalis_sram.march import MarchError
+from atalis_sram.trim import TRIM_VDD_MV, TrimError, choose_code
 
-# fixed code until the trim is built: the fastest code production may choose
-FIXED_CODE = 1
+# code 0 gets no guard step, so 1 is the fastest code production can choose
+FASTEST_CHOSEN_CODE = 1
 SLOWEST_CODE = 7
 
 PERIOD_NS = 6.0
@@ -46,6 +52,11 @@ FIGURES = (
     "access_ns",
     "read_energy_pj",
     "bitline_overshoot_mv",
+    "chosen_code",
+    "model_access_ns",
+    "model_access_error_pct",
+    "model_split_mv",
+    "model_split_error_mv",
     "steps_per_cycle",
 )
 
@@ -77,15 +88,22 @@ def initial_word(address: int) -> int:
     return sum(initial_cell(r, c) << bit for bit, (r, c) in enumerate(word_cells(address)))
 
 
-def pattern():
+def read_codes(chosen: int):
+    """Codes read in turn: the fastest a trim can choose, the chosen one and every slower one."""
+    if not FASTEST_CHOSEN_CODE <= chosen <= SLOWEST_CODE:
+        raise ValueError(f"chosen code {chosen} is outside {FASTEST_CHOSEN_CODE} to {SLOWEST_CODE}")
+    return sorted({FASTEST_CHOSEN_CODE} | set(range(chosen, SLOWEST_CODE + 1)))
+
+
+def pattern(chosen: int):
     """Accesses of the run, in order."""
     word_b = initial_word(ADDRESS_STANDBY)
     word_a = word_b ^ 0xFF
-    accesses = [Access(False, ADDRESS_STANDBY, word_b, FIXED_CODE)]
-    accesses.append(Access(True, ADDRESS_A, word_a, FIXED_CODE))
-    accesses.append(Access(True, ADDRESS_B, word_b, FIXED_CODE))
-    for code in range(FIXED_CODE, SLOWEST_CODE + 1):
-        if (code - FIXED_CODE) % 2:
+    accesses = [Access(False, ADDRESS_STANDBY, word_b, chosen)]
+    accesses.append(Access(True, ADDRESS_A, word_a, chosen))
+    accesses.append(Access(True, ADDRESS_B, word_b, chosen))
+    for index, code in enumerate(read_codes(chosen)):
+        if index % 2:
             accesses.append(Access(False, ADDRESS_B, word_b, code))
         else:
             accesses.append(Access(False, ADDRESS_A, word_a, code))
@@ -231,7 +249,7 @@ def cycle_energy(time, current, start: float, vdd: float) -> float:
     return -numpy.trapezoid(current[window], time[window]) * vdd
 
 
-def evaluate(accesses, time, vectors, vdd, final_cells):
+def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
     import numpy
 
     clk, sae = vectors[0], vectors[1]
@@ -248,8 +266,9 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
     readback_errors = 0
     splits = []
     overshoots = []
-    access_fixed = []
-    energy_fixed = []
+    access_chosen = []
+    energy_chosen = []
+    split_chosen = []
     for index, access in enumerate(accesses):
         start = clk_rises[index]
         stop = start + PERIOD_NS * 1e-9
@@ -267,6 +286,8 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
             value = (access.data >> bit) & 1
             pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
             splits.append(pair if value else -pair)
+            if access.code == chosen:
+                split_chosen.append(splits[-1])
             low = blb[column] if value else bl[column]
             overshoots.append(fall_after(time, low, at, stop))
             end_level = q[bit][window][-1]
@@ -278,26 +299,27 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
                 readback_errors += 1
                 continue
             worst_arrival = max(worst_arrival, edges[0] - start)
-        if access.code == FIXED_CODE:
+        if access.code == chosen:
             if worst_arrival == 0.0:
                 raise MeasurementError(f"access {index}: no q bit arrived, so its access time is missing")
-            access_fixed.append(worst_arrival)
-            energy_fixed.append(cycle_energy(time, current, start, vdd))
+            access_chosen.append(worst_arrival)
+            energy_chosen.append(cycle_energy(time, current, start, vdd))
 
     expected = expected_array(accesses)
     disturbed = sum(
         1 for cell, value in expected.items()
         if (final_cells[cell] > half) != bool(value)
     )
-    if not splits or not access_fixed or not energy_fixed:
-        raise MeasurementError("no read produced a split, access or energy figure")
+    if not splits or not access_chosen or not energy_chosen or not split_chosen:
+        raise MeasurementError("no read at the chosen code produced a split, access or energy figure")
     return {
         "readback_errors": readback_errors,
         "disturbed_cells": disturbed,
         "bitline_split_mv": 1000 * min(splits),
-        "access_ns": 1e9 * max(access_fixed),
-        "read_energy_pj": 1e12 * sum(energy_fixed) / len(energy_fixed),
+        "access_ns": 1e9 * max(access_chosen),
+        "read_energy_pj": 1e12 * sum(energy_chosen) / len(energy_chosen),
         "bitline_overshoot_mv": 1000 * max(overshoots),
+        "split_chosen_mv": 1000 * min(split_chosen),
     }
 
 
@@ -305,21 +327,45 @@ def evaluate(accesses, time, vectors, vdd, final_cells):
 # Command
 # ============================================================================
 
+def model_code(folder, corner: str, vdd: float, header: str, netlist: str):
+    """Chosen code from the trim on the model at 1.08 V, and the model at vdd."""
+    parameters = folder / "parameters.txt"
+    parameters.unlink(missing_ok=True)
+    trim_vdd = TRIM_VDD_MV / 1000
+    at_trim = characterize(folder / "model_trim", trim_vdd, header, netlist)
+    write_parameters(parameters, corner, TRIM_VDD_MV, at_trim)
+    own = at_trim
+    if round(1000 * vdd) != TRIM_VDD_MV:
+        own = characterize(folder / "model_own", vdd, header, netlist)
+        write_parameters(parameters, corner, round(1000 * vdd), own)
+    chosen = choose_code(folder / "model_trim", parameters, corner, TRIM_VDD_MV)
+    return chosen, own
+
+
 def main() -> int:
-    accesses = pattern()
     try:
         folder, vdd, header, netlist = environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        for sub in ("model_trim", "model_own"):
+            (folder / sub).mkdir(exist_ok=True)
+        chosen, model = model_code(folder, corner, vdd, header, netlist)
+        accesses = pattern(chosen)
         text = deck(accesses, vdd, header, netlist)
         output = run_ngspice_klu_first(folder, "macro", text)
         values = read_results(output, ["points"] + cell_names())
         saved = 2 + BITS + 2 * COLUMNS + 1
         time, vectors = read_waves(folder / "waves.dat", saved)
         final = {(r, c): values[f"cell_{r}_{c}"] for r in range(ROWS) for c in range(COLUMNS)}
-        figures = evaluate(accesses, time, vectors, vdd, final)
-    except (MeasurementError, OSError, ValueError) as error:
+        figures = evaluate(accesses, time, vectors, vdd, final, chosen)
+    except (MeasurementError, MarchError, TrimError, OSError, ValueError) as error:
         print(f"macro bench: {error}", file=sys.stderr)
         return 1
     figures["steps_per_cycle"] = values["points"] / (len(accesses) + 1)
+    figures["chosen_code"] = chosen
+    figures["model_access_ns"] = model.access_ns[chosen]
+    figures["model_access_error_pct"] = 100 * abs(model.access_ns[chosen] - figures["access_ns"]) / figures["access_ns"]
+    figures["model_split_mv"] = model.split_mv[chosen]
+    figures["model_split_error_mv"] = abs(model.split_mv[chosen] - figures["split_chosen_mv"])
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     return 0

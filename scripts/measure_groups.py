@@ -230,7 +230,7 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
     head.write_text(header(corner, options))
     cells = netlist(folder, schematic)
     vdd = float(corner["vdd"])
-    accesses = macro.pattern()
+    accesses = macro.pattern(macro.FASTEST_CHOSEN_CODE)
     text = grouped_deck(macro.deck(accesses, vdd, str(head), str(cells)), folder, vdd)
     events = stage_nodes(cells, folder / TOP_CELL)
     nodes = {node for _, node, _ in events if node} | {f"q{b}" for b in range(BITS)}
@@ -255,7 +255,7 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
 def read_energy(accesses, vdd, time, waves, events):
     """pJ per group, averaged over the reads at the fixed code."""
     edges = crossings(time, waves["clk"], vdd / 2)
-    reads = [i for i, a in enumerate(accesses) if not a.write and a.code == macro.FIXED_CODE]
+    reads = [i for i, a in enumerate(accesses) if not a.write and a.code == macro.FASTEST_CHOSEN_CODE]
     energy = {}
     for name in currents():
         total = sum(macro.cycle_energy(time, waves[name], edges[index], vdd) for index in reads)
@@ -400,10 +400,10 @@ def main() -> int:
         energies = {c: read_energy(*result) for c, result in read_results_.items()}
         run = ", ".join(read_results_)
         report += [f"Energy per read by group, macro bench pattern, {run}, {label}, "
-                   f"reads at code {macro.FIXED_CODE} (one clock period each).", "",
+                   f"reads at code {macro.FASTEST_CHOSEN_CODE} (one clock period each).", "",
                    table("Group", "pJ", energies), ""]
         timings = {c: stages(*result) for c, result in read_results_.items()}
-        report += [f"Access stages, macro bench pattern, read of row {STAGE_ROW} at code {macro.FIXED_CODE} "
+        report += [f"Access stages, macro bench pattern, read of row {STAGE_ROW} at code {macro.FASTEST_CHOSEN_CODE} "
                    f"(access {STAGE_ACCESS}), {label}, ns after the clock edge at the macro pin.", "",
                    stage_table(timings), ""]
     text = "\n".join(report)

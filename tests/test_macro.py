@@ -69,20 +69,35 @@ def test_word_bits_sit_on_even_and_odd_columns():
 
 
 def test_every_read_toggles_every_q_bit():
-    accesses = macro.pattern()
+    accesses = macro.pattern(macro.FASTEST_CHOSEN_CODE)
     macro.check_toggles(accesses, accesses[0].data ^ 0xFF)
     reads = [access for access in accesses if not access.write]
-    assert {access.code for access in reads} == set(range(macro.FIXED_CODE, 8))
+    assert {access.code for access in reads} == set(range(macro.FASTEST_CHOSEN_CODE, 8))
 
 
 def test_a_read_that_repeats_its_word_is_refused():
-    accesses = macro.pattern()
+    accesses = macro.pattern(macro.FASTEST_CHOSEN_CODE)
     repeated = accesses[:4] + [accesses[3]]
     with pytest.raises(ValueError, match="toggle"):
         macro.check_toggles(repeated, accesses[0].data ^ 0xFF)
 
 
 def test_writes_flip_every_bit_of_their_word():
-    for access in macro.pattern():
+    for access in macro.pattern(macro.FASTEST_CHOSEN_CODE):
         if access.write:
             assert access.data ^ macro.initial_word(access.address) == 0xFF
+
+
+def test_reads_cover_code_1_the_chosen_code_and_every_slower_one():
+    assert macro.read_codes(1) == [1, 2, 3, 4, 5, 6, 7]
+    assert macro.read_codes(4) == [1, 4, 5, 6, 7]
+    assert macro.read_codes(7) == [1, 7]
+    accesses = macro.pattern(4)
+    macro.check_toggles(accesses, accesses[0].data ^ 0xFF)
+    assert [a.code for a in accesses if not a.write][1:] == [1, 4, 5, 6, 7]
+
+
+def test_a_chosen_code_outside_the_trim_range_is_refused():
+    for code in (0, 8, -1):
+        with pytest.raises(ValueError, match="chosen code"):
+            macro.read_codes(code)
