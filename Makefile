@@ -5,7 +5,7 @@
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup build tile loads array tables macro groups test clean crossings
+.PHONY: setup build tile loads array tables macro groups test clean crossings pins plots
 
 # ============================================================================
 # Set-up
@@ -50,6 +50,16 @@ groups: build
 
 crossings: build
 	python3 scripts/crossings.py
+
+pins: build
+	signoff sim signoff/sram.toml pin_timing --corner ss_cold,ff_hot -j 2 --out build/signoff/sram.pins
+
+plots: build
+	signoff sim signoff/sram.toml snm --samples 0 -j 2 --out build/signoff/sram.plot_snm
+	signoff sim signoff/sram.toml snm_supply --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/signoff/sram.plot_snm_supply
+	signoff sim signoff/sram.toml model -j 2 --out build/signoff/sram.plot_model
+	python3 scripts/plot_snm.py build/signoff/sram.plot_snm build/signoff/sram.plot_snm_supply
+	python3 scripts/plot_split.py build/signoff/sram.plot_model
 
 test: build
 	python3 -m pytest -q tests
