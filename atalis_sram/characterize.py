@@ -4,14 +4,16 @@
 """Access time, bitline split and read SNM of atalis_sram32x8 per trim code.
 
 Short decks of the macro's own blocks, each loaded as the top level loads
-it, give the clock-to-wordline path, the replica delay at every code and one
-column read. A read is composed from them at the half-supply crossings of
-the wordline, the replica wordline, the detector and sense enable.
+it, give the address path, the clock-to-wordline path, the replica delay at
+every code, one column read and the output latch. A read is composed from
+them at the half-supply crossings of the row select, the wordline, the
+replica wordline, the detector, sense enable and the amplifier's output.
 """
 
 import dataclasses
 import pathlib
 import re
+import resource
 
 from atalis_sram import snm
 from atalis_sram.bench import ROOT, MeasurementError, read_results, run_ngspice
@@ -71,15 +73,21 @@ def spice_number(text: str) -> float:
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
-def subckt_elements(path: pathlib.Path, name: str) -> dict:
-    """Element name (upper case) to its tokens, within subcircuit name."""
+def spice_lines(text: str) -> list:
+    """Lines of a netlist with continuations joined and comments dropped."""
     lines = []
-    for raw in pathlib.Path(path).read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def subckt_elements(path: pathlib.Path, name: str) -> dict:
+    """Element name (upper case) to its tokens, within subcircuit name."""
+    lines = spice_lines(pathlib.Path(path).read_text())
     elements, inside = {}, False
     for line in lines:
         tokens = line.split()
@@ -143,6 +151,69 @@ def array_column_wire(column: int, bl: str, blb: str) -> list:
     return lines
 
 
+def subcircuits(text: str) -> dict:
+    """Subcircuit name to the token lists of its elements."""
+    found, current = {}, None
+    for line in spice_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1:
+            current = found.setdefault(tokens[1], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current.append(tokens)
+    return found
+
+
+def instance_of(tokens: list) -> str:
+    """The subcircuit or model that an X line instantiates."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    if not names:
+        raise MeasurementError(f"{tokens[0]}: no subcircuit named")
+    return names[-1]
+
+
+def device_count(text: str) -> int:
+    """Transistors that a deck instantiates, subcircuits flattened.
+
+    The subcircuits come from the deck's own includes. An X line whose name
+    none of them defines is a device of the kit, and so is an M line.
+    """
+    top, library, control, inside = [], {}, False, False
+    for line in spice_lines(text)[1:]:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif keyword in (".subckt", ".ends"):
+            inside = keyword == ".subckt"
+        elif keyword == ".include" and not control:
+            path = pathlib.Path(tokens[1].strip("'\""))
+            try:
+                library.update(subcircuits(path.read_text()))
+            except OSError as error:
+                raise MeasurementError(f"device count: {error}") from error
+        elif not control and not inside and not keyword.startswith("."):
+            top.append(tokens)
+    library.update(subcircuits(text))
+
+    def count(elements, depth):
+        if depth > 20:
+            raise MeasurementError("device count: subcircuits nest too deep")
+        total = 0
+        for tokens in elements:
+            kind = tokens[0][0].upper()
+            if kind == "M":
+                total += 1
+            elif kind == "X":
+                name = instance_of(tokens)
+                total += count(library[name], depth + 1) if name in library else 1
+        return total
+
+    return count(top, 0)
+
+
 # ============================================================================
 # Deck pieces
 # ============================================================================
@@ -157,8 +228,12 @@ def pwl(name: str, node: str, points, vdd: float):
     return [f"V{name} {node}_src 0 pwl({text})", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
 
 
+def steady(name: str, node: str, fraction: float, vdd: float):
+    return [f"V{name} {node}_src 0 {fraction * vdd:.4f}", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
 def static(name: str, node: str, high: bool, vdd: float):
-    return [f"V{name} {node}_src 0 {vdd if high else 0.0:.4f}", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+    return steady(name, node, 1.0 if high else 0.0, vdd)
 
 
 def load(name: str, node: str, at: str, parts) -> list:
@@ -296,35 +371,31 @@ def half(vdd: float) -> str:
 
 
 # ============================================================================
-# Control deck
+# Clock
 # ============================================================================
 # Three reads a period apart: row 9 from idle (row 8 selected), row 8, and
 # row 9 again, when the rail still sits near a PMOS threshold from the read
-# before. The first and the last are measured. Both select row 9 through the
-# register's qb, the later of its outputs, so the predecode is on the path.
-# The detector fires late in each read through a copy of the replica's
-# detector, well after both wordlines are up, so that detector to sense
-# enable is measured on its own.
+# before. The first and the last are measured.
 
 CONTROL_EDGE_NS = 0.5
-DETECTOR_AFTER_NS = 3.5
-DETECTOR_RAMP_PS = 150.0
-DETECTOR_HIGH_NS = 1.5
-CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 0.8
+READS = 3
 
 
-def control_deck(vdd: float, header: str, netlist: str) -> str:
-    edges = [CONTROL_EDGE_NS + index * PERIOD_NS for index in range(3)]
-    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
-    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+def clock_edges():
+    return [CONTROL_EDGE_NS + index * PERIOD_NS for index in range(READS)]
 
-    lines.append("* clock through two inverters, with the other registers' clock inputs")
+
+def clock(vdd: float, flops: int, control_held: bool):
+    """The bench's two clock inverters onto clk, with the clock inputs of the
+    registers that the deck does not hold: flops input flops, and the timing
+    control's own unless the deck holds the control."""
     points = [(0.0, 0.0)]
-    for edge in edges:
+    for edge in clock_edges():
         points += [(edge, 0.0), (edge + EDGE_PS / 1000, 1.0),
                    (edge + PERIOD_NS / 2, 1.0), (edge + PERIOD_NS / 2 + EDGE_PS / 1000, 0.0)]
     text = " ".join(f"{t:.4f}n {v * vdd:.4f}" for t, v in points)
-    lines += [
+    lines = [
+        "* clock through two inverters, with the other registers' clock inputs",
         f"Vclk clks 0 pwl({text})",
         "XPC1 clkn clks vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "XNC1 clkn clks 0 0 sg13_lv_nmos w=1u l=0.13u",
@@ -333,9 +404,38 @@ def control_deck(vdd: float, header: str, netlist: str) -> str:
         capacitor(TOP, "atalis_sram32x8", "CCLK", "clk"),
     ]
     flop = CELLS / "input_flop.spice"
-    others = REGISTERS - 2
-    lines += load("CKP", "clk", "vdd", [(flop, "input_flop", "XPC1", others)])
-    lines += load("CKN", "clk", "0", [(flop, "input_flop", "XNC1", others), (flop, "input_flop", "XNC3", others)])
+    pull_up = [(flop, "input_flop", "XPC1", flops)]
+    pull_down = [(flop, "input_flop", "XNC1", flops), (flop, "input_flop", "XNC3", flops)]
+    if not control_held:
+        pull_up.append((CONTROL, "timing_control", "XPC1", 1))
+        pull_down.append((CONTROL, "timing_control", "XNC1", 1))
+    lines += load("CKP", "clk", "vdd", pull_up)
+    lines += load("CKN", "clk", "0", pull_down)
+    return lines
+
+
+# ============================================================================
+# Address deck
+# ============================================================================
+# The addr[1] register and the predecoder, each select loaded by its four
+# wordline drivers. Row 9 is reached through the register's qb, the later of
+# its outputs. The control deck takes the select edges from here. The select
+# is still rising when the rail does, so its shape sets the wordline as much
+# as its half-supply time, and each edge is recorded at ten levels.
+
+ADDRESS_STOP_AFTER_NS = 1.5
+SELECT_LEVELS = (10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
+ADDRESS_NAMES = tuple(
+    [f"clock_at_{read}" for read in range(1, READS + 1)]
+    + [f"select{row}_{read}_{level}" for row in (8, 9) for read in range(1, READS + 1) for level in SELECT_LEVELS]
+)
+
+
+def address_deck(vdd: float, header: str, netlist: str) -> str:
+    edges = clock_edges()
+    lines = ["atalis_sram32x8 characterization, address path"] + includes(header, netlist)
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+    lines += clock(vdd, REGISTERS - 2, False)
 
     lines.append("* address register and predecode")
     change = [edge + PERIOD_NS / 2 for edge in edges[:2]]
@@ -346,10 +446,90 @@ def control_deck(vdd: float, header: str, netlist: str) -> str:
                              ("a3b", "a3qb", True), ("a4", "a4q", True), ("a4b", "a4qb", False)):
         lines += static(name, node, high, vdd)
     lines.append("XPRE a1q a1qb a2q a2qb a3q a3qb a4q a4qb pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 predecoder")
-    for node, nmos, pmos, count in (("pa0", "XNN1", "XPN1", 3), ("pa1", "XNN1", "XPN1", 3),
-                                    ("pb2", "XNN2", "XPN2", 2)):
-        lines += load(f"{node.upper()}N", node, "0", [(DRIVER, "wl_driver", nmos, count)])
-        lines += load(f"{node.upper()}P", node, "vdd", [(DRIVER, "wl_driver", pmos, count)])
+
+    lines.append("* four wordline drivers on each select that moves")
+    drivers = ROWS // 4
+    for node, nmos, pmos in (("pa0", "XNN1", "XPN1"), ("pa1", "XNN1", "XPN1"), ("pb2", "XNN2", "XPN2")):
+        lines += load(f"{node.upper()}N", node, "0", [(DRIVER, "wl_driver", nmos, drivers)])
+        lines += load(f"{node.upper()}P", node, "vdd", [(DRIVER, "wl_driver", pmos, drivers)])
+
+    lines.append("* idle start: the register holds 0, row 8 selected")
+    lines += hold("xfa1.s", "xfa1.sb", vdd)
+
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk) v(pa0) v(pa1)",
+        f"tran 10p {edges[-1] + ADDRESS_STOP_AFTER_NS:.4f}n",
+    ]
+    for read in range(1, READS + 1):
+        lines.append(f"meas tran clock_at_{read} when v(clk)={half(vdd)} rise={read}")
+    for row, node, edges_of in ((9, "pa1", ("rise=1", "fall=1", "rise=2")),
+                                (8, "pa0", ("fall=1", "rise=1", "fall=2"))):
+        for read, which in enumerate(edges_of, start=1):
+            for level in SELECT_LEVELS:
+                fraction = level / 100 if which.startswith("rise") else 1 - level / 100
+                lines.append(f"meas tran select{row}_{read}_{level} when v({node})={fraction * vdd:.4f} {which}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def select_edge(times):
+    """Points (ns, fraction of the swing) of an edge crossing SELECT_LEVELS
+    at times, carried on to both rails at the slopes of its outer segments."""
+    fractions = [level / 100 for level in SELECT_LEVELS]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("a select edge does not cross its levels in order")
+    start = times[0] - (times[1] - times[0]) * fractions[0] / (fractions[1] - fractions[0])
+    stop = times[-1] + (times[-1] - times[-2]) * (1 - fractions[-1]) / (fractions[-1] - fractions[-2])
+    return [(start, 0.0)] + list(zip(times, fractions)) + [(stop, 1.0)]
+
+
+def select_source(name: str, node: str, address: dict, row: int, vdd: float):
+    """A row select that follows every edge the address deck measured on it."""
+    level = 1.0 if row == 8 else 0.0
+    points = [(0.0, level)]
+    for read in range(1, READS + 1):
+        times = [1e9 * address[f"select{row}_{read}_{percent}"] for percent in SELECT_LEVELS]
+        edge = select_edge(times)
+        points += [(time, abs(level - fraction)) for time, fraction in edge]
+        level = 1.0 - level
+    return pwl(name, node, points, vdd)
+
+
+# ============================================================================
+# Control deck
+# ============================================================================
+# The same three reads, the row selects fed from sources placed by the
+# address deck. The detector fires late in each read through a copy of the
+# replica's detector, well after both wordlines are up, so that detector to
+# sense enable is measured on its own.
+
+DETECTOR_AFTER_NS = 3.5
+DETECTOR_RAMP_PS = 150.0
+DETECTOR_HIGH_NS = 1.5
+CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 0.8
+SELECT_PLACEMENT_S = 5e-12
+CONTROL_NAMES = tuple(
+    f"{event}_{state}" for state in STATES
+    for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
+                  "select_at", "enable_at")
+)
+
+
+def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
+    edges = clock_edges()
+    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+    lines += clock(vdd, REGISTERS - 1, True)
+
+    # The select edges already carry the wire and the other drivers, so only
+    # the two real drivers load the sources here.
+    lines.append("* row selects from the address deck, pb2 held")
+    lines += select_source("pa0", "pa0", address, 8, vdd)
+    lines += select_source("pa1", "pa1", address, 9, vdd)
+    lines += static("pb2", "pb2", True, vdd)
 
     lines.append("* control, reads of column 0")
     lines += static("ce", "ce", True, vdd)
@@ -401,16 +581,15 @@ def control_deck(vdd: float, header: str, netlist: str) -> str:
     lines.append(device_copy(REPLICA, "replica_column", "XPD1", "XPD1", "det rbl vdd vdd"))
     lines.append(device_copy(REPLICA, "replica_column", "XND1", "XND1", "det rbl 0 0"))
 
-    lines.append("* idle start: registers and control hold 0")
-    for name in ("xfa1", "xctl"):
-        lines += hold(f"{name}.s", f"{name}.sb", vdd)
+    lines.append("* idle start: the control holds 0")
+    lines += hold("xctl.s", "xctl.sb", vdd)
 
     level = half(vdd)
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(wl9) v(rwl) v(det) v(sae)",
+        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae)",
         f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
     ]
     for state, index in zip(STATES, (1, 3)):
@@ -423,6 +602,8 @@ def control_deck(vdd: float, header: str, netlist: str) -> str:
             f"targ v(det) val={level} rise={index}",
             f"meas tran detector_sense_{state} trig v(det) val={level} rise={index} "
             f"targ v(sae) val={level} rise={index}",
+            f"meas tran select_at_{state} when v(pa1)={level} rise={(index + 1) // 2}",
+            f"meas tran enable_at_{state} when v(wlenb)={level} fall={index}",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -483,18 +664,46 @@ def replica_deck(vdd: float, header: str, netlist: str) -> str:
 # Column deck
 # ============================================================================
 # Column 0 with its sixteen cells, row 9 selected, read through the column
-# mux into a sense amplifier and output latch. Sense enable comes from a copy
-# of the control's driver, whose input edge is placed so that sense enable
-# follows the wordline by the delay that the control and replica decks give
-# for the code. The output latch starts on the complement of the data, so q
-# toggles as in the macro bench.
+# mux into a sense amplifier that drives the output latch's input gates.
+# Sense enable comes from a copy of the control's driver, whose input edge is
+# placed so that sense enable follows the wordline by the delay that the
+# control and replica decks give for the code.
 
 COLUMN_STOP_AFTER_NS = 1.2
+SETTLED_BEFORE_NS = 0.05
 PLACEMENT_S = 2e-12
 
 # The model fails a read whose split at sense enable is under 90 mV
 # (section 6 of the atalis-sram architecture), so q need not resolve below that.
 SPLIT_FAIL_MV = 90.0
+
+LATCH = CELLS / "output_latch.spice"
+AMPLIFIER = CELLS / "sense_amp.spice"
+
+
+def sense_enable(vdd: float, sense_at_ns: float, amplifiers: int):
+    """The control's sense enable driver, its wire and the amplifiers that the
+    deck does not hold."""
+    lines = ["* sense enable driver and the other amplifiers on it"]
+    lines += pwl("saeb", "saeb", [(0.0, 1.0), (sense_at_ns, 1.0), (sense_at_ns + EDGE_PS / 1000, 0.0)], vdd)
+    lines.append(device_copy(CONTROL, "timing_control", "XPE4", "XPE4", "sae saeb vdd vdd"))
+    lines.append(device_copy(CONTROL, "timing_control", "XNE4", "XNE4", "sae saeb 0 0"))
+    lines.append(capacitor(CONTROL, "timing_control", "CSAE", "sae"))
+    lines += load("SAEP", "sae", "vdd", [(AMPLIFIER, "sense_amp", device, BITS - amplifiers)
+                                         for device in ("XPI1", "XPI2")])
+    lines += load("SAEN", "sae", "0", [(AMPLIFIER, "sense_amp", device, BITS - amplifiers)
+                                       for device in ("XNF1", "XNF2")])
+    return lines
+
+
+def latch_inputs(dout: str, doutb: str):
+    """The output latch's gates on the amplifier's outputs. Every load device
+    idles off, as the latch's own gates do between reads."""
+    lines = load("DOUTP", dout, "vdd", [(LATCH, "output_latch", "XPR1", 1)])
+    lines += load("DOUTN", dout, "0", [(LATCH, "output_latch", "XNR1", 1)])
+    lines += load("DOUTBP", doutb, "vdd", [(LATCH, "output_latch", device, 1) for device in ("XPS1", "XPB1")])
+    lines += load("DOUTBN", doutb, "0", [(LATCH, "output_latch", device, 1) for device in ("XNS1", "XNB2")])
+    return lines
 
 
 def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: float) -> str:
@@ -523,40 +732,92 @@ def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: f
         lines += static(name, name, high, vdd)
     lines.append("XIO bl blb vdd vdd rdb0 rdb1 wr0 wr1 weq din dinb sa sab vdd 0 column_io")
 
-    lines.append("* sense enable driver and the other amplifiers on it")
-    lines += pwl("saeb", "saeb", [(0.0, 1.0), (sense_at_ns, 1.0), (sense_at_ns + EDGE_PS / 1000, 0.0)], vdd)
-    lines.append(device_copy(CONTROL, "timing_control", "XPE4", "XPE4", "sae saeb vdd vdd"))
-    lines.append(device_copy(CONTROL, "timing_control", "XNE4", "XNE4", "sae saeb 0 0"))
-    lines.append(capacitor(CONTROL, "timing_control", "CSAE", "sae"))
-    amplifier = CELLS / "sense_amp.spice"
-    lines += load("SAEP", "sae", "vdd", [(amplifier, "sense_amp", device, BITS - 1) for device in ("XPI1", "XPI2")])
-    lines += load("SAEN", "sae", "0", [(amplifier, "sense_amp", device, BITS - 1) for device in ("XNF1", "XNF2")])
-
-    lines.append("* sense amplifier, output latch and q pin load")
+    lines += sense_enable(vdd, sense_at_ns, 1)
+    lines.append("* sense amplifier into the output latch's gates")
     lines.append("XSA sa sab sae pcb dout doutb vdd 0 sense_amp")
-    lines.append("XOL dout doutb q vdd 0 output_latch")
-    lines.append("CQ q 0 10f")
+    lines += latch_inputs("dout", "doutb")
 
-    lines.append("* start: alternating column, q holding the complement of the data")
+    lines.append("* start: alternating column")
     for row in range(ROWS):
         value = data if row == ROW else row % 2
         lines += hold(f"q{row}", f"qb{row}", vdd) if value else hold(f"qb{row}", f"q{row}", vdd)
-    lines += hold("xol.stateb", "xol.state", vdd) if data else hold("xol.state", "xol.stateb", vdd)
 
+    # An amplifier left near balance can lift both outputs past half supply
+    # before one wins, so the last rise is taken, and the read counts only
+    # where the outputs end apart.
     level = half(vdd)
-    edge = "rise" if data else "fall"
+    output, other = ("dout", "doutb") if data else ("doutb", "dout")
+    stop = sense_at_ns + COLUMN_STOP_AFTER_NS
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(wl) v(sae) v(bl) v(blb) v(q)",
-        f"tran 10p {sense_at_ns + COLUMN_STOP_AFTER_NS:.4f}n",
+        "save v(wl) v(sae) v(bl) v(blb) v(dout) v(doutb)",
+        f"tran 10p {stop:.4f}n",
         f"meas tran wordline_at when v(wl)={level} rise=1",
         f"meas tran sense_at when v(sae)={level} rise=1",
         f"meas tran wordline_sense trig v(wl) val={level} rise=1 targ v(sae) val={level} rise=1",
         "let pair = v(bl) - v(blb)",
         f"meas tran split find pair when v(sae)={level} rise=1",
-        f"meas tran sense_q trig v(sae) val={level} rise=1 targ v(q) val={level} {edge}=1",
+        f"meas tran sense_out trig v(sae) val={level} rise=1 targ v({output}) val={level} rise=last",
+        f"let apart = v({output}) - v({other})",
+        f"meas tran settled find apart at={stop - SETTLED_BEFORE_NS:.4f}n",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Output latch deck
+# ============================================================================
+# Two sense amplifiers on one sense enable, one reading a 1 and one a 0 from
+# a fixed split, each into an output latch that holds the complement and
+# drives the 10 fF pin load. The latch delay is taken from the amplifier's
+# rising output to q.
+
+# The amplifier's output edge barely depends on its input split, so one
+# split near the least at code 1 serves every code.
+LATCH_SPLIT_MV = 400.0
+LATCH_SENSE_NS = 1.0
+LATCH_STOP_AFTER_NS = 1.5
+LATCH_NAMES = ("latch_q_1", "latch_q_0", "latch_sense_1", "latch_sense_0")
+
+
+def latch_deck(vdd: float, header: str, netlist: str) -> str:
+    lines = ["atalis_sram32x8 characterization, output latch"] + includes(header, netlist)
+    lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
+
+    lines.append("* precharge released, amplifier inputs split")
+    lines += pwl("pcb", "pcb", [(0.0, 0.0), (RAIL_AT_NS, 0.0), (RAIL_AT_NS + EDGE_PS / 1000, 1.0)], vdd)
+    low = 1.0 - LATCH_SPLIT_MV / 1000 / vdd
+    for data in (1, 0):
+        lines += steady(f"sa{data}", f"sa{data}", 1.0 if data else low, vdd)
+        lines += steady(f"sab{data}", f"sab{data}", low if data else 1.0, vdd)
+    lines += sense_enable(vdd, LATCH_SENSE_NS, 2)
+
+    lines.append("* amplifiers, output latches and q pin loads")
+    for data in (1, 0):
+        lines.append(f"XSA{data} sa{data} sab{data} sae pcb dout{data} doutb{data} vdd 0 sense_amp")
+        lines.append(f"XOL{data} dout{data} doutb{data} q{data} vdd 0 output_latch")
+        lines.append(f"CQ{data} q{data} 0 10f")
+
+    lines.append("* start: each latch holds the complement of its data")
+    lines += hold("xol1.stateb", "xol1.state", vdd)
+    lines += hold("xol0.state", "xol0.stateb", vdd)
+
+    level = half(vdd)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(sae) v(dout1) v(doutb0) v(q1) v(q0)",
+        f"tran 10p {LATCH_SENSE_NS + LATCH_STOP_AFTER_NS:.4f}n",
+        f"meas tran latch_q_1 trig v(dout1) val={level} rise=1 targ v(q1) val={level} rise=1",
+        f"meas tran latch_q_0 trig v(doutb0) val={level} rise=1 targ v(q0) val={level} fall=1",
+        f"meas tran latch_sense_1 trig v(sae) val={level} rise=1 targ v(dout1) val={level} rise=1",
+        f"meas tran latch_sense_0 trig v(sae) val={level} rise=1 targ v(doutb0) val={level} rise=1",
         ".endc",
         ".end",
         "",
@@ -654,6 +915,9 @@ def access_times(clock_sense: dict, sense_q):
 # Characterization
 # ============================================================================
 
+DECK_TABLE = "decks.txt"
+
+
 def check_log(folder: pathlib.Path, name: str):
     """A start line on a node that is not there leaves a latch unset."""
     text = (folder / f"{name}.log").read_text()
@@ -661,10 +925,35 @@ def check_log(folder: pathlib.Path, name: str):
         raise MeasurementError(f"{name}.sp: a start line names a node that does not exist")
 
 
-def simulate(folder: pathlib.Path, name: str, text: str, names) -> dict:
-    output = run_ngspice(folder, name, text)
-    check_log(folder, name)
-    return read_results(output, names)
+class Decks:
+    """Runs the decks in one folder and keeps each deck's devices, runs and
+    CPU time."""
+
+    def __init__(self, folder: pathlib.Path):
+        self.folder = pathlib.Path(folder)
+        self.tally = {}
+
+    def run(self, deck: str, name: str, text: str) -> str:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        output = run_ngspice(self.folder, name, text)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        check_log(self.folder, name)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        if deck in self.tally:
+            devices, runs, total = self.tally[deck]
+        else:
+            devices, runs, total = device_count(text), 0, 0.0
+        self.tally[deck] = (devices, runs + 1, total + cpu)
+        return output
+
+    def simulate(self, deck: str, name: str, text: str, names) -> dict:
+        return read_results(self.run(deck, name, text), names)
+
+    def table(self) -> str:
+        lines = [f"{'# deck':<10} {'devices':>7} {'runs':>4} {'cpu_s':>6}"]
+        for deck, (devices, runs, cpu) in self.tally.items():
+            lines.append(f"{deck:<10} {devices:>7d} {runs:>4d} {cpu:>6.1f}")
+        return "\n".join(lines) + "\n"
 
 
 def read_snm(folder: pathlib.Path, vdd: float) -> float:
@@ -675,23 +964,40 @@ def read_snm(folder: pathlib.Path, vdd: float) -> float:
     return 1000 * result.snm
 
 
-def read_column(folder: pathlib.Path, vdd: float, header: str, netlist: str, code: int,
-                target: float, at_ns: float):
-    """Both reads of one code, sense enable target seconds after the wordline."""
+def sense_to_q(output: str, data: int, latch: dict, vdd: float):
+    """Sense enable to q of a column read: the amplifier's output from the
+    column deck and the latch's delay for the same data from the latch deck.
+    None where the amplifier's outputs did not end at least half a supply
+    apart in the direction of the data."""
+    if re.search(r"meas tran sense_out .*failed", output):
+        return None
+    values = read_results(output, ["sense_out", "settled"])
+    if values["settled"] < vdd / 2:
+        return None
+    return values["sense_out"] + latch[f"latch_q_{data}"]
+
+
+def check_selects(address: dict, control: dict):
+    """The control deck's row 9 select must cross half supply where the
+    address deck saw it, in the first and the repeated read."""
+    for state, read in zip(STATES, (1, READS)):
+        offset = control[f"select_at_{state}"] - address[f"select9_{read}_50"]
+        if abs(offset) > SELECT_PLACEMENT_S:
+            raise MeasurementError(f"control deck, {state} read: row select placed {1e12 * offset:.1f} ps off")
+
+
+def read_column(decks: Decks, vdd: float, header: str, netlist: str, code: int,
+                target: float, at_ns: float, latch: dict):
+    """Both reads of one code, sense enable target seconds after the wordline,
+    each with its output latch's delay added."""
     reads = []
     for data in (1, 0):
-        name = f"column_{code}_{data}"
-        output = run_ngspice(folder, name, column_deck(vdd, header, netlist, data, at_ns))
-        check_log(folder, name)
+        output = decks.run("column", f"column_{code}_{data}", column_deck(vdd, header, netlist, data, at_ns))
         values = read_results(output, ["wordline_sense", "split"])
         if abs(values["wordline_sense"] - target) > PLACEMENT_S:
             raise MeasurementError(f"column deck, code {code}: sense enable placed "
                                    f"{1e12 * (values['wordline_sense'] - target):.1f} ps off")
-        if re.search(r"meas tran sense_q .*failed", output):
-            delay = None
-        else:
-            delay = read_results(output, ["sense_q"])["sense_q"]
-        reads.append((data, values["split"], delay))
+        reads.append((data, values["split"], sense_to_q(output, data, latch, vdd)))
     return column_result(reads)
 
 
@@ -703,43 +1009,45 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
     sense enable is placed in the column deck where it follows the wordline
     most closely.
     """
-    import resource
-
     folder = pathlib.Path(folder)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    decks = Decks(folder)
 
-    # control and replica
-    names = [f"{event}_{state}" for state in STATES
-             for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense")]
-    control = simulate(folder, "control", control_deck(vdd, header, netlist), names)
+    # address, control and replica
+    address = decks.simulate("address", "address", address_deck(vdd, header, netlist), ADDRESS_NAMES)
+    control = decks.simulate("control", "control", control_deck(vdd, header, netlist, address), CONTROL_NAMES)
+    check_selects(address, control)
     for state in STATES:
         if control[f"clock_detector_{state}"] < max(control[f"clock_wordline_{state}"],
                                                     control[f"clock_replica_{state}"]):
             raise MeasurementError(f"control deck, {state} read: the detector fired before the wordlines rose")
     names = [f"replica_detector_{state}_{code}" for state in STATES for code in CODES]
-    replica = simulate(folder, "replica", replica_deck(vdd, header, netlist), names)
+    replica = decks.simulate("replica", "replica", replica_deck(vdd, header, netlist), names)
     clock_sense, after_wordline = sense_timing(control, replica)
 
-    # sense enable driver delay, then each code
+    # output latch, sense enable driver delay, then each code
+    latch = decks.simulate("latch", "latch", latch_deck(vdd, header, netlist), LATCH_NAMES)
     guess = RAIL_AT_NS + 1e9 * after_wordline[0] + 0.5
-    placed = simulate(folder, "column_place", column_deck(vdd, header, netlist, 1, guess),
-                      ["wordline_at", "sense_at"])
+    placed = decks.simulate("column", "column_place", column_deck(vdd, header, netlist, 1, guess),
+                            ["wordline_at", "sense_at"])
     driver = placed["sense_at"] - guess * 1e-9
     splits, sense_q, unresolved = [], [], []
     for code, target in zip(CODES, after_wordline):
         at_ns = 1e9 * (placed["wordline_at"] + target - driver)
-        split, delay = read_column(folder, vdd, header, netlist, code, target, at_ns)
+        split, delay = read_column(decks, vdd, header, netlist, code, target, at_ns, latch)
         splits.append(split)
 
         # A read that never resolves fails in the model on its split. Its
-        # access is taken as the time q was watched in vain, a lower bound.
+        # access is taken as the time the amplifier was watched in vain and
+        # the slower latch, a lower bound.
         if delay is None:
             unresolved.append(code)
-            delay = COLUMN_STOP_AFTER_NS * 1e-9 - driver
+            delay = COLUMN_STOP_AFTER_NS * 1e-9 - driver + max(latch["latch_q_1"], latch["latch_q_0"])
         sense_q.append(delay)
 
-    run_ngspice(folder, "snm", snm_deck(vdd, header, netlist))
+    decks.run("snm", "snm", snm_deck(vdd, header, netlist))
     read_snm_mv = read_snm(folder, vdd)
+    (folder / DECK_TABLE).write_text(decks.table())
 
     stop = resource.getrusage(resource.RUSAGE_CHILDREN)
     return Characterization(
@@ -748,8 +1056,10 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
         split_mv=tuple(1000 * value for value in splits),
         snm_mv=read_snm_mv,
         events={
+            **{f"{name}_ns": 1e9 * value for name, value in address.items()},
             **{f"{name}_ns": 1e9 * value for name, value in control.items()},
             **{f"{name}_ns": 1e9 * value for name, value in replica.items()},
+            **{f"{name}_ns": 1e9 * value for name, value in latch.items()},
             **{f"sense_q_{code}_ns": 1e9 * value for code, value in zip(CODES, sense_q)},
         },
         cpu_s=(stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime),

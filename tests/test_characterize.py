@@ -166,3 +166,180 @@ def test_loads_are_summed_by_model_and_length():
                                           for device in ("XPX1", "XPE1", "XPL1")])
     assert lines == ["XLDET0 vdd det vdd vdd sg13_lv_pmos w=1.200u l=0.13u",
                      "XLDET1 vdd det vdd vdd sg13_lv_pmos w=0.150u l=0.35u"]
+
+
+# ============================================================================
+# Deck size
+# ============================================================================
+
+COUNT = CASES / "characterize_count.spice"
+
+
+def count_deck(*body, include=COUNT):
+    return "\n".join(["count test", f".include {include}", *body, ".end", ""])
+
+
+def test_device_count_flattens_subcircuits():
+    text = count_deck(
+        "Vdd vdd 0 1.2",
+        "XB1 in out1 vdd 0 buffer",
+        "XB2 out1 out2 vdd 0 buffer",
+        "XL out2 0 out2 0 sg13_lv_nmos w=1u l=0.13u",
+        "C1 out2 0 10f",
+        ".control",
+        "XNOT a b c buffer",
+        ".endc",
+    )
+    assert ch.device_count(text) == 2 * 5 + 1
+
+
+def test_device_count_reads_a_subcircuit_of_the_deck():
+    text = count_deck(
+        ".subckt pair a vdd vss",
+        "X1 a b vdd vss inverter",
+        "X2 b a vdd vss inverter",
+        ".ends pair",
+        "XP n vdd 0 pair",
+    )
+    assert ch.device_count(text) == 4
+
+
+def test_device_count_with_a_missing_include_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="device count"):
+        ch.device_count(count_deck("XB1 a b vdd 0 buffer", include=tmp_path / "none.spice"))
+
+
+def schematic_netlist(folder: pathlib.Path) -> str:
+    cells = ["sram_cell", "array_footer", "sense_amp", "output_latch", "precharge", "column_io",
+             "predecoder", "wl_driver", "timing_control", "input_flop"]
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ch.CELLS / f"{cell}.spice").read_text() for cell in cells))
+    return str(path)
+
+
+def address_times():
+    """Select crossings 20 ps apart per level, each edge 10 ns after the last."""
+    times = {f"clock_at_{read}": 0.62e-9 + (read - 1) * 10e-9 for read in range(1, ch.READS + 1)}
+    for row in (8, 9):
+        for read in range(1, ch.READS + 1):
+            for index, level in enumerate(ch.SELECT_LEVELS):
+                times[f"select{row}_{read}_{level}"] = (1.05 + 0.02 * index + 10 * (read - 1)) * 1e-9
+    return times
+
+
+# The architecture allows each deck about 150 devices.
+DEVICE_LIMITS = {"address": 80, "control": 150, "replica": 140, "column": 165, "latch": 65, "snm": 14}
+
+
+def test_decks_stay_within_their_device_counts(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = schematic_netlist(tmp_path)
+    decks = {
+        "address": ch.address_deck(1.2, str(header), netlist),
+        "control": ch.control_deck(1.2, str(header), netlist, address_times()),
+        "replica": ch.replica_deck(1.2, str(header), netlist),
+        "column": ch.column_deck(1.2, str(header), netlist, 1, 1.0),
+        "latch": ch.latch_deck(1.2, str(header), netlist),
+        "snm": ch.snm_deck(1.2, str(header), netlist),
+    }
+    counts = {name: ch.device_count(text) for name, text in decks.items()}
+    assert counts["column"] > 16 * 6
+    assert {name: count for name, count in counts.items() if count > DEVICE_LIMITS[name]} == {}
+
+
+def test_deck_table_lists_devices_runs_and_cpu(tmp_path):
+    decks = ch.Decks(tmp_path)
+    decks.tally = {"control": (150, 1, 5.71), "column": (163, 17, 18.66)}
+    assert decks.table().splitlines()[1:] == ["control        150    1    5.7", "column         163   17   18.7"]
+
+
+# ============================================================================
+# Row select placement
+# ============================================================================
+
+def test_select_edge_known_answer():
+    times = [1.0 + 0.01 * index for index in range(len(ch.SELECT_LEVELS))]
+    edge = ch.select_edge(times)
+    assert edge[0] == pytest.approx((0.99, 0.0))
+    assert edge[5] == pytest.approx((1.04, 0.5))
+    assert edge[-1] == pytest.approx((1.10, 1.0))
+
+
+def test_select_edge_out_of_order_fails():
+    times = [1.0 + 0.01 * index for index in range(len(ch.SELECT_LEVELS))]
+    times[3], times[4] = times[4], times[3]
+    with pytest.raises(MeasurementError, match="in order"):
+        ch.select_edge(times)
+
+
+def test_select_sources_start_on_row_8_and_alternate():
+    row9 = ch.select_source("pa1", "pa1", address_times(), 9, 1.2)[0]
+    row8 = ch.select_source("pa0", "pa0", address_times(), 8, 1.2)[0]
+    levels9 = [float(value) for value in row9.split("pwl(")[1].rstrip(")").split()[1::2]]
+    levels8 = [float(value) for value in row8.split("pwl(")[1].rstrip(")").split()[1::2]]
+    edge = len(ch.SELECT_LEVELS) + 2
+    assert levels9[0] == 0.0 and levels9[edge] == 1.2 and levels9[2 * edge] == 0.0 and levels9[-1] == 1.2
+    assert levels8[0] == 1.2 and levels8[edge] == 0.0 and levels8[2 * edge] == 1.2 and levels8[-1] == 0.0
+    assert levels9[1 + ch.SELECT_LEVELS.index(50) + 1] == pytest.approx(0.6)
+
+
+def placed(first_ps, repeat_ps):
+    address = address_times()
+    control = {"select_at_first": address["select9_1_50"] + first_ps * 1e-12,
+               "select_at_repeat": address[f"select9_{ch.READS}_50"] + repeat_ps * 1e-12}
+    return address, control
+
+
+def test_select_placement_within_tolerance_passes():
+    ch.check_selects(*placed(1.9, -1.4))
+
+
+@pytest.mark.parametrize("first, repeat", [(6.0, 1.0), (1.0, 6.0), (-6.0, 0.0), (0.0, -6.0)])
+def test_select_placed_off_fails(first, repeat):
+    with pytest.raises(MeasurementError, match="placed"):
+        ch.check_selects(*placed(first, repeat))
+
+
+def test_missing_select_time_fails():
+    address, control = placed(0.0, 0.0)
+    del control["select_at_repeat"]
+    with pytest.raises(KeyError):
+        ch.check_selects(address, control)
+
+
+# ============================================================================
+# Output latch
+# ============================================================================
+
+LATCH = {"latch_q_1": 0.183e-9, "latch_q_0": 0.169e-9}
+
+
+def amplifier_output(settled):
+    return ("sense_out           =  1.692895e-10 targ=  1.281631e-09 trig=  1.112342e-09\n"
+            f"settled             =  {settled}\n")
+
+
+def test_latch_delay_of_the_same_data_is_added():
+    output = amplifier_output("1.19e+00")
+    assert ch.sense_to_q(output, 1, LATCH, 1.2) == pytest.approx(0.1693e-9 + 0.183e-9, abs=1e-13)
+    assert ch.sense_to_q(output, 0, LATCH, 1.2) == pytest.approx(0.1693e-9 + 0.169e-9, abs=1e-13)
+
+
+def test_unresolved_amplifier_gives_none():
+    output = "meas tran sense_out trig v(sae) val=0.6 rise=1 targ v(dout) val=0.6 rise=last failed!\n"
+    assert ch.sense_to_q(output, 1, LATCH, 1.2) is None
+
+
+@pytest.mark.parametrize("settled", ["5.9e-01", "-1.08e+00"])
+def test_outputs_that_end_close_or_the_wrong_way_give_none(settled):
+    assert ch.sense_to_q(amplifier_output(settled), 1, LATCH, 1.2) is None
+
+
+def test_missing_or_garbled_amplifier_delay_fails():
+    with pytest.raises(MeasurementError, match="missing"):
+        ch.sense_to_q("split = 0.59\n", 1, LATCH, 1.2)
+    with pytest.raises(MeasurementError, match="missing"):
+        ch.sense_to_q("sense_out = 1.69e-10\n", 1, LATCH, 1.2)
+    with pytest.raises(MeasurementError, match="garbled"):
+        ch.sense_to_q("sense_out = 1.6x-10\nsettled = 1.1\n", 1, LATCH, 1.2)
