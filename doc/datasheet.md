@@ -1,0 +1,233 @@
+# atalis_sram32x8 datasheet
+
+## 1. Description
+
+`atalis_sram32x8` is a 32-word by 8-bit synchronous SRAM hard macro on IHP SG13G2 sg13_lv devices. It runs from 1.08 to 1.32 V and from -20 to 85 C. A rising clock edge with chip enable high starts a read or a write, and every event after the edge is timed inside the macro. Sense enable comes from a replica bitline whose load is set by the static 3-bit trim input, so the read timing tracks the cell current over process, supply and temperature. Between accesses the macro returns to standby by itself. Every bitline is then held at vdd, and the array source rises to a clamped level that cuts cell leakage.
+
+The array holds 16 rows of 16 six-transistor cells. Each data bit owns two adjacent columns behind a 2:1 column mux, and one replica column of the same cell sits beside the array. The cell has a driver-to-access ratio of 2.1 and a long pull-up, chosen from the closed-form static-noise margin of Seevinck, List and Lohstroh, "Static-Noise Margin Analysis of MOS SRAM Cells" (eq. (2)).
+
+```
+ clk ce we addr[4:0] din[7:0]                      trim[2:0]
+   |   |  |     |        |                             |
+   |  input registers (input_flop x14, ce in the control)
+   |   |  |     |        |                             |
+ timing_control -- pcb, fen            array_footer   |
+   |   |      \                          (avss)        |
+   |   |       wlenb, wordline rail wlvdd              |
+   |  predecoder -> 16 wl_driver -> sram_array 16 x 16   replica_column
+   |                               precharge x16         (16 cells, trim loads,
+   |                                    |                 detector -> det)
+   |                      column_io x8 (2:1 mux, write driver)
+   |                                    |
+   +------ sae <- det ----------> sense_amp x8
+                                        |
+                                 output_latch x8 -> q[7:0]
+```
+
+Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run on a clean clone of commit 09ff9ad whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits are those of 09ff9ad and whose leakage bench starts the output latches in both states.
+
+## 2. Pins
+
+The pins of the macro are listed below.
+
+| Pin       | Direction | Function                                                         |
+|-----------|-----------|------------------------------------------------------------------|
+| clk       | in        | A rising edge starts an access                                   |
+| ce        | in        | Chip enable, sampled at the edge (low for no access)             |
+| we        | in        | Write enable, sampled at the edge                                |
+| addr[4:0] | in        | Word address, sampled at the edge                                |
+| din[7:0]  | in        | Write data, sampled at the edge                                  |
+| trim[2:0] | in        | Replica load code, static (0 is the fastest)                     |
+| q[7:0]    | out       | Read data, held through writes and idle cycles                   |
+| vdd       | supply    | 1.08 to 1.32 V                                                   |
+| vss       | supply    | Ground                                                           |
+
+Bit i of the word at address a is stored in row a[4:1], column 2i + a[0]. No input may float, and trim must be driven to a defined code.
+
+## 3. Operation
+
+### 3.1 Read
+
+A rising edge of clk with ce high and we low starts a read. The input registers capture the address, and the active state of the control is set. The footer then pulls the array source to vss while the precharge of every bitline is released, and the wordline enable follows only once both have happened, so a wordline never rises against a precharge device or onto a raised array source. The selected wordline and the replica wordline rise together. When the replica bitline crosses the detector's threshold, sense enable fires, the wordline falls and the eight sense amplifiers resolve into the output latches. q takes the read word once per read, within the clock to q time of section 4, and holds it until the next read.
+
+### 3.2 Write
+
+A rising edge with ce and we high writes din into the word at addr. The write drivers pull one bitline of each selected column to vss through the column mux, and the replica timing ends the write pulse after a fixed extra delay. Sense enable does not fire, and q keeps the data of the last read.
+
+### 3.3 Idle and standby
+
+An edge with ce low starts no access, and the clock may keep running. After every access the precharge returns, the footer turns off and the array source rises to the standby level set by a clamp in the footer. The macro has no standby pin, because it is in standby whenever it is idle. The standby level and the hold margin of the cells at that level are given below (standby bench, extracted cell and schematic footer, CI run).
+
+| Item                                   | Figure              | Corner                  |
+|----------------------------------------|---------------------|-------------------------|
+| Settled array source in standby        | 344.8 to 461.8 mV   | all five corners        |
+| Hold SNM of a cell at that level, least | 303.3 mV           | sf_cold                 |
+
+### 3.4 Trim
+
+trim[2:0] switches dummy access-device drains onto the replica bitline. Code 0 adds none and is the fastest, and each step adds about 30 percent of the replica's base load, which delays sense enable and widens the bitline split at it. The code is static. It is read by no register, so it must be settled before the clock edge of a read.
+
+The code is chosen in production by stepping it up from 0 at 1.08 V, running March C- on the real-number model of section 13 at each code, and taking the first code that passes plus one guard step. The trim fails when no code passes, or when the first passing code is 7, since the guard step would then leave trim[2:0]. The macro works at the chosen code and at every slower one.
+
+## 4. Pin timing
+
+The setup and hold of every input and the clock to q of the read path are given below at the slow and fast corners, together with the shortest clock period at which the macro works (pin_timing bench, `signoff sim` at each corner, code 1). Setup and hold come from block testbenches on the schematics, and clock to q and the minimum cycle from the whole macro with the extracted cell and the tile's wire loads.
+
+| Parameter                      | Symbol   | ss_cold, 1.08 V, -20 C | ff_hot, 1.32 V, 85 C | Unit |
+|--------------------------------|----------|------------------------|----------------------|------|
+| ce setup to clk                | t_su,ce  | 0.025                  | 0.015                | ns   |
+| ce hold from clk               | t_h,ce   | 0.084                  | 0.028                | ns   |
+| we setup to clk                | t_su,we  | -0.009                 | 0.000                | ns   |
+| we hold from clk               | t_h,we   | 0.108                  | 0.038                | ns   |
+| addr setup to clk              | t_su,a   | -0.009                 | 0.001                | ns   |
+| addr hold from clk             | t_h,a    | 0.114                  | 0.043                | ns   |
+| din setup to clk               | t_su,d   | -0.008                 | 0.001                | ns   |
+| din hold from clk              | t_h,d    | 0.112                  | 0.042                | ns   |
+| Clock to q, code 1             | t_cq     | 2.250                  | 1.116                | ns   |
+| Minimum clock period           | t_cyc    | 4.447                  | 2.223                | ns   |
+
+Setup is the time from an input at half supply to clk at half supply, and hold the time from clk to the input at half supply. A negative setup means that the input may change after the clock edge. Each figure is the worst over a captured 1 and a captured 0, and for addr the worst over its five registers.
+
+The criterion for setup and hold is applied to the register that captures the input. ce is captured by the active flop of the timing control, whose output is actb. we, addr and din are captured by input flops, whose outputs q and qb drive the column select of the control, the predecoder and the write drivers. An input change is met when the register captures the new value and every output reaches half supply no more than 10 percent later than with the input settled 0.8 ns before the edge. The output must cross half supply once and end within 10 percent of the supply of its rail. The change time is found by bisection of 8 steps over 1.2 ns, which resolves it to 4.7 ps, and the figure is that of the last change time that met the criterion.
+
+Each block testbench holds one register group with the blocks that its outputs drive: the timing control for ce, with the footer and the bitline precharge on its outputs; we with the timing control and the eight column blocks; addr[0] with the timing control; addr[4:1] with the predecoder, all four switching together; din[0] with its column block. Inputs of these blocks that come from blocks left out are tied to their idle levels through 1 kOhm, so the replica detector input of the control stays low and no access clears itself during the run. The registers that a testbench leaves out load the clock pin as 1.5 fF each, beside the 15 fF of the clock spine. The clock pin's edge is then at most 114.5 ps at ss_cold and 61.0 ps at ff_hot (10 to 90 percent), against 114.8 and 65.8 ps in the whole macro.
+
+Clock to q is taken from clk at half supply to the last q bit at half supply, with 10 fF on each q pin, and is the worst over all eight bits of three reads: one from standby, one of a word just written and one of another row. The minimum clock period is the shortest period at which the whole macro does that read from standby, the write, and the two reads back, with every q bit at its new level by the next edge, one sense-enable pulse per read and none on the write, a bitline split of at least 60 mV at sense enable, and every one of the 256 cells as expected at the end. It is found by 7 bisection steps between the clock to q and 6 ns, which resolve it to 29 ps at ss_cold and 38 ps at ff_hot. The clock has a duty cycle of 50 percent, and addr, din, we and ce change half a period before each edge.
+
+The minimum cycle is set by the recovery after an access, not by the clock to q. Precharge returns about 4.1 ns after a read's edge at ss_cold, and the replica bitline and the detector chain recover after it. An edge that comes sooner finds the detector chain still high, and it clears the new access early, so a write that follows too soon is lost without any flag (design note "Pin timing: testbench traps and the cycle limit"). The clock period must therefore never be shorter than the minimum cycle, which the real-number model of section 13 does not check.
+
+All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 1098 s of CPU time at ss_cold and 980 s at ff_hot.
+
+## 5. Chosen trim codes
+
+The code that the production trim of section 3.4 chooses at each corner is listed below (model bench, real-number model characterized at 1.08 V). The access time and split are the model's figures at the chosen code.
+
+| Corner  | First passing code | Chosen code | Split at the chosen code (mV) | Access at the chosen code (ns) |
+|---------|--------------------|-------------|-------------------------------|--------------------------------|
+
+## 6. Read SNM against supply
+
+The read SNM is taken from the butterfly curves of a cell in a read row of sixteen that shares its footer with the row and the replica column. Each half-cell is forced in turn, the curves are rotated by 45 degrees and the largest square of each lobe is found from their difference, as in Section IV of the reference of section 1. The figures below are taken at each corner's own temperature (snm_supply bench, extracted cell, `signoff sim` at each of the five corners).
+
+| Corner  | Temperature | 1.08 V (mV) | 1.20 V (mV) | 1.32 V (mV) | Spread (mV) |
+|---------|-------------|-------------|-------------|-------------|-------------|
+| tt      | 27 C        | 212.2       | 222.6       | 231.5       | 19.3        |
+| ss_cold | -20 C       | 255.2       | 271.7       | 286.3       | 31.1        |
+| ff_hot  | 85 C        | 155.2       | 158.7       | 161.1       | 5.9         |
+| sf_cold | -20 C       | 249.9       | 262.8       | 274.9       | 25.0        |
+| fs_hot  | 85 C        | 164.5       | 171.0       | 176.1       | 11.6        |
+
+The SNM falls with temperature and rises with supply at every corner. The least is 155.2 mV at ff_hot, 85 C and 1.08 V, against the specification's floor of 130 mV. The specification's flatness target of at most 20 mV from 1.08 to 1.32 V is set at tt, where the spread is 19.3 mV. The figure below shows the butterfly at that worst case and the SNM against supply at both ends of the temperature range (snm bench at every corner and both temperatures, and snm_supply bench at each corner, `signoff sim`).
+
+![Read butterfly and SNM against supply](sram_snm.png)
+
+The worst case in the CI run and the margin under mismatch are given below.
+
+| Item                                                   | Figure    | Where                 | Bench, run             |
+|--------------------------------------------------------|-----------|-----------------------|------------------------|
+| Read SNM, worst over corners and temperatures          | 155.2 mV  | ff_hot, 85 C, 1.08 V  | snm, CI run            |
+| Read SNM of the tile's inner live cell, worst          | 154.9 mV  | ff_hot, 85 C, 1.08 V  | tile_snm, CI run, extracted tile |
+| Read SNM under mismatch, mean minus 3 sigma of 50 samples | 115.5 mV | ff_hot, 1.08 V      | snm, CI run            |
+
+## 7. Write trip
+
+The write trip is the bitline voltage at which a cell holding a 1 flips while its bitline is lowered slowly through the write path's 200 Ohm, with the other bitline at vdd and the footer on. The figures at each corner, supply and temperature are listed below (write_trip bench, extracted cell and schematic footer, `signoff sim` at every corner).
+
+| Corner  | -20 C, 1.08 V (mV) | -20 C, 1.32 V (mV) | 85 C, 1.08 V (mV) | 85 C, 1.32 V (mV) |
+|---------|--------------------|--------------------|-------------------|-------------------|
+| tt      | 385.1              | 535.3              | 440.3             | 593.8             |
+| ss_cold | 341.3              | 491.1              | 394.2             | 546.9             |
+| ff_hot  | 429.0              | 581.3              | 484.2             | 643.4             |
+| sf_cold | 344.6              | 495.4              | 397.5             | 551.0             |
+| fs_hot  | 425.7              | 574.5              | 482.0             | 635.5             |
+
+The least is 341.3 mV at ss_cold, -20 C and 1.08 V, as in the CI run, against the specification's floor of 200 mV.
+
+## 8. Bitline split against trim code
+
+The split between the bitlines of a read at the moment sense enable fires sets the margin against the sense amplifier's offset (sigma 7.39 to 7.62 mV over the five corners, sa_offset bench, 30 samples, CI run). The figure below gives the split at each code and corner as the model bench characterizes it at 1.08 V from block testbenches. The bitlines of this 16-row array are light and fall fast, so the fixed delay from the replica detector to sense enable sets most of the split (design note "Bitline split at sense enable far above the plan").
+
+![Bitline split against trim code](sram_split.png)
+
+The same figures are listed below (model bench, `parameters.txt` of each corner).
+
+| Corner  | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---------|--------|--------|--------|--------|--------|--------|--------|--------|
+
+On the whole macro the least split over all reads at code 1 and every slower code is 420.5 mV, at sf_cold, and 584.6 mV at tt (macro bench, CI run), far above the model's 90 mV read threshold and the specification's 60 mV floor.
+
+## 9. Access time
+
+The access time is the time from clk at half supply to the last q bit at half supply, with 10 fF on each q pin. The figures below are those of the whole macro on transistors at code 1.
+
+| Figure                          | ss_cold   | tt        | ff_hot   | Bench, run                        |
+|---------------------------------|-----------|-----------|----------|-----------------------------------|
+| Clock to q, worst of the reads  | 2.255 ns  | 1.490 ns  |          | macro, CI run                     |
+| Clock to q, worst of the reads  | 2.250 ns  |           | 1.116 ns | pin_timing, `signoff sim`         |
+
+The specification allows 4 ns at the worst corner. The macro bench's reads include the first from standby and one read at every slower code, and the pin_timing bench's include a read from standby, a read of a word just written and a read of another row.
+
+## 10. Energy per read
+
+A read at code 1 draws 2.488 pJ from vdd at tt, 1.2 V and 27 C, averaged over the macro bench's reads at that code (macro bench, CI run), against the specification's 2.5 pJ. The energy of each block group is listed under "Read path" in the project description. Energy grows with the square of the supply, and a read at the ss models, 1.32 V and -20 C draws 2.957 pJ (macro bench at that crossing, outside CI), where the specification sets no limit.
+
+## 11. Leakage
+
+The idle leakage is the current into vdd with a checkerboard stored, clk and ce low and every node settled, divided by the 256 bits. It includes the periphery.
+
+The latches of q leak differently in their two states, so each figure is the worse of a run with q at 0x00 and one with q at 0xff. The figures at each corner are listed below (leakage bench, extracted cell and schematic periphery, `signoff sim`).
+
+| Condition                   | Per bit    | Whole macro |
+|-----------------------------|------------|-------------|
+| tt, 1.20 V, 27 C            | 0.027 nA   | 6.82 nA     |
+| ss_cold, 1.08 V, -20 C      | 0.0023 nA  | 0.590 nA    |
+| ff_hot, 1.32 V, 85 C        | 0.950 nA   | 243.3 nA    |
+| sf_cold, 1.08 V, -20 C      | 0.012 nA   | 2.99 nA     |
+| fs_hot, 1.32 V, 85 C        | 0.251 nA   | 64.1 nA     |
+| sf models, 1.32 V, 85 C     | 0.258 nA   | 65.9 nA     |
+
+The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The CI run gave 0.950 nA per bit at ff_hot as well, and 0.283 nA per bit with the sf models at 1.32 V and 85 C, where its latches started in one state only.
+
+## 12. Area
+
+The bitcell and its tile are drawn, and the macro is not, so its area is an estimate. The figures are listed below.
+
+| Item                                  | Size                   | Area        | Source                        |
+|---------------------------------------|------------------------|-------------|-------------------------------|
+| Bitcell pitch                         | 3.88 x 1.89 um         | 7.33 um2    | drawn tile                    |
+| Tile, 4 x 4 live cells, dummy ring and straps | 27.78 x 15.84 um | 440.04 um2 | drawn tile                  |
+| Array with replica column, estimate   | 78.22 x 38.52 um       | 3013 um2    | tile pitch, estimate          |
+| Periphery, estimate                   |                        | 1370 um2    | schematic device widths       |
+| Macro, estimate                       |                        | 4383 um2    | sum of the two                |
+
+The array is estimated from the tile's pitch. It holds 16 rows and 17 columns (16 data columns and the replica column) inside one ring of dummy cells, so 18 rows and 19 columns of cells, and the ring of straps and ties adds 4.50 um to each dimension, as it does in the tile. The periphery is estimated from the schematics. Its 1029 devices, the replica column's included but not its cells, have 763.9 um of channel width, which is multiplied by the area per micron of channel width of the kit's sg13g2_stdcell library (1.79 um2 per um, the sum of the areas of the 78 cells that both its LEF and its CDL list, over the sum of their channel widths). The estimate leaves out the wiring between the blocks and any pin or power ring, so the drawn macro will be larger.
+
+## 13. Real-number model
+
+`rtl/atalis_sram32x8_model.sv` models the macro in SystemVerilog for logic simulation. The module has the name and ports of the macro, with a 3-bit trim input and no supply pins, and uses `timeunit 1ns` and `timeprecision 1ps`. It reads its timing from a parameter file chosen by the plusargs below.
+
+| Plusarg             | Value                                                 |
+|---------------------|-------------------------------------------------------|
+| `+sram_params=PATH` | Parameter file                                        |
+| `+sram_corner=NAME` | Corner whose rows are used (tt, ss_cold, ff_hot, sf_cold, fs_hot) |
+| `+sram_vdd_mv=N`    | Supply of those rows, in integer millivolts           |
+
+The parameter file is plain text with one row per corner, supply and code. A `#` starts a comment, and the columns are separated by white space in the order below.
+
+| Column    | Type    | Content                                                  |
+|-----------|---------|----------------------------------------------------------|
+| corner    | name    | Corner                                                   |
+| vdd_mv    | integer | Supply in mV                                             |
+| code      | integer | Trim code, 0 to 7                                        |
+| access_ns | real    | Clock edge to q at half supply, in ns                    |
+| split_mv  | real    | Bitline split at sense enable, in mV                     |
+| snm_mv    | real    | Read SNM of the cell, in mV, the same at every code      |
+
+Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a garbled row or a repeated code stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
+
+The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) it returns the addressed word on q after the access time of the present trim code. A read fails when the code's split is below 90 mV, or when its access time is not shorter than the last clock period. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. q is X from time 0 until the first read, and holds between reads. An unknown address on a write makes every word unknown, and an unknown ce counts as a failed read. The model checks no setup, hold or minimum cycle of section 4, so a testbench must keep its clock period above the minimum cycle of the corner.
+
+The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
+
+| Corner  | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, transistors (mV) | Split, model (mV) |
+|---------|--------------------------|--------------------|-----------|-------------------------|-------------------|
