@@ -13,7 +13,7 @@ The plan was reviewed before design work by reading and hand arithmetic, with
 one operating-point deck for off currents at ff, 1.32 V and 85 C. A second
 reading of the plan and the specification added cases R11 to R14. Each row
 gives the failing case, its severity, the fix, and the run or test that covers
-it. "Pending" names the part that will cover a case not yet built.
+it.
 
 .. list-table::
    :header-rows: 1
@@ -59,21 +59,23 @@ it. "Pending" names the part that will cover a case not yet built.
      - serious
      - A read fails in the model below 90 mV. Trim steps are about 30 percent
        of the replica's base load.
-     - ``macro`` bench (bitline_split row at codes 1 to 7); pending: the
-       model and its split error against the transistors.
+     - ``macro`` bench (bitline_split row at code 1, the chosen code and
+       every slower code; model_split_error_mv against the model).
    * - R5
      - When code 7 passes first, the guard code does not fit in trim[2:0] and
        wraps to the fastest code.
      - serious
      - The trim script exits with an error when no code passes or code 7
        passes first.
-     - pending: the trim script and its pytest cases.
+     - ``tests/test_trim.py`` (no code passes, code 7 passes first, garbled
+       and missing output); ``model`` bench (model_march row).
    * - R6
      - One parameter set cannot serve both the trim at 1.08 V and the
        agreement check at the corner's own supply.
      - serious
      - The model's parameter file is keyed by corner and supply.
-     - pending: the model (model_agreement row).
+     - ``macro`` bench (model_agreement row, the model characterized at the
+       corner's own supply); ``model`` bench at 1.08 V.
    * - R7
      - A read that never fires leaves the previous data on q, and a failed
        measurement keeps its old value, so readback and split can pass.
@@ -95,7 +97,8 @@ it. "Pending" names the part that will cover a case not yet built.
      - minor
      - The budget is itemized to 2.1 ns at ss_cold. The input registers are
        the project's own flops.
-     - ``macro`` bench (access_time row); pending: the crossing runs.
+     - ``macro`` bench (access_time row); the crossing runs (``make
+       crossings``).
    * - R10
      - The energy budget left too little for clocking.
      - minor
