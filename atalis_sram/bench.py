@@ -82,6 +82,15 @@ def idle_control(vdd: float):
     return lines
 
 
+def output_latch_states(word: int, vdd: float, prefix: str = "xm"):
+    """Start lines for the output latches holding q = word."""
+    lines = []
+    for bit in range(BITS):
+        state, stateb = f"{prefix}.xol{bit}.state", f"{prefix}.xol{bit}.stateb"
+        lines += hold_high(state, stateb, vdd) if (word >> bit) & 1 else hold_high(stateb, state, vdd)
+    return lines
+
+
 def final_cell_measures(at_ns: float, prefix: str = "xm.xarr"):
     return [
         f"meas tran cell_{r}_{c} find v({prefix}.q{r}_{c}) at={at_ns}n"

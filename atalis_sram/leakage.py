@@ -17,7 +17,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, environment,
-    final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results, run_ngspice_klu_first,
+    final_cell_measures, idle_control, output_latch_states, includes, macro_ports, read_results, run_ngspice_klu_first,
 )
 
 SETTLE_NS = 20.0
@@ -42,9 +42,7 @@ def deck(vdd: float, header: str, netlist: str, q_high: bool) -> str:
     lines += ["", "* checkerboard, control idle"] + cell_states(checkerboard, vdd)
     lines += idle_control(vdd)
     lines.append(f"* output latches holding q = {int(q_high)}")
-    for bit in range(BITS):
-        state, stateb = f"xm.xol{bit}.state", f"xm.xol{bit}.stateb"
-        lines += hold_high(state, stateb, vdd) if q_high else hold_high(stateb, state, vdd)
+    lines += output_latch_states(0xFF if q_high else 0x00, vdd)
     lines += [
         "",
         ".control",

@@ -23,7 +23,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    environment, final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results,
+    environment, final_cell_measures, idle_control, includes, macro_ports, output_latch_states, read_results,
     read_waves, run_ngspice_klu_first,
 )
 from atalis_sram.characterize import characterize, write_parameters
@@ -160,20 +160,23 @@ def clock_pwl(count: int, vdd: float) -> str:
     return f"pwl({text})"
 
 
+def pin_levels(accesses):
+    """Levels of ce, we, addr and din, one per access and one for the idle cycle after."""
+    pins = {"ce": [1] * len(accesses) + [0], "we": [int(a.write) for a in accesses] + [0]}
+    for bit in range(5):
+        pins[f"addr{bit}"] = [(a.address >> bit) & 1 for a in accesses] + [0]
+    for bit in range(BITS):
+        pins[f"din{bit}"] = [(a.data >> bit) & 1 for a in accesses] + [0]
+    return pins
+
+
 def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     count = len(accesses)
     stop_ns = edge_time_ns(count) + 0.5
     initial_q = accesses[0].data ^ 0xFF
     check_toggles(accesses, initial_q)
 
-    # pin levels, one entry per access plus the idle cycle after the last
-    ce = [1] * count + [0]
-    we = [int(a.write) for a in accesses] + [0]
-    pins = {"ce": ce, "we": we}
-    for bit in range(5):
-        pins[f"addr{bit}"] = [(a.address >> bit) & 1 for a in accesses] + [0]
-    for bit in range(BITS):
-        pins[f"din{bit}"] = [(a.data >> bit) & 1 for a in accesses] + [0]
+    pins = pin_levels(accesses)
     for bit in range(3):
         pins[f"trim{bit}"] = [(a.code >> bit) & 1 for a in accesses] + [(accesses[-1].code >> bit) & 1]
 
@@ -203,10 +206,7 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     lines += cell_states(initial_cell, vdd)
     lines.append("* control idle, q holding the complement of the first read")
     lines += idle_control(vdd)
-    for bit in range(BITS):
-        value = (initial_q >> bit) & 1
-        state, stateb = f"xm.xol{bit}.state", f"xm.xol{bit}.stateb"
-        lines += hold_high(state, stateb, vdd) if value else hold_high(stateb, state, vdd)
+    lines += output_latch_states(initial_q, vdd)
 
     saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
     saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]

@@ -17,10 +17,13 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings, environment,
-    final_cell_measures, hold_high, idle_control, includes, macro_ports, read_results, read_waves,
+    final_cell_measures, hold_high, idle_control, includes, macro_ports, output_latch_states, read_results,
+    read_waves,
     run_ngspice, run_ngspice_klu_first,
 )
-from atalis_sram.macro import FASTEST_CHOSEN_CODE, Access, check_toggles, expected_array, initial_cell, initial_word, word_cells
+from atalis_sram.macro import (
+    FASTEST_CHOSEN_CODE, Access, check_toggles, expected_array, initial_cell, initial_word, pin_levels, word_cells,
+)
 
 # ============================================================================
 # Settings
@@ -406,13 +409,7 @@ def macro_deck(accesses, period: float, vdd: float, header: str, netlist: str) -
     initial_q = accesses[0].data ^ 0xFF
     check_toggles(accesses, initial_q)
 
-    ce = [1] * count + [0]
-    we = [int(a.write) for a in accesses] + [0]
-    pins = {"ce": ce, "we": we}
-    for bit in range(5):
-        pins[f"addr{bit}"] = [(a.address >> bit) & 1 for a in accesses] + [0]
-    for bit in range(BITS):
-        pins[f"din{bit}"] = [(a.data >> bit) & 1 for a in accesses] + [0]
+    pins = pin_levels(accesses)
     codes = {a.code for a in accesses}
     if len(codes) != 1:
         raise ValueError("the pattern must hold one trim code")
@@ -430,9 +427,7 @@ def macro_deck(accesses, period: float, vdd: float, header: str, netlist: str) -
 
     lines += ["", "* array start state"] + cell_states(initial_cell, vdd)
     lines += ["* control idle, q holding the complement of the first read"] + idle_control(vdd)
-    for bit in range(BITS):
-        state, stateb = f"xm.xol{bit}.state", f"xm.xol{bit}.stateb"
-        lines += hold_high(state, stateb, vdd) if (initial_q >> bit) & 1 else hold_high(stateb, state, vdd)
+    lines += output_latch_states(initial_q, vdd)
 
     saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
     saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
