@@ -195,7 +195,7 @@ def lowest_supply(params: pathlib.Path, corner: str) -> int:
     for line in params.read_text().splitlines():
         fields = line.split("#", 1)[0].split()
         if fields and fields[0] == corner:
-            if len(fields) != 6:
+            if len(fields) != 7:
                 raise BenchError(f"{params}: garbled row '{line.strip()}'")
             supplies.add(int(fields[1]))
     if not supplies:

@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # characterize.py  block characterization for the real-number model
 # ----------------------------------------------------------------------------
-"""Access time, bitline split and read SNM of atalis_sram32x8 per trim code.
+"""Access time, bitline split, read SNM and minimum cycle of atalis_sram32x8
+per trim code.
 
 Short decks of the macro's own blocks, each loaded as the top level loads
 it, give the address path, the clock-to-wordline path, the replica delay at
 every code, one column read and the output latch. A read is composed from
 them at the half-supply crossings of the row select, the wordline, the
 replica wordline, the detector, sense enable and the amplifier's output.
+The minimum cycle is composed the same way from the control's precharge
+return, the replica bitline's recovery and the delayed detector's fall.
 """
 
 import dataclasses
@@ -54,6 +57,7 @@ class Characterization:
     access_ns: tuple
     split_mv: tuple
     snm_mv: float
+    cycle_ns: tuple
     events: dict
     cpu_s: float
     unresolved: tuple = ()
@@ -312,27 +316,65 @@ def pulses(name: str, node: str, accesses, rising: bool, vdd: float, delay_ns: f
     return pwl(name, node, points, vdd)
 
 
-PRECHARGE_AFTER_NS = 0.3
+# The replica wordline must be down before precharge returns, as it is in
+# the macro, or the replica cells fight the recovery of the bitline.
+PRECHARGE_AFTER_NS = 1.0
 
 
-def rail(vdd: float, accesses, reading_cells: int):
+def precharge_source(vdd: float, accesses, edge):
+    """Precharge released at the start of each access and returned
+    PRECHARGE_AFTER_NS after its end, along edge: (ns from the half-supply
+    crossing, fraction of the swing fallen)."""
+    points = [(0.0, 0.0)]
+    for start, end in accesses:
+        points += [(start, 0.0), (start + EDGE_PS / 1000, 1.0)]
+        at = end + PRECHARGE_AFTER_NS
+        points += [(at + offset, 1.0 - fallen) for offset, fallen in edge]
+    return pwl("pcb", "pcb", points, vdd)
+
+
+def stop_source(vdd: float, accesses):
+    """The replica's stop, which ends the wordline at the end of each access,
+    low until precharge returns."""
+    points = [(0.0, 1.0)]
+    for _, end in accesses:
+        points += [(end, 1.0), (end + EDGE_PS / 1000, 0.0),
+                   (end + PRECHARGE_AFTER_NS, 0.0), (end + PRECHARGE_AFTER_NS + EDGE_PS / 1000, 1.0)]
+    return pwl("stop", "stop", points, vdd)
+
+
+def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
     """Footer gate, wordline enable, the wordline rail and the replica row
     driver, as in the top level, for a deck with one real wl_driver.
 
     actb falls at the start of each access and rises at its end; fen, wlenb,
     the rail and the footer follow through copies of the control's own
-    drivers. Precharge is released with actb and returns after it.
+    drivers. Precharge is released with actb. Where the accesses end, stop
+    ends the wordline with actb and precharge returns along precharge_edge
+    after it; otherwise stop is held high and precharge stays released.
     """
+    ending = all(end is not None for _, end in accesses)
+    if not ending and any(end is not None for _, end in accesses):
+        raise ValueError("either every access of a deck ends or none does")
+    if ending and precharge_edge is None:
+        raise ValueError("accesses that end need the precharge return edge")
     lines = ["* footer gate and precharge release"]
     lines += pulses("actb", "actb", accesses, False, vdd)
-    lines += pulses("pcb", "pcb", accesses, True, vdd, PRECHARGE_AFTER_NS)
+    if ending:
+        lines += precharge_source(vdd, accesses, precharge_edge)
+    else:
+        lines += pulses("pcb", "pcb", accesses, True, vdd)
     lines.append(device_copy(CONTROL, "timing_control", "XPF1", "XPF1", "fen actb vdd vdd"))
     lines.append(device_copy(CONTROL, "timing_control", "XNF1", "XNF1", "fen actb 0 0"))
     lines.append(capacitor(CONTROL, "timing_control", "CFEN", "fen"))
     lines += footer_share(reading_cells)
 
-    lines.append("* wordline enable, stop held high")
-    lines += static("stop", "stop", True, vdd)
+    if ending:
+        lines.append("* wordline enable, ended by stop")
+        lines += stop_source(vdd, accesses)
+    else:
+        lines.append("* wordline enable, stop held high")
+        lines += static("stop", "stop", True, vdd)
     for device, nodes in (("XPW1", "wlenb pcb vdd vdd"), ("XPW2", "wlenb fen vdd vdd"),
                           ("XPW3", "wlenb stop vdd vdd"), ("XNW1", "wlenb stop xw1 0"),
                           ("XNW2", "xw1 pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
@@ -475,12 +517,14 @@ def address_deck(vdd: float, header: str, netlist: str) -> str:
     return "\n".join(lines)
 
 
-def select_edge(times):
-    """Points (ns, fraction of the swing) of an edge crossing SELECT_LEVELS
+def select_edge(times, levels=SELECT_LEVELS):
+    """Points (ns, fraction of the swing) of an edge crossing levels (percent)
     at times, carried on to both rails at the slopes of its outer segments."""
-    fractions = [level / 100 for level in SELECT_LEVELS]
+    fractions = [level / 100 for level in levels]
+    if len(times) != len(levels):
+        raise MeasurementError(f"an edge needs {len(levels)} crossings, not {len(times)}")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError("a select edge does not cross its levels in order")
+        raise MeasurementError("an edge does not cross its levels in order")
     start = times[0] - (times[1] - times[0]) * fractions[0] / (fractions[1] - fractions[0])
     stop = times[-1] + (times[-1] - times[-2]) * (1 - fractions[-1]) / (fractions[-1] - fractions[-2])
     return [(start, 0.0)] + list(zip(times, fractions)) + [(stop, 1.0)]
@@ -504,23 +548,61 @@ def select_source(name: str, node: str, address: dict, row: int, vdd: float):
 # The same three reads, the row selects fed from sources placed by the
 # address deck. The detector fires late in each read through a copy of the
 # replica's detector, well after both wordlines are up, so that detector to
-# sense enable is measured on its own.
+# sense enable is measured on its own. It stays high until precharge has
+# returned, as it does in the macro, where the replica bitline recovers only
+# after that.
+#
+# A second run of the same deck, the recovery run, holds the first read
+# alone. Its replica bitline recovers along the replica deck's edge from the
+# moment the first run returned precharge, so that the detector falls where
+# the replica deck puts it, and the delayed detector's fall is measured.
 
 DETECTOR_AFTER_NS = 3.5
 DETECTOR_RAMP_PS = 150.0
-DETECTOR_HIGH_NS = 1.5
+DETECTOR_HIGH_NS = 4.0
 CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 0.8
+RECOVERY_STOP_AFTER_NS = 2.0
 SELECT_PLACEMENT_S = 5e-12
+
+# The replica deck lumps the detector's NAND loads with their channels on,
+# while in the control their stacks float once the read state has cleared,
+# so its detector falls 30 to 60 ps later than the control's on the same
+# bitline. The delay chain has long settled by then, so the bound only
+# catches a misplaced edge.
+DETECTOR_PLACEMENT_S = 100e-12
+PRECHARGE_LEVELS = SELECT_LEVELS
 CONTROL_NAMES = tuple(
     f"{event}_{state}" for state in STATES
     for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
                   "select_at", "enable_at")
+) + ("clock_active", "detector_precharge", "precharge_at", "detector_fall_at") + tuple(
+    f"precharge_{level}" for level in PRECHARGE_LEVELS
 )
+RECOVERY_NAMES = ("recovery_precharge_at", "recovery_detector_at", "detector_delayed")
 
 
-def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
+def detector_source(vdd: float, recovery=None):
+    """The replica bitline that feeds the detector copy: low from
+    DETECTOR_AFTER_NS after each edge for DETECTOR_HIGH_NS, or in the
+    recovery run, low from the first edge until it rises along recovery
+    (ns, fraction of vdd)."""
+    ramp = DETECTOR_RAMP_PS / 1000
     edges = clock_edges()
-    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
+    points = [(0.0, 1.0)]
+    for edge in edges[:1] if recovery else edges:
+        fall = edge + DETECTOR_AFTER_NS
+        points += [(fall, 1.0), (fall + ramp, 0.0)]
+        if recovery:
+            points += list(recovery)
+        else:
+            points += [(fall + DETECTOR_HIGH_NS, 0.0), (fall + DETECTOR_HIGH_NS + ramp, 1.0)]
+    return pwl("rbl", "rbl", points, vdd)
+
+
+def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=None) -> str:
+    edges = clock_edges()
+    title = "control path, recovery" if recovery else "control path"
+    lines = [f"atalis_sram32x8 characterization, {title}"] + includes(header, netlist)
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
     lines += clock(vdd, REGISTERS - 1, True)
 
@@ -571,13 +653,7 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     lines += replica_row_load(netlist)
 
     lines.append("* detector copy, fed by a replica bitline that falls late in each read")
-    ramp = DETECTOR_RAMP_PS / 1000
-    points = [(0.0, 1.0)]
-    for edge in edges:
-        fall = edge + DETECTOR_AFTER_NS
-        points += [(fall, 1.0), (fall + ramp, 0.0), (fall + DETECTOR_HIGH_NS, 0.0),
-                   (fall + DETECTOR_HIGH_NS + ramp, 1.0)]
-    lines += pwl("rbl", "rbl", points, vdd)
+    lines += detector_source(vdd, recovery)
     lines.append(device_copy(REPLICA, "replica_column", "XPD1", "XPD1", "det rbl vdd vdd"))
     lines.append(device_copy(REPLICA, "replica_column", "XND1", "XND1", "det rbl 0 0"))
 
@@ -585,11 +661,27 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     lines += hold("xctl.s", "xctl.sb", vdd)
 
     level = half(vdd)
+    if recovery:
+        lines += [
+            "",
+            ".control",
+            "set num_threads=1",
+            "save v(det) v(pcb) v(xctl.detd)",
+            f"tran 10p {recovery[-1][0] + RECOVERY_STOP_AFTER_NS:.4f}n",
+            f"meas tran recovery_precharge_at when v(pcb)={level} fall=1",
+            f"meas tran recovery_detector_at when v(det)={level} fall=1",
+            f"meas tran detector_delayed trig v(det) val={level} fall=1 targ v(xctl.detd) val={level} fall=1",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae)",
+        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(xctl.act)",
         f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
     ]
     for state, index in zip(STATES, (1, 3)):
@@ -605,6 +697,14 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
             f"meas tran select_at_{state} when v(pa1)={level} rise={(index + 1) // 2}",
             f"meas tran enable_at_{state} when v(wlenb)={level} fall={index}",
         ]
+    lines += [
+        f"meas tran clock_active trig v(clk) val={level} rise=1 targ v(xctl.act) val={level} rise=1",
+        f"meas tran detector_precharge trig v(det) val={level} rise=1 targ v(pcb) val={level} fall=1",
+        f"meas tran precharge_at when v(pcb)={level} fall=1",
+        f"meas tran detector_fall_at when v(det)={level} fall=1",
+    ]
+    for percent in PRECHARGE_LEVELS:
+        lines.append(f"meas tran precharge_{percent} when v(pcb)={(1 - percent / 100) * vdd:.4f} fall=1")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -615,20 +715,40 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
 # The replica column at each code, its row driven from the rail beside row 9.
 # Each code reads twice a period apart, because a trim load behind an on
 # switch is left a threshold below vdd by the first read and gives up less
-# charge in the second. The trim pins are altered between runs.
+# charge in the second. The trim pins are altered between runs. Precharge
+# returns after the first read along the edge that the control deck
+# measured, and the recovery of the replica bitline until the detector falls
+# is taken there. The slowest code's recovery edge feeds the control deck's
+# recovery run.
 
 RAIL_AT_NS = 0.3
 READ_LENGTH_NS = 1.5
 REPLICA_STOP_AFTER_NS = 1.7
+RECOVERY_LEVELS = (10, 20, 30, 40, 50, 60, 70, 80, 90, 95, 98)
+RECOVERY_CODE = CODES[-1]
 
 
-def replica_deck(vdd: float, header: str, netlist: str) -> str:
+def replica_names():
+    names = [f"replica_detector_{state}_{code}" for state in STATES for code in CODES]
+    names += [f"precharge_detector_{code}" for code in CODES]
+    return names + [f"recovery_{level}" for level in RECOVERY_LEVELS]
+
+
+def precharge_edge(control: dict):
+    """The control deck's precharge return as (ns from its half-supply
+    crossing, fraction of the swing fallen)."""
+    times = [control[f"precharge_{level}"] for level in PRECHARGE_LEVELS]
+    middle = control["precharge_at"]
+    return [(1e9 * (time - middle), fallen) for time, fallen in select_edge(times, PRECHARGE_LEVELS)]
+
+
+def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
     accesses = [(RAIL_AT_NS + index * PERIOD_NS, RAIL_AT_NS + index * PERIOD_NS + READ_LENGTH_NS)
                 for index in range(len(STATES))]
     lines = ["atalis_sram32x8 characterization, replica column"]
     lines += includes(header, netlist, "replica_column.spice")
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
-    lines += rail(vdd, accesses, REPLICA_READ_CELLS)
+    lines += rail(vdd, accesses, REPLICA_READ_CELLS, edge)
 
     lines.append("* row 9")
     lines += static("pa", "pa", True, vdd)
@@ -648,7 +768,7 @@ def replica_deck(vdd: float, header: str, netlist: str) -> str:
 
     level = half(vdd)
     stop = accesses[-1][0] + REPLICA_STOP_AFTER_NS
-    lines += ["", ".control", "set num_threads=1", "save v(rwl) v(det)"]
+    lines += ["", ".control", "set num_threads=1", "save v(rwl) v(det) v(pcb) v(xrep.rbl)"]
     for code in CODES:
         for bit in range(3):
             lines.append(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0.0:.4f}")
@@ -656,6 +776,12 @@ def replica_deck(vdd: float, header: str, netlist: str) -> str:
         for index, state in enumerate(STATES, start=1):
             lines.append(f"meas tran replica_detector_{state}_{code} trig v(rwl) val={level} rise={index} "
                          f"targ v(det) val={level} rise={index}")
+        lines.append(f"meas tran precharge_detector_{code} trig v(pcb) val={level} fall=1 "
+                     f"targ v(det) val={level} fall=1")
+        if code == RECOVERY_CODE:
+            for percent in RECOVERY_LEVELS:
+                lines.append(f"meas tran recovery_{percent} trig v(pcb) val={level} fall=1 "
+                             f"targ v(xrep.rbl) val={percent / 100 * vdd:.4f} td={accesses[0][1]:.4f}n rise=1")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -911,6 +1037,32 @@ def access_times(clock_sense: dict, sense_q):
     return [max(clock_sense[state][code] for state in STATES) + sense_q[code] for code in CODES]
 
 
+def recovery_edge(control: dict, replica: dict):
+    """The replica bitline's recovery at RECOVERY_CODE, placed at the control
+    deck's precharge return, as (ns, fraction of vdd) for the recovery run."""
+    times = [control["precharge_at"] + replica[f"recovery_{level}"] for level in RECOVERY_LEVELS]
+    return [(1e9 * time, fraction) for time, fraction in select_edge(times, RECOVERY_LEVELS)]
+
+
+def cycle_times(control: dict, replica: dict, recovery: dict):
+    """Minimum cycle per code: from a read's clock edge to the fall of the
+    delayed detector, less the clock to the next access's active state.
+
+    The detector rises at the later of the two read states, precharge
+    returns after it as in the control deck, the replica bitline then
+    recovers until the detector falls as in the replica deck, and the delay
+    chain follows as in the recovery run.
+    """
+    cycles = []
+    for code in CODES:
+        detector = max(control[f"clock_replica_{state}"] + replica[f"replica_detector_{state}_{code}"]
+                       for state in STATES)
+        ready = (detector + control["detector_precharge"] + replica[f"precharge_detector_{code}"]
+                 + recovery["detector_delayed"])
+        cycles.append(ready - control["clock_active"])
+    return cycles
+
+
 # ============================================================================
 # Characterization
 # ============================================================================
@@ -977,6 +1129,27 @@ def sense_to_q(output: str, data: int, latch: dict, vdd: float):
     return values["sense_out"] + latch[f"latch_q_{data}"]
 
 
+def check_precharge(control: dict):
+    """Precharge must return while the detector is still high, as in the
+    macro, or the control deck's precharge return is not the macro's."""
+    if control["detector_fall_at"] <= control["precharge_at"]:
+        raise MeasurementError("control deck: the detector fell "
+                               f"{1e12 * (control['precharge_at'] - control['detector_fall_at']):.0f} ps "
+                               "before precharge returned")
+
+
+def check_recovery(control: dict, replica: dict, recovery: dict):
+    """The recovery run must return precharge where the control run did, and
+    its detector must fall near where the replica deck puts it."""
+    offset = recovery["recovery_precharge_at"] - control["precharge_at"]
+    if abs(offset) > SELECT_PLACEMENT_S:
+        raise MeasurementError(f"recovery run: precharge returned {1e12 * offset:.1f} ps off the control run")
+    target = control["precharge_at"] + replica[f"precharge_detector_{RECOVERY_CODE}"]
+    offset = recovery["recovery_detector_at"] - target
+    if abs(offset) > DETECTOR_PLACEMENT_S:
+        raise MeasurementError(f"recovery run: detector fell {1e12 * offset:.1f} ps off the replica deck")
+
+
 def check_selects(address: dict, control: dict):
     """The control deck's row 9 select must cross half supply where the
     address deck saw it, in the first and the repeated read."""
@@ -1002,7 +1175,8 @@ def read_column(decks: Decks, vdd: float, header: str, netlist: str, code: int,
 
 
 def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) -> Characterization:
-    """Per-code access time and split, and the read SNM, at supply vdd.
+    """Per-code access time, split and minimum cycle, and the read SNM, at
+    supply vdd.
 
     A read from idle and a repeated read are composed for each code. The
     access time is the slower of the two and the split the smaller, since
@@ -1021,9 +1195,17 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
         if control[f"clock_detector_{state}"] < max(control[f"clock_wordline_{state}"],
                                                     control[f"clock_replica_{state}"]):
             raise MeasurementError(f"control deck, {state} read: the detector fired before the wordlines rose")
-    names = [f"replica_detector_{state}_{code}" for state in STATES for code in CODES]
-    replica = decks.simulate("replica", "replica", replica_deck(vdd, header, netlist), names)
+    check_precharge(control)
+    replica = decks.simulate("replica", "replica", replica_deck(vdd, header, netlist, precharge_edge(control)),
+                             replica_names())
     clock_sense, after_wordline = sense_timing(control, replica)
+
+    # recovery after a read
+    recovery = decks.simulate("recovery", "recovery",
+                              control_deck(vdd, header, netlist, address, recovery_edge(control, replica)),
+                              RECOVERY_NAMES)
+    check_recovery(control, replica, recovery)
+    cycles = cycle_times(control, replica, recovery)
 
     # output latch, sense enable driver delay, then each code
     latch = decks.simulate("latch", "latch", latch_deck(vdd, header, netlist), LATCH_NAMES)
@@ -1055,10 +1237,12 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
         access_ns=tuple(1e9 * value for value in access_times(clock_sense, sense_q)),
         split_mv=tuple(1000 * value for value in splits),
         snm_mv=read_snm_mv,
+        cycle_ns=tuple(1e9 * value for value in cycles),
         events={
             **{f"{name}_ns": 1e9 * value for name, value in address.items()},
             **{f"{name}_ns": 1e9 * value for name, value in control.items()},
             **{f"{name}_ns": 1e9 * value for name, value in replica.items()},
+            **{f"{name}_ns": 1e9 * value for name, value in recovery.items()},
             **{f"{name}_ns": 1e9 * value for name, value in latch.items()},
             **{f"sense_q_{code}_ns": 1e9 * value for code, value in zip(CODES, sense_q)},
         },
@@ -1071,13 +1255,13 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
 # Parameter file
 # ============================================================================
 
-HEADER = "# corner  vdd_mv  code  access_ns  split_mv  snm_mv"
+HEADER = "# corner  vdd_mv  code  access_ns  split_mv  snm_mv  cycle_ns"
 
 
 def parameter_rows(corner: str, vdd_mv: int, result: Characterization):
     return [
-        f"{corner:<9} {vdd_mv:<7d} {code:<5d} {access:<10.3f} {split:<9.1f} {result.snm_mv:.1f}"
-        for code, access, split in zip(CODES, result.access_ns, result.split_mv)
+        f"{corner:<9} {vdd_mv:<7d} {code:<5d} {access:<10.3f} {split:<9.1f} {result.snm_mv:<7.1f} {cycle:.3f}"
+        for code, access, split, cycle in zip(CODES, result.access_ns, result.split_mv, result.cycle_ns)
     ]
 
 
@@ -1087,7 +1271,7 @@ def write_parameters(path: pathlib.Path, corner: str, vdd_mv: int, result: Chara
     path = pathlib.Path(path)
     if not re.fullmatch(r"[A-Za-z]\w*", corner):
         raise ValueError(f"corner name {corner!r} cannot be a column of the parameter file")
-    if len(result.access_ns) != len(CODES) or len(result.split_mv) != len(CODES):
+    if any(len(values) != len(CODES) for values in (result.access_ns, result.split_mv, result.cycle_ns)):
         raise ValueError("a parameter row needs every code from 0 to 7")
     lines = [] if path.exists() and path.stat().st_size else [HEADER]
     lines += parameter_rows(corner, int(vdd_mv), result)

@@ -7,6 +7,11 @@
 // its data would arrive after the next clock edge. All eight bits share one
 // sense enable, so a failing read returns X on every bit and counts once in
 // failed_reads.
+//
+// An access whose edge comes sooner after the last access's edge than that
+// access's minimum cycle fails as well, because the last access's delayed
+// detector can still clear it. A read then fails as above, and a write leaves
+// its word X, since the transistors may keep the old word or not.
 
 module atalis_sram32x8 (
   input  logic       clk,
@@ -31,6 +36,7 @@ module atalis_sram32x8 (
   real access_ns [CODES];
   real split_mv  [CODES];
   real snm_mv    [CODES];
+  real cycle_ns  [CODES];
 
   string corner;
   int    vdd_mv;
@@ -38,7 +44,7 @@ module atalis_sram32x8 (
   initial begin
     string path, line, row_corner;
     int    file, row_vdd, row_code, fields, line_number;
-    real   row_access, row_split, row_snm;
+    real   row_access, row_split, row_snm, row_cycle;
     bit    found [CODES];
 
     if (!$value$plusargs("sram_params=%s", path))
@@ -57,9 +63,9 @@ module atalis_sram32x8 (
       line_number++;
       if (is_blank(line))
         continue;
-      fields = $sscanf(line, "%s %d %d %f %f %f", row_corner, row_vdd, row_code,
-                       row_access, row_split, row_snm);
-      if (fields != 6)
+      fields = $sscanf(line, "%s %d %d %f %f %f %f", row_corner, row_vdd, row_code,
+                       row_access, row_split, row_snm, row_cycle);
+      if (fields != 7)
         $fatal(1, "atalis_sram32x8: %s line %0d is garbled", path, line_number);
       if (row_corner != corner || row_vdd != vdd_mv)
         continue;
@@ -67,11 +73,12 @@ module atalis_sram32x8 (
         $fatal(1, "atalis_sram32x8: %s line %0d has code %0d", path, line_number, row_code);
       if (found[row_code])
         $fatal(1, "atalis_sram32x8: %s gives code %0d twice", path, row_code);
-      if (!(row_access > 0.0) || !(row_split > -1.0e6) || !(row_snm > -1.0e6))
+      if (!(row_access > 0.0) || !(row_split > -1.0e6) || !(row_snm > -1.0e6) || !(row_cycle > 0.0))
         $fatal(1, "atalis_sram32x8: %s line %0d has an invalid value", path, line_number);
       access_ns[row_code] = row_access;
       split_mv[row_code]  = row_split;
       snm_mv[row_code]    = row_snm;
+      cycle_ns[row_code]  = row_cycle;
       found[row_code]     = 1'b1;
     end
     $fclose(file);
@@ -113,23 +120,46 @@ module atalis_sram32x8 (
 
   real last_edge_ns = -1.0;
   real period_ns    = 0.0;
+  real ready_ns     = 0.0;
 
   initial q = 'x;
+
+  // An unknown code may be any, so the longest cycle holds.
+  function automatic real cycle_of(logic [2:0] code);
+    real longest;
+    if (!$isunknown(code))
+      return cycle_ns[code];
+    longest = cycle_ns[0];
+    for (int other = 1; other < CODES; other++)
+      if (cycle_ns[other] > longest)
+        longest = cycle_ns[other];
+    return longest;
+  endfunction
 
   always @(posedge clk) begin : access
     real now_ns;
     int  code;
-    bit  valid;
+    bit  valid, early;
 
     now_ns = $realtime;
     if (last_edge_ns >= 0.0)
       period_ns = now_ns - last_edge_ns;
     last_edge_ns = now_ns;
 
+    // an unknown enable may have started an access
+    early = 1'b0;
+    if (ce !== 1'b0) begin
+      early    = now_ns < ready_ns;
+      ready_ns = now_ns + cycle_of(trim);
+    end
+
     if (ce === 1'b1 && we === 1'b1) begin
-      store(addr, din);
+      if (early)
+        store(addr, 'x);
+      else
+        store(addr, din);
     end else if (ce === 1'b1 && we === 1'b0) begin
-      valid = !$isunknown(addr) && !$isunknown(trim);
+      valid = !early && !$isunknown(addr) && !$isunknown(trim);
       if (valid) begin
         code  = trim;
         valid = split_mv[code] >= SPLIT_MIN_MV

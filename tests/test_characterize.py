@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_characterize.py  netlist reading and composition of the characterization
 # ----------------------------------------------------------------------------
+import dataclasses
 import pathlib
 
 import pytest
@@ -111,6 +112,123 @@ def test_missing_replica_code_fails():
         ch.sense_timing(control, replica)
 
 
+def recovery_timing(first_replica, repeat_replica):
+    control, replica = timing(first_replica, repeat_replica, 0.82, 0.80)
+    control.update({"detector_precharge": 2.17, "clock_active": 0.49})
+    for code in ch.CODES:
+        replica[f"precharge_detector_{code}"] = 0.80 + 0.06 * code
+    return control, replica, {"detector_delayed": 0.45}
+
+
+def test_cycle_known_answer():
+    cycles = ch.cycle_times(*recovery_timing(0.15, 0.14))
+    assert cycles[0] == pytest.approx(0.79 + 0.15 + 2.17 + 0.80 + 0.45 - 0.49)
+    assert cycles[7] == pytest.approx(0.79 + 0.22 + 2.17 + 1.22 + 0.45 - 0.49)
+
+
+def test_cycle_takes_the_later_detector_in_both_orders():
+    assert ch.cycle_times(*recovery_timing(0.15, 0.14))[1] == pytest.approx(0.94 + 0.01 + 3.48 - 0.49)
+    assert ch.cycle_times(*recovery_timing(0.15, 0.24))[1] == pytest.approx(1.00 + 0.01 + 3.48 - 0.49)
+
+
+def test_cycle_subtracts_the_active_state():
+    control, replica, recovery = recovery_timing(0.15, 0.14)
+    before = ch.cycle_times(control, replica, recovery)[2]
+    control["clock_active"] = 0.59
+    assert ch.cycle_times(control, replica, recovery)[2] == pytest.approx(before - 0.10)
+
+
+def test_missing_recovery_figure_fails():
+    control, replica, recovery = recovery_timing(0.15, 0.14)
+    del replica["precharge_detector_6"]
+    with pytest.raises(KeyError):
+        ch.cycle_times(control, replica, recovery)
+    with pytest.raises(KeyError):
+        ch.cycle_times(*recovery_timing(0.15, 0.14)[:2], {})
+
+
+def test_detector_falling_before_precharge_fails():
+    ch.check_precharge({"precharge_at": 6.82e-9, "detector_fall_at": 8.23e-9})
+    with pytest.raises(MeasurementError, match="before precharge returned"):
+        ch.check_precharge({"precharge_at": 6.82e-9, "detector_fall_at": 5.10e-9})
+
+
+def placed_recovery(precharge_ps, detector_ps):
+    control = {"precharge_at": 6.82e-9}
+    replica = {f"precharge_detector_{ch.RECOVERY_CODE}": 1.31e-9}
+    recovery = {"recovery_precharge_at": 6.82e-9 + precharge_ps * 1e-12,
+                "recovery_detector_at": 8.13e-9 + detector_ps * 1e-12}
+    return control, replica, recovery
+
+
+def test_recovery_placement_within_tolerance_passes():
+    ch.check_recovery(*placed_recovery(0.4, -58.0))
+    ch.check_recovery(*placed_recovery(-0.4, 31.0))
+
+
+@pytest.mark.parametrize("precharge, detector", [(6.0, 0.0), (-6.0, 0.0), (0.0, 110.0), (0.0, -110.0)])
+def test_recovery_placed_off_fails(precharge, detector):
+    with pytest.raises(MeasurementError, match="off"):
+        ch.check_recovery(*placed_recovery(precharge, detector))
+
+
+def test_recovery_edge_starts_at_the_precharge_return():
+    control = {"precharge_at": 6.8e-9}
+    replica = {f"recovery_{level}": (0.30 + 0.01 * index) * 1e-9
+               for index, level in enumerate(ch.RECOVERY_LEVELS)}
+    edge = ch.recovery_edge(control, replica)
+    assert edge[0] == pytest.approx((7.09, 0.0))
+    assert edge[1] == pytest.approx((7.10, 0.10))
+    assert edge[-2] == pytest.approx((7.20, 0.98))
+    assert edge[-1][1] == 1.0 and edge[-1][0] > 7.20
+
+
+def test_precharge_edge_is_taken_from_its_half_supply_crossing():
+    control = {f"precharge_{level}": (6.70 + 0.02 * index) * 1e-9
+               for index, level in enumerate(ch.PRECHARGE_LEVELS)}
+    control["precharge_at"] = control["precharge_50"]
+    edge = ch.precharge_edge(control)
+    assert edge[1] == pytest.approx((-0.08, 0.10))
+    assert edge[ch.PRECHARGE_LEVELS.index(50) + 1] == pytest.approx((0.0, 0.50))
+    assert edge[-1][1] == 1.0
+
+
+def test_precharge_source_returns_after_each_access():
+    source = ch.precharge_source(1.2, [(0.3, 1.8), (10.3, 11.8)], [(-0.1, 0.0), (0.0, 0.5), (0.1, 1.0)])
+    points = source[0].split("pwl(")[1].rstrip(")").split()
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs[3:6] == [("2.7000n", "1.2000"), ("2.8000n", "0.6000"), ("2.9000n", "0.0000")]
+    assert pairs[-1] == ("12.9000n", "0.0000")
+
+
+def test_stop_is_low_from_the_end_of_an_access_until_precharge():
+    points = ch.stop_source(1.2, [(0.3, 1.8)])[0].split("pwl(")[1].rstrip(")").split()
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs[1:] == [("1.8000n", "1.2000"), ("1.8600n", "0.0000"), ("2.8000n", "0.0000"), ("2.8600n", "1.2000")]
+
+
+def source_points(line):
+    points = line.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("n")), float(value)) for time, value in zip(points[::2], points[1::2])]
+
+
+def test_detector_source_falls_in_every_read_and_recovers_in_the_first_alone():
+    reads = source_points(ch.detector_source(1.2)[0])
+    falls = [time for (time, value), (_, before) in zip(reads[1:], reads) if value == 0.0 and before == 1.2]
+    assert falls == pytest.approx([edge + ch.DETECTOR_AFTER_NS + ch.DETECTOR_RAMP_PS / 1000
+                                   for edge in ch.clock_edges()])
+    recovery = source_points(ch.detector_source(1.2, [(7.0, 0.0), (7.2, 0.5), (7.5, 1.0)])[0])
+    assert recovery[-3:] == [(7.0, 0.0), (7.2, 0.6), (7.5, 1.2)]
+    assert len(recovery) == 6
+
+
+def test_rail_with_ending_accesses_needs_the_precharge_edge():
+    with pytest.raises(ValueError, match="precharge return edge"):
+        ch.rail(1.2, [(0.3, 1.8)], 8)
+    with pytest.raises(ValueError, match="every access"):
+        ch.rail(1.2, [(0.3, 1.8), (10.3, None)], 8, [(0.0, 1.0)])
+
+
 def test_column_result_takes_smaller_split_and_slower_q_in_both_orders():
     assert ch.column_result([(1, 0.60, 0.35), (0, -0.58, 0.37)]) == pytest.approx((0.58, 0.37))
     assert ch.column_result([(0, -0.61, 0.34), (1, 0.57, 0.36)]) == pytest.approx((0.57, 0.36))
@@ -131,7 +249,7 @@ def test_column_result_needs_both_reads():
 
 RESULT = ch.Characterization(vdd=1.08, access_ns=tuple(1.8 + 0.0164 * c for c in ch.CODES),
                              split_mv=tuple(500.0 + 23.4 * c for c in ch.CODES), snm_mv=213.94,
-                             events={}, cpu_s=40.0)
+                             cycle_ns=tuple(4.17 + 0.0531 * c for c in ch.CODES), events={}, cpu_s=40.0)
 
 
 def test_parameter_file_rows(tmp_path):
@@ -140,9 +258,17 @@ def test_parameter_file_rows(tmp_path):
     ch.write_parameters(path, "ss_cold", 1080, RESULT)
     lines = path.read_text().splitlines()
     assert lines[0] == ch.HEADER
+    assert lines[0].split()[-1] == "cycle_ns"
     assert len(lines) == 17
-    assert lines[2].split() == ["tt", "1080", "1", "1.816", "523.4", "213.9"]
+    assert lines[2].split() == ["tt", "1080", "1", "1.816", "523.4", "213.9", "4.223"]
     assert lines[16].split()[:3] == ["ss_cold", "1080", "7"]
+    assert lines[16].split()[-1] == "4.542"
+
+
+def test_parameter_file_needs_a_cycle_for_every_code(tmp_path):
+    result = dataclasses.replace(RESULT, cycle_ns=RESULT.cycle_ns[:7])
+    with pytest.raises(ValueError, match="every code"):
+        ch.write_parameters(tmp_path / "parameters.txt", "tt", 1080, result)
 
 
 def test_parameter_file_rejects_a_corner_that_is_no_column(tmp_path):
@@ -228,7 +354,9 @@ def address_times():
 
 
 # The architecture allows each deck about 150 devices.
-DEVICE_LIMITS = {"address": 80, "control": 150, "replica": 140, "column": 165, "latch": 65, "snm": 14}
+DEVICE_LIMITS = {"address": 80, "control": 150, "recovery": 150, "replica": 140, "column": 165, "latch": 65,
+                 "snm": 14}
+EDGE = [(-0.1, 0.0), (0.0, 0.5), (0.1, 1.0)]
 
 
 def test_decks_stay_within_their_device_counts(tmp_path):
@@ -238,7 +366,8 @@ def test_decks_stay_within_their_device_counts(tmp_path):
     decks = {
         "address": ch.address_deck(1.2, str(header), netlist),
         "control": ch.control_deck(1.2, str(header), netlist, address_times()),
-        "replica": ch.replica_deck(1.2, str(header), netlist),
+        "recovery": ch.control_deck(1.2, str(header), netlist, address_times(), [(7.0, 0.0), (7.5, 1.0)]),
+        "replica": ch.replica_deck(1.2, str(header), netlist, EDGE),
         "column": ch.column_deck(1.2, str(header), netlist, 1, 1.0),
         "latch": ch.latch_deck(1.2, str(header), netlist),
         "snm": ch.snm_deck(1.2, str(header), netlist),

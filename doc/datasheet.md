@@ -94,7 +94,7 @@ Each block testbench holds one register group with the blocks that its outputs d
 
 Clock to q is taken from clk at half supply to the last q bit at half supply, with 10 fF on each q pin, and is the worst over all eight bits of three reads: one from standby, one of a word just written and one of another row. The minimum clock period is the shortest period at which the whole macro does that read from standby, the write, and the two reads back, with every q bit at its new level by the next edge, one sense-enable pulse per read and none on the write, a bitline split of at least 60 mV at sense enable, and every one of the 256 cells as expected at the end. It is found by 7 bisection steps between the clock to q and 6 ns, which resolve it to 29 ps at ss_cold and 38 ps at ff_hot. The clock has a duty cycle of 50 percent, and addr, din, we and ce change half a period before each edge.
 
-The minimum cycle is set by the recovery after an access, not by the clock to q. Precharge returns about 4.1 ns after a read's edge at ss_cold, and the replica bitline and the detector chain recover after it. An edge that comes sooner finds the detector chain still high, and it clears the new access early, so a write that follows too soon is lost without any flag (design note "Pin timing: testbench traps and the cycle limit"). The clock period must therefore never be shorter than the minimum cycle, which the real-number model of section 13 does not check.
+The minimum cycle is set by the recovery after an access, not by the clock to q. Precharge returns about 4.1 ns after a read's edge at ss_cold, and the replica bitline and the detector chain recover after it. An edge that comes sooner finds the detector chain still high, and it clears the new access early, so a write that follows too soon is lost without any flag (design note "Pin timing: testbench traps and the cycle limit"). The clock period must therefore never be shorter than the minimum cycle. The real-number model of section 13 fails every access that comes sooner than its own minimum cycle, which is longer than the figure above.
 
 All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 1098 s of CPU time at ss_cold and 980 s at ff_hot.
 
@@ -214,18 +214,19 @@ The array is estimated from the tile's pitch. It holds 16 rows and 17 columns (1
 
 The parameter file is plain text with one row per corner, supply and code. A `#` starts a comment, and the columns are separated by white space in the order below.
 
-| Column    | Type    | Content                                                  |
-|-----------|---------|----------------------------------------------------------|
-| corner    | name    | Corner                                                   |
-| vdd_mv    | integer | Supply in mV                                             |
-| code      | integer | Trim code, 0 to 7                                        |
-| access_ns | real    | Clock edge to q at half supply, in ns                    |
-| split_mv  | real    | Bitline split at sense enable, in mV                     |
-| snm_mv    | real    | Read SNM of the cell, in mV, the same at every code      |
+| Column    | Type    | Content                                                            |
+|-----------|---------|--------------------------------------------------------------------|
+| corner    | name    | Corner                                                             |
+| vdd_mv    | integer | Supply in mV                                                       |
+| code      | integer | Trim code, 0 to 7                                                  |
+| access_ns | real    | Clock edge to q at half supply, in ns                              |
+| split_mv  | real    | Bitline split at sense enable, in mV                               |
+| snm_mv    | real    | Read SNM of the cell, in mV, the same at every code                |
+| cycle_ns  | real    | Least time from an access's clock edge to the next access's, in ns |
 
 Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a garbled row or a repeated code stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
 
-The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) it returns the addressed word on q after the access time of the present trim code. A read fails when the code's split is below 90 mV, or when its access time is not shorter than the last clock period. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. q is X from time 0 until the first read, and holds between reads. An unknown address on a write makes every word unknown, and an unknown ce counts as a failed read. The model checks no setup, hold or minimum cycle of section 4, so a testbench must keep its clock period above the minimum cycle of the corner.
+The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) it returns the addressed word on q after the access time of the present trim code. A read fails when the code's split is below 90 mV, or when its access time is not shorter than the last clock period. Every access (ce high) also fails when its edge comes less than cycle_ns after the edge of the access before it, taken at the code of that earlier access. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its cycle_ns at code 1 is 4.825 ns at ss_cold, 1.08 V (`model` bench) and 2.373 ns at ff_hot, 1.32 V (characterization at that supply, extracted cell and schematic periphery), 8.5 and 6.7 percent above the minimum clock period of section 4, so a period that the model accepts there also works on the transistors (design note "Minimum cycle in the real-number model").
 
 The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
 

@@ -12,12 +12,13 @@ The table below gives the devices and the CPU time of each deck at 1.08 V (`mode
 |---------|---------|-------------------------|-----------------|--------|
 | address | 72      | 8                       | 1 (three reads) | 1.8 s  |
 | control | 150     | 17                      | 1 (three reads) | 4.9 s  |
+| recovery | 150    | 17                      | 1 (one read)    | 2.6 s  |
 | replica | 138     | 8                       | 8 (two reads)   | 15.3 s |
 | latch   | 62      | 2                       | 1               | 0.4 s  |
 | column  | 163     | 14                      | 17              | 16.9 s |
 | snm     | 14      | 0                       | 1               | 0.2 s  |
 
-The whole characterization takes 38.1 to 40.8 s of CPU per supply, at 1.08 V at the five corners (`model` bench) and at the own supplies of tt, ff_hot and fs_hot. The column deck holds more than the "about 150 devices" of section 9 of the atalis-sram architecture: its sixteen cells alone come to 96 devices, and the copies of the rail, the footer share and the row driver with their loads to 29. A smaller column deck would have to take cells out of the column or feed the wordline from a source, and either changes what the deck measures.
+The whole characterization takes 43.0 to 47.6 s of CPU per supply at 1.08 V (`model` bench at tt, ss_cold and ff_hot) and 41.4 s at ff_hot, 1.32 V. The replica deck now ends its wordline before precharge returns, which raised the model's split by 4.7 to 9.5 mV (design note "Minimum cycle in the real-number model"), so the split figures of section 2 are those of the decks before that change. The column deck holds more than the "about 150 devices" of section 9 of the atalis-sram architecture: its sixteen cells alone come to 96 devices, and the copies of the rail, the footer share and the row driver with their loads to 29. A smaller column deck would have to take cells out of the column or feed the wordline from a source, and either changes what the deck measures.
 
 ## 2. Agreement with the macro bench
 
