@@ -43,7 +43,7 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the project's benches in one whole `signoff run` of each configuration, the CI run on a clean clone of commit 09ff9ad. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The macro reads at trim code 1 and every slower code, because the trim and the model that chooses the code are not built yet.
+The figures below come from the project's benches in one whole `signoff run` of each configuration, the CI run on a clean clone of commit 71ea2d6, which ended with SIGNOFF PASS on both. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 1 at every corner, and the macro reads at code 1 and every slower code.
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |-----|-------|--------|-------|-------|---------|
@@ -53,22 +53,28 @@ The figures below come from the project's benches in one whole `signoff run` of 
 | Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | tt | snm_supply | extracted cell |
 | Write trip on the bitline, worst | at least 200 mV | 341.3 mV | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
 | Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.950 nA | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
-| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.283 nA | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.258 nA | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
 | Sense-amplifier offset sigma, 30 samples | at most 15 mV | 7.39 to 7.62 mV | all five corners | sa_offset | schematic |
-| Readback errors, typical and codes 1 to 7 | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
+| Readback errors, typical and the chosen code 1 to code 7 | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
 | Cells changed by reads | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
 | Bitline split at sense enable, least over all reads | at least 60 mV | 420.5 mV (584.6 mV at tt) | sf_cold | macro | extracted cell, tile loads, schematic periphery |
-| Clock to data out at code 1 | at most 4 ns | 2.255 ns (1.490 ns at tt) | ss_cold | macro | extracted cell, tile loads, schematic periphery |
+| Clock to data out at the chosen code 1 | at most 4 ns | 2.255 ns (1.490 ns at tt) | ss_cold | macro | extracted cell, tile loads, schematic periphery |
 | Energy per read | at most 2.5 pJ | 2.488 pJ | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
 | Timing control idle after a supply ramp | 0 | 0 | all five corners | powerup | extracted cell, schematic periphery |
 | Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | sf_cold | standby | extracted cell, schematic footer |
 | Settled standby avss (project row) | at most 500 mV | 344.8 to 461.8 mV | all five corners | standby | extracted cell, schematic footer |
 | Tile DRC, LVS and kit-rule measurements | as specified | met | drawn tile | drc, lvs, kit_rules | drawn tile |
-| Model agreement, March C- on the model, self-test, controller flow | as specified | not built | | pending | |
+| Model against transistors on access time | at most 10 % | 1.60 % (0.01 % at tt) | ss_cold | macro | model from block decks against the macro on transistors |
+| March C- failures on the model, chosen and slower codes | 0 | 0 | all five corners | model | model from block decks |
+| Self-checking bench of the March C- controller | 0 | 0 | no corner | bist | model, controller RTL |
+| Controller outputs unknown after reset | 0 | 0 | no corner | bist | controller RTL |
+| Routing violations of the controller | 0 | 0 | slow and fast libraries | flow | routed controller |
+| Setup slack, slow library, 5 % derate | at least 0 | 4.880 ns | slow library | flow | routed controller |
+| Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | fast library | flow | routed controller |
 
 The energy row is met with 12 fJ of margin, and the leakage row with 0.05 nA per bit. The low bitline falls a further 163 to 203 mV after sense enable (181 mV at tt, `bitline_overshoot_mv` of the macro bench), and the split is far above its limit at code 1 at every corner, so the replica fires later than the amplifiers need. The extracted tile's SNM agrees with the read-row bench within 0.3 mV. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`: every row holds there except read energy at ss, 1.32 V, -20 C (2.957 pJ), where the specification sets no limit, since its energy row is at tt alone.
 
-Every row that is not met, every design target of the retime that was missed, and every part of the specification not built yet stands in `signoff/pending` with its reason.
+Every row of the specification is met. The design targets of the retime that were missed after seven recorded attempts, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The datasheet, `doc/datasheet.md`, gives every figure for an integrator, with the pin timing and the split against trim code at every corner.
 
 ## 4. Read path
 
@@ -133,7 +139,17 @@ The extracted tile loads the schematic column. `scripts/tile_loads.py` takes eac
 
 The cell has r = 2.1 (driver 0.42/0.13 um against access 0.20/0.13 um) and a long pull-up (0.15/0.40 um), which gives q of 0.11 to 0.15 in a square-law fit at half supply. `python3 -m atalis_sram.sizing` tabulates eq. (2) and a square-law write trip for r from 1.5 to 3 and q from 0.1 to 0.4 at each corner, with VT fitted from the generated gm/ID table. At r = 2, q = 0.1 eq. (2) gives 152 mV at ff_hot and 1.08 V, the worst corner, and the write trip is 310 mV there. A larger q flattens eq. (2) over supply (its flat point at ff_hot is near q = 0.3) but lowers the write trip by about 40 mV per 0.1. The simulated SNM already varies by less than 20 mV over supply at tt with q near 0.1, so the long pull-up was kept for write margin and leakage. Eq. (2) has no value at 1.08 V at the cold corners, where the radicand of k is negative, and the table says so.
 
-## 7. Use
+## 7. Model, trim and self-test
+
+The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. Each deck holds at most 163 devices, and one supply takes 44 to 48 s of CPU time (model bench, CI run). The file also gives each code's minimum cycle, and the model fails every access that comes sooner. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
+
+The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at code 1, at the chosen code and at every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors.
+
+The self-test controller `rtl/march_cminus.sv` runs March C- (backgrounds 0x00 and 0xff, 320 accesses) on the macro's pins, one access per clock, with start, done and a sticky fail. The `bist` bench runs it in Icarus on the fault-free model and on copies of the model with each fault of `tests/cases/bist_faults.txt` edited in, and a reset test checks every output for X or Z. The `flow` bench takes the controller through the PDK's stock OpenROAD flow (`flow/config.mk`, slow and fast libraries, a 10 ns clock and a 5 percent derate) and reads the routed design's violations and worst slacks.
+
+The production trim chose code 1 at every corner, because code 0 already passes with a split of 402 mV or more (model bench, CI run); the datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Three planted faults are caught in the CI run: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row) and the controller comparing seven bits of q (bist_bench row). The tile configuration has its own layout fault.
+
+## 8. Use
 
 Two commands each set up what they need on a fresh machine (a Python virtual environment under `build/`, with the packages of `requirements.txt`):
 
@@ -144,10 +160,12 @@ Two commands each set up what they need on a fresh machine (a Python virtual env
 | `make test`  | Builds, runs the pytest cases, then `signoff run` on `signoff/sram.toml` and `signoff/tile.toml` |
 | `make groups` | Builds, then measures idle leakage, energy per read and the read's events for each block group (outside CI) |
 | `make crossings` | Builds, then runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` (outside CI) |
+| `make pins` | Builds, then runs the pin-timing bench at ss_cold and ff_hot (outside CI) |
+| `make plots` | Builds, then runs the snm, snm_supply and model benches at every corner and draws the datasheet's plots (outside CI) |
 
-`signoff` is a required tool. It is installed on the project's machines, not by this repository, and it judges every bench against the locked limits in `signoff/sram.limits.toml` and `signoff/tile.limits.toml`. Only a last line of `SIGNOFF PASS` means the macro is signed off; `SIGNOFF OPEN` means every failing item is on the pending list. ngspice and the IHP SG13G2 PDK under `PDK_ROOT` are required as well.
+`signoff` is a required tool. It is installed on the project's machines, not by this repository, and it judges every bench against the locked limits in `signoff/sram.limits.toml` and `signoff/tile.limits.toml`. Only a last line of `SIGNOFF PASS` means the macro is signed off; `SIGNOFF OPEN` means every failing item is on the pending list. ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, the IHP SG13G2 PDK under `PDK_ROOT` and the OpenROAD flow scripts under `FLOW_HOME` are required as well.
 
-## 8. Files
+## 9. Files
 
 The repository is laid out as below.
 
@@ -155,13 +173,15 @@ The repository is laid out as below.
 |---------------------|------------------------------------------------------------------|
 | `cells/`            | One hand-written subcircuit per block and the tile schematic; `sram_array.spice` and the replica column's wire capacitors are generated by `scripts/make_array.py` |
 | `benches/`          | ngspice decks of the deck benches                                |
-| `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, and the command benches (macro, leakage, powerup, standby post) |
-| `scripts/`          | Tile drawing and plot, wire-load table, array generator, sizing tables, per-group measurement, crossing runs |
+| `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, block characterization, the production trim, and the command benches (macro, model, leakage, powerup, standby post, bist, flow, pin_timing) |
+| `rtl/`              | Real-number model of the macro, March C- controller and their testbenches |
+| `flow/`             | Stock OpenROAD flow settings and constraints of the controller |
+| `scripts/`          | Tile drawing, wire-load table, array generator, sizing tables, per-group measurement, crossing runs, datasheet plots |
 | `tables/`           | Sizing decks, the generated gm/ID, off-current and delay tables (`scripts/make_tables.py`) and the tile's wire loads (`scripts/tile_loads.py`) |
 | `signoff/`          | Sign-off configurations, locked limits and the pending list      |
-| `tests/`            | pytest cases; `tests/cases/` holds inputs written for them and `tests/faults/` the planted faults |
-| `doc/`              | Design review table, crossing runs, tile plot and notes on design failures |
+| `tests/`            | pytest cases; `tests/cases/` holds inputs written for them, the self-test's fault list and the model parameters it runs on, and `tests/faults/` the planted faults |
+| `doc/`              | Datasheet and its plots, design review table, crossing runs and notes on design failures |
 
-## 9. Run time
+## 10. Run time
 
-The CI run on a clean clone of commit 09ff9ad (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 72 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its planted fault, and on `signoff/tile.toml`) took 12 min 26 s of wall time and 72 min of CPU time (4319 s user, 38 s system) on eight cores. The sram configuration's spec stage took 667 s of it, its faults stage 12 s, and the whole tile configuration under 30 s. The macro transient (one ngspice thread per corner, eight runs sharing the cores) took 258 s (ss_cold) to 306 s (fs_hot) of wall time, 294 s at tt, with 318 to 355 time steps per clock cycle (337 at tt).
+The CI run on a clean clone of commit 71ea2d6 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 215 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its three planted faults, and on `signoff/tile.toml`) took 12 min 48 s of wall time and 77 min of CPU time (4564 s user, 59 s system) on eight cores, against the 2 CPU hours allowed. The sram configuration's spec stage took 562 s of it, its faults stage 143 s, and the whole tile configuration under 30 s. The macro bench took 265 s (ss_cold) to 334 s (ff_hot) of wall time per corner, of which the whole-macro transient took 220 to 247 s with 318 to 355 time steps per clock cycle (337 at tt), and the characterization the rest, once at 1.08 V and once more at 1.20 or 1.32 V. One characterization takes 44 to 48 s of CPU time (model bench), and the controller's flow 66 s (flow bench).

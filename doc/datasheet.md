@@ -24,7 +24,7 @@ The array holds 16 rows of 16 six-transistor cells. Each data bit owns two adjac
                                  output_latch x8 -> q[7:0]
 ```
 
-Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run on a clean clone of commit 09ff9ad whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits are those of 09ff9ad and whose leakage bench starts the output latches in both states.
+Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run of `.ci/run` on a clean clone of commit 71ea2d6, whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits and decks are those of 71ea2d6.
 
 ## 2. Pins
 
@@ -96,7 +96,7 @@ Clock to q is taken from clk at half supply to the last q bit at half supply, wi
 
 The minimum cycle is set by the recovery after an access, not by the clock to q. Precharge returns about 4.1 ns after a read's edge at ss_cold, and the replica bitline and the detector chain recover after it. An edge that comes sooner finds the detector chain still high, and it clears the new access early, so a write that follows too soon is lost without any flag (design note "Pin timing: testbench traps and the cycle limit"). The clock period must therefore never be shorter than the minimum cycle. The real-number model of section 13 fails every access that comes sooner than its own minimum cycle, which is longer than the figure above.
 
-All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 1098 s of CPU time at ss_cold and 980 s at ff_hot.
+All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 1098 s of CPU time at ss_cold and 980 s at ff_hot. The ss_cold figures come from a run made before the whole-macro runs read the cells 50 ps ahead of their end, and that run was not repeated.
 
 ## 5. Chosen trim codes
 
@@ -104,6 +104,13 @@ The code that the production trim of section 3.4 chooses at each corner is liste
 
 | Corner  | First passing code | Chosen code | Split at the chosen code (mV) | Access at the chosen code (ns) |
 |---------|--------------------|-------------|-------------------------------|--------------------------------|
+| tt      | 0                  | 1           | 529.0                         | 1.868                          |
+| ss_cold | 0                  | 1           | 462.0                         | 2.219                          |
+| ff_hot  | 0                  | 1           | 529.2                         | 1.566                          |
+| sf_cold | 0                  | 1           | 415.7                         | 1.839                          |
+| fs_hot  | 0                  | 1           | 626.2                         | 1.905                          |
+
+Code 0 passes March C- at every corner, because its split is far above the model's 90 mV threshold, so the guard step makes code 1 the chosen code everywhere (model bench, CI run). The figures are at 1.08 V, the trim's supply, which is why the access times at ff_hot and fs_hot are longer than those of section 9.
 
 ## 6. Read SNM against supply
 
@@ -117,7 +124,7 @@ The read SNM is taken from the butterfly curves of a cell in a read row of sixte
 | sf_cold | -20 C       | 249.9       | 262.8       | 274.9       | 25.0        |
 | fs_hot  | 85 C        | 164.5       | 171.0       | 176.1       | 11.6        |
 
-The SNM falls with temperature and rises with supply at every corner. The least is 155.2 mV at ff_hot, 85 C and 1.08 V, against the specification's floor of 130 mV. The specification's flatness target of at most 20 mV from 1.08 to 1.32 V is set at tt, where the spread is 19.3 mV. The figure below shows the butterfly at that worst case and the SNM against supply at both ends of the temperature range (snm bench at every corner and both temperatures, and snm_supply bench at each corner, `signoff sim`).
+The SNM falls with temperature and rises with supply at every corner. The least is 155.2 mV at ff_hot, 85 C and 1.08 V, against the specification's floor of 130 mV. The specification's flatness target of at most 20 mV from 1.08 to 1.32 V is set at tt, where the spread is 19.3 mV. The figure below shows the butterfly at that worst case and the SNM against supply at both ends of the temperature range (snm bench at every corner and both temperatures, and snm_supply bench at each corner, drawn by `scripts/plot_snm.py` from the CI run's folders).
 
 ![Read butterfly and SNM against supply](sram_snm.png)
 
@@ -145,31 +152,36 @@ The least is 341.3 mV at ss_cold, -20 C and 1.08 V, as in the CI run, against th
 
 ## 8. Bitline split against trim code
 
-The split between the bitlines of a read at the moment sense enable fires sets the margin against the sense amplifier's offset (sigma 7.39 to 7.62 mV over the five corners, sa_offset bench, 30 samples, CI run). The figure below gives the split at each code and corner as the model bench characterizes it at 1.08 V from block testbenches. The bitlines of this 16-row array are light and fall fast, so the fixed delay from the replica detector to sense enable sets most of the split (design note "Bitline split at sense enable far above the plan").
+The split between the bitlines of a read at the moment sense enable fires sets the margin against the sense amplifier's offset (sigma 7.39 to 7.62 mV over the five corners, sa_offset bench, 30 samples, CI run). The figure below gives the split at each code and corner as the model bench characterizes it at 1.08 V from block testbenches (drawn by `scripts/plot_split.py` from the CI run's model folders). The bitlines of this 16-row array are light and fall fast, so the fixed delay from the replica detector to sense enable sets most of the split (design note "Bitline split at sense enable far above the plan").
 
 ![Bitline split against trim code](sram_split.png)
 
-The same figures are listed below (model bench, `parameters.txt` of each corner).
+The same figures are listed below in mV (model bench, `parameters.txt` of each corner, CI run, 1.08 V).
 
 | Corner  | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---------|--------|--------|--------|--------|--------|--------|--------|--------|
+| tt      | 506.6  | 529.0  | 551.0  | 572.0  | 593.3  | 612.7  | 631.9  | 649.3  |
+| ss_cold | 442.5  | 462.0  | 482.0  | 500.5  | 521.0  | 538.2  | 556.0  | 571.7  |
+| ff_hot  | 506.1  | 529.2  | 551.4  | 572.9  | 593.3  | 613.3  | 632.3  | 650.2  |
+| sf_cold | 402.0  | 415.7  | 429.8  | 442.8  | 457.3  | 469.1  | 481.6  | 492.1  |
+| fs_hot  | 595.9  | 626.2  | 654.7  | 681.7  | 707.2  | 730.9  | 752.9  | 773.2  |
 
 On the whole macro the least split over all reads at code 1 and every slower code is 420.5 mV, at sf_cold, and 584.6 mV at tt (macro bench, CI run), far above the model's 90 mV read threshold and the specification's 60 mV floor.
 
 ## 9. Access time
 
-The access time is the time from clk at half supply to the last q bit at half supply, with 10 fF on each q pin. The figures below are those of the whole macro on transistors at code 1.
+The access time is the time from clk at half supply to the last q bit at half supply, with 10 fF on each q pin. The figures below are those of the whole macro on transistors at the chosen code 1, at each corner's own supply.
 
-| Figure                          | ss_cold   | tt        | ff_hot   | Bench, run                        |
-|---------------------------------|-----------|-----------|----------|-----------------------------------|
-| Clock to q, worst of the reads  | 2.255 ns  | 1.490 ns  |          | macro, CI run                     |
-| Clock to q, worst of the reads  | 2.250 ns  |           | 1.116 ns | pin_timing, `signoff sim`         |
+| Figure                          | tt        | ss_cold   | ff_hot    | sf_cold   | fs_hot    | Bench, run                |
+|---------------------------------|-----------|-----------|-----------|-----------|-----------|---------------------------|
+| Clock to q, worst of the reads  | 1.490 ns  | 2.255 ns  | 1.116 ns  | 1.849 ns  | 1.300 ns  | macro, CI run             |
+| Clock to q, worst of the reads  |           | 2.250 ns  | 1.116 ns  |           |           | pin_timing, `signoff sim` |
 
 The specification allows 4 ns at the worst corner. The macro bench's reads include the first from standby and one read at every slower code, and the pin_timing bench's include a read from standby, a read of a word just written and a read of another row.
 
 ## 10. Energy per read
 
-A read at code 1 draws 2.488 pJ from vdd at tt, 1.2 V and 27 C, averaged over the macro bench's reads at that code (macro bench, CI run), against the specification's 2.5 pJ. The energy of each block group is listed under "Read path" in the project description. Energy grows with the square of the supply, and a read at the ss models, 1.32 V and -20 C draws 2.957 pJ (macro bench at that crossing, outside CI), where the specification sets no limit.
+A read at code 1 draws 2.488 pJ from vdd at tt, 1.2 V and 27 C, averaged over the macro bench's reads at that code (macro bench, CI run), against the specification's 2.5 pJ. The energy of each block group is listed under "Read path" in the project description. Energy grows with the square of the supply, and a read at the ss models, 1.32 V and -20 C draws 2.957 pJ (macro bench at that crossing, outside CI), where the specification sets no limit. At the other corners a read draws 1.929 pJ (ss_cold), 3.181 pJ (ff_hot), 1.963 pJ (sf_cold) and 3.075 pJ (fs_hot), each at its own supply (macro bench, CI run).
 
 ## 11. Leakage
 
@@ -186,7 +198,7 @@ The latches of q leak differently in their two states, so each figure is the wor
 | fs_hot, 1.32 V, 85 C        | 0.251 nA   | 64.1 nA     |
 | sf models, 1.32 V, 85 C     | 0.258 nA   | 65.9 nA     |
 
-The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The CI run gave 0.950 nA per bit at ff_hot as well, and 0.283 nA per bit with the sf models at 1.32 V and 85 C, where its latches started in one state only.
+The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The CI run gave the same 0.950 nA per bit at ff_hot and 0.258 nA per bit with the sf models at 1.32 V and 85 C.
 
 ## 12. Area
 
@@ -230,5 +242,41 @@ The model stores din at a write edge (ce and we high). At a read edge (ce high, 
 
 The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
 
-| Corner  | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, transistors (mV) | Split, model (mV) |
-|---------|--------------------------|--------------------|-----------|-------------------------|-------------------|
+| Corner  | Supply | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, model (mV) | Split error (mV) |
+|---------|--------|--------------------------|--------------------|-----------|-------------------|------------------|
+| tt      | 1.20 V | 1.490                    | 1.490              | 0.01      | 601.9             | 5.9              |
+| ss_cold | 1.08 V | 2.255                    | 2.219              | 1.60      | 462.0             | 42.8             |
+| ff_hot  | 1.32 V | 1.116                    | 1.120              | 0.44      | 635.1             | 5.8              |
+| sf_cold | 1.08 V | 1.849                    | 1.839              | 0.52      | 415.7             | 31.3             |
+| fs_hot  | 1.32 V | 1.300                    | 1.304              | 0.32      | 736.4             | 5.6              |
+
+The access error is held to 10 percent by the specification. The split error is the difference between the model's split at the chosen code and the least split of the transistor reads at that code, one of which starts from standby. It is 5.6 to 5.9 mV at tt, ff_hot and fs_hot and 31.3 and 42.8 mV at the two cold corners. The larger error at the cold corners was not traced further, and the specification holds no limit on it.
+
+## 14. Self-test controller
+
+`rtl/march_cminus.sv` is a March C- controller in synthesisable SystemVerilog that drives the macro's pins from the same clock and checks q. Its pins are listed below.
+
+| Pin       | Direction | Function                                                          |
+|-----------|-----------|-------------------------------------------------------------------|
+| clk       | in        | The macro's clock; every output changes after a rising edge       |
+| rst_n     | in        | Asynchronous reset, active low; every output is 0 while it is low |
+| start     | in        | Starts a march when the controller is idle                        |
+| done      | out       | Rises when the march ends and holds until the next start or reset |
+| fail      | out       | Set by any mismatch, an X or Z on q included, and held            |
+| ce, we, addr[4:0], din[7:0] | out | To the macro's pins of the same names                    |
+| q[7:0]    | in        | From the macro's q                                                |
+
+The march is {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} with the backgrounds 0x00 and 0xff, one access per clock, 320 accesses in all. The q of a read that the macro samples at one edge is compared at the next, so done rises 322 cycles after start. The trim must be set before start, and the clock period must be above the macro's minimum cycle of section 4.
+
+The controller was checked in Icarus on the real-number model and taken through the PDK's stock OpenROAD flow. The results are listed below (bist and flow benches, CI run; the flow's cell count and areas from its final report in the same run).
+
+| Item                                                     | Figure                                                                                           |
+|----------------------------------------------------------|--------------------------------------------------------------------------------------------------|
+| Fault-free march on the model (tt, code 1)               | passes, done after 322 cycles                                                                    |
+| Faults of the list flagged                               | 17 of 19 (4 stuck-at, 3 transition, 5 address-decoder, 5 coupling between words)                 |
+| Faults of the list missed, listed                        | 2 (coupling within one word, which solid backgrounds never excite, and a deceptive read disturb) |
+| Outputs unknown after reset                              | 0                                                                                                |
+| Cells after the flow (sg13g2_stdcell)                    | 190 (2486 um2, 19 flip-flops), core 7225 um2                                                     |
+| Routing violations                                       | 0                                                                                                |
+| Worst setup slack, slow library, 10 ns clock, 5 % derate | 4.880 ns                                                                                         |
+| Worst hold slack, fast library, 5 % derate               | 0.040 ns                                                                                         |
