@@ -72,9 +72,9 @@ The figures below come from the project's benches in one whole `signoff run` of 
 | Setup slack, slow library, 5 % derate | at least 0 | 4.880 ns | slow library | flow | routed controller |
 | Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | fast library | flow | routed controller |
 
-The energy row is met with 12 fJ of margin, and the leakage row with 0.05 nA per bit. The low bitline falls a further 163 to 203 mV after sense enable (181 mV at tt, `bitline_overshoot_mv` of the macro bench), and the split is far above its limit at code 1 at every corner, so the replica fires later than the amplifiers need. The extracted tile's SNM agrees with the read-row bench within 0.3 mV. The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`: every row holds there except read energy at ss, 1.32 V, -20 C (2.957 pJ), where the specification sets no limit, since its energy row is at tt alone.
+The energy row is met with 12 fJ of margin, and the leakage row with 0.05 nA per bit. The low bitline falls a further 163 to 203 mV after sense enable (181 mV at tt, `bitline_overshoot_mv` of the macro bench), and the split is far above its limit at code 1 at every corner, so the replica fires later than the amplifiers need. The extracted tile's SNM agrees with the read-row bench within 0.3 mV. The runs at the crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges": every row holds there except read energy at ss, 1.32 V, -20 C (2.957 pJ), where the specification sets no limit, since its energy row is at tt alone.
 
-Every row of the specification is met. The design targets of the retime that were missed after seven recorded attempts, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The datasheet, `doc/datasheet.md`, gives every figure for an integrator, with the pin timing and the split against trim code at every corner.
+Every row of the specification is met. The design targets of the retime that were missed after seven recorded attempts, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing and the split against trim code at every corner.
 
 ## 4. Read path
 
