@@ -52,6 +52,7 @@ FIGURES = (
     "access_ns",
     "read_energy_pj",
     "bitline_overshoot_mv",
+    "split_chosen_mv",
     "chosen_code",
     "model_access_ns",
     "model_access_error_pct",
@@ -263,8 +264,10 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
     if len(clk_rises) < len(accesses):
         raise MeasurementError("clock edges missing")
 
-    readback_errors = 0
-    splits = []
+    # Reads at code 1 below a slower chosen code are kept apart, because the
+    # rows hold the chosen code and the slower ones.
+    readback_errors = {True: 0, False: 0}
+    splits = {True: [], False: []}
     overshoots = []
     access_chosen = []
     energy_chosen = []
@@ -280,23 +283,24 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
         if len(pulses) != 1:
             raise MeasurementError(f"access {index}: {len(pulses)} sense-enable pulses, so its split is missing")
         at = pulses[0]
+        judged = access.code >= chosen
         worst_arrival = 0.0
         window = (time > start) & (time < stop)
         for bit, (row, column) in enumerate(word_cells(access.address)):
             value = (access.data >> bit) & 1
             pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
-            splits.append(pair if value else -pair)
+            splits[judged].append(pair if value else -pair)
             if access.code == chosen:
-                split_chosen.append(splits[-1])
+                split_chosen.append(splits[judged][-1])
             low = blb[column] if value else bl[column]
             overshoots.append(fall_after(time, low, at, stop))
             end_level = q[bit][window][-1]
             if (end_level > half) != bool(value):
-                readback_errors += 1
+                readback_errors[judged] += 1
                 continue
             edges = crossings(time[window], q[bit][window], half, rising=bool(value))
             if len(edges) != 1:
-                readback_errors += 1
+                readback_errors[judged] += 1
                 continue
             worst_arrival = max(worst_arrival, edges[0] - start)
         if access.code == chosen:
@@ -310,17 +314,21 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
         1 for cell, value in expected.items()
         if (final_cells[cell] > half) != bool(value)
     )
-    if not splits or not access_chosen or not energy_chosen or not split_chosen:
+    if not splits[True] or not access_chosen or not energy_chosen or not split_chosen:
         raise MeasurementError("no read at the chosen code produced a split, access or energy figure")
-    return {
-        "readback_errors": readback_errors,
+    figures = {
+        "readback_errors": readback_errors[True],
         "disturbed_cells": disturbed,
-        "bitline_split_mv": 1000 * min(splits),
+        "bitline_split_mv": 1000 * min(splits[True]),
         "access_ns": 1e9 * max(access_chosen),
         "read_energy_pj": 1e12 * sum(energy_chosen) / len(energy_chosen),
         "bitline_overshoot_mv": 1000 * max(overshoots),
         "split_chosen_mv": 1000 * min(split_chosen),
     }
+    if splits[False]:
+        figures["faster_readback_errors"] = readback_errors[False]
+        figures["faster_split_mv"] = 1000 * min(splits[False])
+    return figures
 
 
 # ============================================================================
@@ -366,7 +374,8 @@ def main() -> int:
     figures["model_access_error_pct"] = 100 * abs(model.access_ns[chosen] - figures["access_ns"]) / figures["access_ns"]
     figures["model_split_mv"] = model.split_mv[chosen]
     figures["model_split_error_mv"] = abs(model.split_mv[chosen] - figures["split_chosen_mv"])
-    for name in FIGURES:
+    extra = [name for name in ("faster_readback_errors", "faster_split_mv") if name in figures]
+    for name in FIGURES + tuple(extra):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

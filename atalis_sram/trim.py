@@ -21,7 +21,8 @@ def choose_code(folder: pathlib.Path, parameters: pathlib.Path, corner: str,
                 vdd_mv: int = TRIM_VDD_MV, log=None) -> int:
     """First code whose march passes, plus the guard step.
 
-    TrimError when no code passes or the guard step would leave trim[2:0];
+    TrimError when no code passes, the guard step would leave trim[2:0] or the
+    guard code fails;
     MarchError when a march cannot be run or read.
     """
     image = compile_march(folder)
@@ -34,6 +35,14 @@ def choose_code(folder: pathlib.Path, parameters: pathlib.Path, corner: str,
             if chosen > CODES[-1]:
                 raise TrimError(f"{corner} at {vdd_mv} mV: the first passing code is {code}, "
                                 f"so the guard step does not fit in trim[2:0]")
+
+            # A slower code that fails means the codes are out of order.
+            guard_failures = run_march(folder, parameters, corner, vdd_mv, chosen, image)
+            if log:
+                log(f"code {chosen}: {guard_failures} failing reads")
+            if guard_failures:
+                raise TrimError(f"{corner} at {vdd_mv} mV: code {code} passes but the guard code "
+                                f"{chosen} fails March C-, so the codes are out of order")
             return chosen
     raise TrimError(f"{corner} at {vdd_mv} mV: no trim code passes March C- on the model")
 

@@ -246,3 +246,67 @@ second review in the design review of the architecture, in that order.
        with vdd and avss lines on Metal2, so the coupling is 3 to 9 aF per
        cell, far below the 0.15 fF assumed in the review.
      - ``tables/tile_loads.csv``; ``macro`` bench (bitline_split row).
+
+3. Review of the model, trim and self-test
+==========================================
+
+The real-number model, the block characterization, the production trim, the
+March C- controller with its bench and the flow constraints were reviewed
+against the specification and the plan by working each case in Icarus or
+Python. Rows R24 to R28 are the faults that the review could show. The review
+found the controller's element order, address turns and compare pipelining
+correct, and 23 further faults of its own (every idempotent coupling class in
+both address orders, inversion and state coupling, stuck-at, transition and
+address faults) were all flagged by the bist bench. It ran no flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - A parameter row with a read SNM of 0 or below made the model return
+       the word and only then lose it, a deceptive read-destructive fault that
+       March C- cannot see, so the trim and the model_march row passed on a
+       cell that every read disturbs.
+     - serious
+     - Such a read fails: q is X, the read is counted and the word is lost.
+     - ``tests/test_model.py`` (a read without SNM fails all 160 reads).
+   * - R25
+     - A row with a decimal code (0.5), an eighth column or a unit suffix
+       (1.500ns) was read with its columns shifted, or silently.
+     - minor
+     - A row must hold exactly seven whole tokens, with an integer supply and
+       code and five plain numbers.
+     - ``tests/test_model.py`` (each malformed row stops the model).
+   * - R26
+     - A read that failed inside the last access's cycle still showed the
+       earlier read's data when that arrived, and a late arrival was judged
+       against the last period only, so an early edge after a regular run
+       saw the old word.
+     - minor
+     - q goes to X at every read edge. Data that has not arrived by the next
+       edge, whatever the period, is overwritten with X and counted.
+     - ``tests/test_model.py`` (q unknown until arrival, late data after an
+       early edge).
+   * - R27
+     - The trim took the first passing code and added the guard step without
+       marching the guard code, so codes out of order could ship a failing
+       code.
+     - minor
+     - The guard code is marched as well, and the trim fails when it does not
+       pass.
+     - ``tests/test_model.py`` (guard code failing); ``model`` bench.
+   * - R28
+     - With a chosen code above 1, the macro bench's read at code 1 counted
+       in the readback and split rows, which hold the chosen code and the
+       slower ones.
+     - minor
+     - Reads below the chosen code are printed apart
+       (faster_readback_errors, faster_split_mv).
+     - ``macro`` bench. The trim chooses code 1 at every corner, so no run has
+       read below the chosen code yet.

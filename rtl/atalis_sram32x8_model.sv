@@ -3,10 +3,11 @@
 // ----------------------------------------------------------------------------
 // The timing of each trim code comes from the block characterization at one
 // corner and supply. A read fails when its bitline split at sense enable is
-// under 90 mV, six offset sigmas at the specification's 15 mV bound, or when
-// its data would arrive after the next clock edge. All eight bits share one
-// sense enable, so a failing read returns X on every bit and counts once in
-// failed_reads.
+// under 90 mV, six offset sigmas at the specification's 15 mV bound, when its
+// data arrives at or after the next clock edge, or when the cell's read SNM is
+// not positive, which also loses the word. All eight bits share one sense
+// enable, so a failing read returns X on every bit and counts once in
+// failed_reads. q is X from a read's edge until its data arrives.
 //
 // An access whose edge comes sooner after the last access's edge than that
 // access's minimum cycle fails as well, because the last access's delayed
@@ -42,7 +43,8 @@ module atalis_sram32x8 (
   int    vdd_mv;
 
   initial begin
-    string path, line, row_corner;
+    string path, line, row_corner, extra;
+    string vdd_text, code_text, access_text, split_text, snm_text, cycle_text;
     int    file, row_vdd, row_code, fields, line_number;
     real   row_access, row_split, row_snm, row_cycle;
     bit    found [CODES];
@@ -63,10 +65,18 @@ module atalis_sram32x8 (
       line_number++;
       if (is_blank(line))
         continue;
-      fields = $sscanf(line, "%s %d %d %f %f %f %f", row_corner, row_vdd, row_code,
-                       row_access, row_split, row_snm, row_cycle);
-      if (fields != 7)
+      // exactly seven whole tokens, so that a shifted or suffixed row is refused
+      fields = $sscanf(line, "%s %s %s %s %s %s %s %s", row_corner, vdd_text, code_text,
+                       access_text, split_text, snm_text, cycle_text, extra);
+      if (fields != 7 || !is_integer(vdd_text) || !is_integer(code_text)
+          || !is_real(access_text) || !is_real(split_text) || !is_real(snm_text) || !is_real(cycle_text))
         $fatal(1, "atalis_sram32x8: %s line %0d is garbled", path, line_number);
+      void'($sscanf(vdd_text, "%d", row_vdd));
+      void'($sscanf(code_text, "%d", row_code));
+      void'($sscanf(access_text, "%f", row_access));
+      void'($sscanf(split_text, "%f", row_split));
+      void'($sscanf(snm_text, "%f", row_snm));
+      void'($sscanf(cycle_text, "%f", row_cycle));
       if (row_corner != corner || row_vdd != vdd_mv)
         continue;
       if (row_code < 0 || row_code >= CODES)
@@ -87,6 +97,21 @@ module atalis_sram32x8 (
       if (!found[code])
         $fatal(1, "atalis_sram32x8: %s has no code %0d for %s at %0d mV", path, code, corner, vdd_mv);
   end
+
+  function automatic bit is_integer(string text);
+    if (text.len() == 0)
+      return 1'b0;
+    for (int i = 0; i < text.len(); i++)
+      if (!(text[i] >= "0" && text[i] <= "9") && !(i == 0 && text[i] == "-" && text.len() > 1))
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic bit is_real(string text);
+    real   value;
+    string rest;
+    return $sscanf(text, "%f%s", value, rest) == 1;
+  endfunction
 
   function automatic bit is_blank(string line);
     for (int i = 0; i < line.len(); i++) begin
@@ -118,9 +143,8 @@ module atalis_sram32x8 (
   // Access
   // ==========================================================================
 
-  real last_edge_ns = -1.0;
-  real period_ns    = 0.0;
-  real ready_ns     = 0.0;
+  real ready_ns   = 0.0;
+  real arrival_ns = -1.0;
 
   initial q = 'x;
 
@@ -142,9 +166,14 @@ module atalis_sram32x8 (
     bit  valid, early;
 
     now_ns = $realtime;
-    if (last_edge_ns >= 0.0)
-      period_ns = now_ns - last_edge_ns;
-    last_edge_ns = now_ns;
+
+    // The last read's data has not arrived before this edge. Its late
+    // arrival is overwritten with X, which lands after it.
+    if (arrival_ns >= now_ns) begin
+      q <= #(arrival_ns - now_ns) 'x;
+      failed_reads++;
+    end
+    arrival_ns = -1.0;
 
     // an unknown enable may have started an access
     early = 1'b0;
@@ -162,15 +191,15 @@ module atalis_sram32x8 (
       valid = !early && !$isunknown(addr) && !$isunknown(trim);
       if (valid) begin
         code  = trim;
-        valid = split_mv[code] >= SPLIT_MIN_MV
-                && (period_ns == 0.0 || access_ns[code] < period_ns);
-      end
-      if (valid) begin
-        q <= #(access_ns[code]) mem[addr];
+        valid = split_mv[code] >= SPLIT_MIN_MV && snm_mv[code] > 0.0;
         if (snm_mv[code] <= 0.0)
           store(addr, 'x);
+      end
+      q <= 'x;
+      if (valid) begin
+        q <= #(access_ns[code]) mem[addr];
+        arrival_ns = now_ns + access_ns[code];
       end else begin
-        q <= 'x;
         failed_reads++;
       end
     end else if (ce !== 1'b0) begin

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -15,8 +14,6 @@ from atalis_sram.march import MarchError, read_march, run_march
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
 
 RESULT = """\
 march_reads = 160
@@ -29,53 +26,44 @@ march_done = 1
 # Trim on the model
 # ============================================================================
 
-@needs_icarus
 def test_known_answer_takes_first_passing_code_plus_guard(tmp_path):
     assert trim.choose_code(tmp_path, CASES / "trim_known.txt", "tt", 1080) == 3
 
 
-@needs_icarus
 def test_corner_rows_are_kept_apart(tmp_path):
     assert trim.choose_code(tmp_path, CASES / "trim_known.txt", "ss_cold", 1080) == 1
 
 
-@needs_icarus
 def test_supply_rows_are_kept_apart(tmp_path):
     with pytest.raises(trim.TrimError, match="no trim code"):
         trim.choose_code(tmp_path, CASES / "trim_known.txt", "tt", 1200)
 
 
-@needs_icarus
 def test_no_passing_code_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="no trim code"):
         trim.choose_code(tmp_path, CASES / "trim_none.txt", "tt", 1080)
 
 
-@needs_icarus
 def test_code_7_first_leaves_no_guard_step(tmp_path):
     with pytest.raises(trim.TrimError, match="guard step"):
         trim.choose_code(tmp_path, CASES / "trim_code7.txt", "tt", 1080)
 
 
-@needs_icarus
 def test_missing_corner_fails(tmp_path):
     with pytest.raises(MarchError, match="no code 0"):
         trim.choose_code(tmp_path, CASES / "trim_known.txt", "nocorner", 1080)
 
 
-@needs_icarus
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(MarchError, match="cannot open"):
         trim.choose_code(tmp_path, tmp_path / "absent.txt", "tt", 1080)
 
 
-@needs_icarus
 def test_command_prints_chosen_code(tmp_path, capsys):
     assert trim.main([str(CASES / "trim_known.txt"), "--corner", "tt", "--folder", str(tmp_path)]) == 0
     assert capsys.readouterr().out == "chosen_code = 3\n"
 
 
-@needs_icarus
 def test_command_exits_non_zero_without_a_code(tmp_path, capsys):
     assert trim.main([str(CASES / "trim_code7.txt"), "--corner", "tt", "--folder", str(tmp_path)]) != 0
     captured = capsys.readouterr()
@@ -87,14 +75,12 @@ def test_command_exits_non_zero_without_a_code(tmp_path, capsys):
 # March counts
 # ============================================================================
 
-@needs_icarus
 def test_every_read_fails_at_a_failing_code(tmp_path):
     assert run_march(tmp_path, CASES / "trim_known.txt", "tt", 1080, 0) == 160
     assert run_march(tmp_path, CASES / "trim_known.txt", "tt", 1080, 1) == 160
     assert run_march(tmp_path, CASES / "trim_known.txt", "tt", 1080, 2) == 0
 
 
-@needs_icarus
 def test_written_parameters_are_read_by_the_model(tmp_path):
     split = (60.0, 91.0, 120.0, 150.0, 180.0, 210.0, 240.0, 270.0)
     access = (1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2)
@@ -107,7 +93,6 @@ def test_written_parameters_are_read_by_the_model(tmp_path):
     assert trim.choose_code(tmp_path, path, "tt", 1080) == 2
 
 
-@needs_icarus
 def test_a_cycle_longer_than_the_period_fails_every_read(tmp_path):
     cycle = (10.5, 10.0, 4.5, 4.5, 4.5, 4.5, 4.5, 4.5)
     result = Characterization(vdd=1.08, access_ns=(1.5,) * 8, split_mv=(300.0,) * 8, snm_mv=150.0,
@@ -119,12 +104,10 @@ def test_a_cycle_longer_than_the_period_fails_every_read(tmp_path):
     assert trim.choose_code(tmp_path, path, "tt", 1080) == 2
 
 
-@needs_icarus
 def test_model_bench_marches_at_the_chosen_and_slower_codes(tmp_path):
     assert model.march_at_trim(tmp_path, CASES / "trim_known.txt", "tt") == (3, 0)
 
 
-@needs_icarus
 def test_model_bench_marches_at_every_code_without_a_chosen_one(tmp_path):
     assert model.march_at_trim(tmp_path, CASES / "trim_none.txt", "tt") == (None, 8 * 160)
     assert model.march_at_trim(tmp_path, CASES / "trim_code7.txt", "tt") == (None, 7 * 160)
@@ -199,7 +182,6 @@ def six_columns(path: pathlib.Path) -> str:
     return "\n".join(rows) + "\n"
 
 
-@needs_icarus
 def test_a_row_without_its_cycle_is_garbled(tmp_path):
     path = tmp_path / "six.txt"
     path.write_text(six_columns(CASES / "trim_known.txt"))
@@ -207,7 +189,6 @@ def test_a_row_without_its_cycle_is_garbled(tmp_path):
         run_march(tmp_path, path, "tt", 1080, 2)
 
 
-@needs_icarus
 def test_a_zero_cycle_is_invalid(tmp_path):
     text = (CASES / "trim_known.txt").read_text().replace("150.0   4.400", "150.0   0.000")
     path = tmp_path / "zero.txt"
@@ -216,7 +197,6 @@ def test_a_zero_cycle_is_invalid(tmp_path):
         run_march(tmp_path, path, "tt", 1080, 2)
 
 
-@needs_icarus
 def test_a_read_sooner_than_the_cycle_returns_x_and_counts(tmp_path):
     checks = cycle_run(tmp_path, 4.0)
     assert checks["first"] == ("10100101", 0, "10100101")
@@ -224,7 +204,6 @@ def test_a_read_sooner_than_the_cycle_returns_x_and_counts(tmp_path):
     assert checks["legal"] == ("10100101", 1, "10100101")
 
 
-@needs_icarus
 def test_a_write_sooner_than_the_cycle_leaves_its_word_unknown(tmp_path):
     checks = cycle_run(tmp_path, 4.0)
     assert checks["early_write"][1:] == (1, "xxxxxxxx")
@@ -232,7 +211,6 @@ def test_a_write_sooner_than_the_cycle_leaves_its_word_unknown(tmp_path):
     assert checks["at_cycle"] == ("00111100", 1, "00111100")
 
 
-@needs_icarus
 def test_the_same_gaps_pass_under_a_shorter_cycle(tmp_path):
     checks = cycle_run(tmp_path, 2.9)
     assert checks["early"] == ("10100101", 0, "10100101")

@@ -67,7 +67,7 @@ An edge with ce low starts no access, and the clock may keep running. After ever
 
 trim[2:0] switches dummy access-device drains onto the replica bitline. Code 0 adds none and is the fastest, and each step adds about 30 percent of the replica's base load, which delays sense enable and widens the bitline split at it. The code is static. It is read by no register, so it must be settled before the clock edge of a read.
 
-The code is chosen in production by stepping it up from 0 at 1.08 V, running March C- on the real-number model of section 13 at each code, and taking the first code that passes plus one guard step. The trim fails when no code passes, or when the first passing code is 7, since the guard step would then leave trim[2:0]. The macro works at the chosen code and at every slower one.
+The code is chosen in production by stepping it up from 0 at 1.08 V, running March C- on the real-number model of section 13 at each code, and taking the first code that passes plus one guard step. The trim fails when no code passes, when the first passing code is 7, since the guard step would then leave trim[2:0], or when the guard code itself fails the march, which would mean that the codes are out of order. The macro works at the chosen code and at every slower one.
 
 ## 4. Pin timing
 
@@ -236,9 +236,9 @@ The parameter file is plain text with one row per corner, supply and code. A `#`
 | snm_mv    | real    | Read SNM of the cell, in mV, the same at every code                |
 | cycle_ns  | real    | Least time from an access's clock edge to the next access's, in ns |
 
-Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a garbled row or a repeated code stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
+Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a repeated code, or a garbled row (other than seven whole tokens, an integer supply and code and five plain numbers) stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
 
-The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) it returns the addressed word on q after the access time of the present trim code. A read fails when the code's split is below 90 mV, or when its access time is not shorter than the last clock period. Every access (ce high) also fails when its edge comes less than cycle_ns after the edge of the access before it, taken at the code of that earlier access. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its cycle_ns at code 1 is 4.825 ns at ss_cold, 1.08 V (`model` bench) and 2.373 ns at ff_hot, 1.32 V (characterization at that supply, extracted cell and schematic periphery), 8.5 and 6.7 percent above the minimum clock period of section 4, so a period that the model accepts there also works on the transistors (design note "Minimum cycle in the real-number model").
+The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) q goes to X and takes the addressed word after the access time of the present trim code. A read fails when the code's split is below 90 mV, when its data has not arrived before the next clock edge, or when the code's read SNM is 0 or below, in which case the read also leaves its word X. Every access (ce high) also fails when its edge comes less than cycle_ns after the edge of the access before it, taken at the code of that earlier access. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read's data arrives, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its cycle_ns at code 1 is 4.825 ns at ss_cold, 1.08 V (`model` bench) and 2.373 ns at ff_hot, 1.32 V (characterization at that supply, extracted cell and schematic periphery), 8.5 and 6.7 percent above the minimum clock period of section 4, so a period that the model accepts there also works on the transistors (design note "Minimum cycle in the real-number model").
 
 The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
 
