@@ -14,6 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from figure_file import save, source_names  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -157,11 +158,7 @@ def draw(butterflies, series, picture: pathlib.Path, source: str):
     right.set_title("Read SNM against supply", fontsize=9)
     right.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
 
-    figure.text(0.01, 0.01, f"from {source}", fontsize=6, color="#606060")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    picture.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(picture, dpi=100)
-    plt.close(figure)
+    save(figure, picture, source)
 
 
 def main(argv=None) -> int:
@@ -177,8 +174,7 @@ def main(argv=None) -> int:
             if not (run / "spec").is_dir():
                 raise ValueError(f"{run} holds no spec folder")
         butterflies, series = collect(runs)
-        source = ", ".join(str(run.relative_to(ROOT)) if run.is_relative_to(ROOT) else str(run) for run in runs)
-        draw(butterflies, series, args.output, source)
+        draw(butterflies, series, args.output, source_names(runs))
     except (OSError, ValueError) as error:
         print(f"plot_snm: {error}", file=sys.stderr)
         return 1

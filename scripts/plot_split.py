@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from figure_file import save, source_names  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DEFAULT_RUN = ROOT / "build" / "signoff" / "sram"
@@ -130,11 +131,7 @@ def draw(splits, picture: pathlib.Path, source: str):
     axes.set_ylabel("bitline split at sense enable (mV)")
     axes.set_title("Bitline split against trim code", fontsize=9)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
-    figure.text(0.01, 0.01, f"from {source}", fontsize=6, color="#606060")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    picture.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(picture, dpi=100)
-    plt.close(figure)
+    save(figure, picture, source)
 
 
 def main(argv=None) -> int:
@@ -147,8 +144,7 @@ def main(argv=None) -> int:
     sources = [source.resolve() for source in args.sources]
     try:
         splits = collect(sources)
-        names = [str(s.relative_to(ROOT)) if s.is_relative_to(ROOT) else str(s) for s in sources]
-        draw(splits, args.output, ", ".join(names))
+        draw(splits, args.output, source_names(sources))
     except (OSError, ValueError) as error:
         print(f"plot_split: {error}", file=sys.stderr)
         return 1
