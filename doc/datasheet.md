@@ -24,7 +24,7 @@ The array holds 16 rows of 16 six-transistor cells. Each data bit owns two adjac
                                  output_latch x8 -> q[7:0]
 ```
 
-Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run of `.ci/run` on a clean clone of commit 71ea2d6, whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits and decks are those of 71ea2d6.
+Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run of `.ci/run` on a clean clone of commit c052872, whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits and decks are those of c052872.
 
 ## 2. Pins
 
@@ -242,15 +242,15 @@ The model stores din at a write edge (ce and we high). At a read edge (ce high, 
 
 The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
 
-| Corner  | Supply | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, model (mV) | Split error (mV) |
-|---------|--------|--------------------------|--------------------|-----------|-------------------|------------------|
-| tt      | 1.20 V | 1.490                    | 1.490              | 0.01      | 601.9             | 5.9              |
-| ss_cold | 1.08 V | 2.255                    | 2.219              | 1.60      | 462.0             | 42.8             |
-| ff_hot  | 1.32 V | 1.116                    | 1.120              | 0.44      | 635.1             | 5.8              |
-| sf_cold | 1.08 V | 1.849                    | 1.839              | 0.52      | 415.7             | 31.3             |
-| fs_hot  | 1.32 V | 1.300                    | 1.304              | 0.32      | 736.4             | 5.6              |
+| Corner  | Supply | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, transistors (mV) | Split, model (mV) |
+|---------|--------|--------------------------|--------------------|-----------|-------------------------|-------------------|
+| tt      | 1.20 V | 1.490                    | 1.490              | 0.01      | 607.8                   | 601.9             |
+| ss_cold | 1.08 V | 2.255                    | 2.219              | 1.60      | 504.8                   | 462.0             |
+| ff_hot  | 1.32 V | 1.116                    | 1.120              | 0.44      | 640.9                   | 635.1             |
+| sf_cold | 1.08 V | 1.849                    | 1.839              | 0.52      | 447.0                   | 415.7             |
+| fs_hot  | 1.32 V | 1.300                    | 1.304              | 0.32      | 741.9                   | 736.4             |
 
-The access error is held to 10 percent by the specification. The split error is the difference between the model's split at the chosen code and the least split of the transistor reads at that code, one of which starts from standby. It is 5.6 to 5.9 mV at tt, ff_hot and fs_hot and 31.3 and 42.8 mV at the two cold corners. The larger error at the cold corners was not traced further, and the specification holds no limit on it.
+The access error is held to 10 percent by the specification. The transistor split is the least over the reads at the chosen code, one of which starts from standby. The model's split is 5 to 6 mV lower at tt, ff_hot and fs_hot and 31 and 43 mV lower at the two cold corners, so it errs low everywhere. The larger difference at the cold corners was not traced further, and the specification holds no limit on it.
 
 ## 14. Self-test controller
 
