@@ -63,6 +63,7 @@ module atalis_sram32x8 (
     line_number = 0;
     while ($fgets(line, file) > 0) begin
       line_number++;
+      line = uncommented(line);
       if (is_blank(line))
         continue;
       // exactly seven whole tokens, so that a shifted or suffixed row is refused
@@ -113,13 +114,20 @@ module atalis_sram32x8 (
     return $sscanf(text, "%f%s", value, rest) == 1;
   endfunction
 
+  function automatic string uncommented(string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#") begin
+        if (i == 0)
+          return "";
+        return line.substr(0, i - 1);
+      end
+    return line;
+  endfunction
+
   function automatic bit is_blank(string line);
-    for (int i = 0; i < line.len(); i++) begin
-      if (line[i] == "#")
-        return 1'b1;
+    for (int i = 0; i < line.len(); i++)
       if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r")
         return 1'b0;
-    end
     return 1'b1;
   endfunction
 

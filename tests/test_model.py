@@ -57,6 +57,11 @@ def test_a_well_formed_file_runs_clean(tmp_path):
     assert run_march(tmp_path, parameters(tmp_path), "tt", 1080, 1) == 0
 
 
+def test_a_comment_after_a_row_is_ignored(tmp_path):
+    path = with_row(tmp_path, ROW, ROW + "   # code 0, written by hand")
+    assert run_march(tmp_path, path, "tt", 1080, 1) == 0
+
+
 # ============================================================================
 # Read disturb
 # ============================================================================
