@@ -171,6 +171,19 @@ def pin_levels(accesses):
     return pins
 
 
+def start_state(initial_q: int, vdd: float):
+    """Start lines: the pattern's array, the control idle and q at initial_q."""
+    lines = ["", "* array start state"] + cell_states(initial_cell, vdd)
+    lines += ["* control idle, q holding the complement of the first read"] + idle_control(vdd)
+    return lines + output_latch_states(initial_q, vdd)
+
+
+def probes():
+    """Nodes that a whole-macro read is judged on, in the order they are written."""
+    saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
+    return saved + [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
+
+
 def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     count = len(accesses)
     stop_ns = edge_time_ns(count) + 0.5
@@ -201,16 +214,9 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     for bit in range(BITS):
         lines.append(f"CQ{bit} q{bit} 0 10f")
 
-    # start state
-    lines.append("")
-    lines.append("* array start state")
-    lines += cell_states(initial_cell, vdd)
-    lines.append("* control idle, q holding the complement of the first read")
-    lines += idle_control(vdd)
-    lines += output_latch_states(initial_q, vdd)
+    lines += start_state(initial_q, vdd)
 
-    saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
-    saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
+    saved = probes()
     cell_nodes = [f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
     lines += [
         "",
@@ -340,10 +346,12 @@ def model_code(folder, corner: str, vdd: float, header: str, netlist: str):
     parameters = folder / "parameters.txt"
     parameters.unlink(missing_ok=True)
     trim_vdd = TRIM_VDD_MV / 1000
+    (folder / "model_trim").mkdir(exist_ok=True)
     at_trim = characterize(folder / "model_trim", trim_vdd, header, netlist)
     write_parameters(parameters, corner, TRIM_VDD_MV, at_trim)
     own = at_trim
     if round(1000 * vdd) != TRIM_VDD_MV:
+        (folder / "model_own").mkdir(exist_ok=True)
         own = characterize(folder / "model_own", vdd, header, netlist)
         write_parameters(parameters, corner, round(1000 * vdd), own)
     chosen = choose_code(folder / "model_trim", parameters, corner, TRIM_VDD_MV)
@@ -354,8 +362,6 @@ def main() -> int:
     try:
         folder, vdd, header, netlist = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        for sub in ("model_trim", "model_own"):
-            (folder / sub).mkdir(exist_ok=True)
         chosen, model = model_code(folder, corner, vdd, header, netlist)
         accesses = pattern(chosen)
         text = deck(accesses, vdd, header, netlist)

@@ -16,13 +16,12 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings, environment,
-    final_cell_measures, hold_high, idle_control, includes, macro_ports, output_latch_states, read_results,
-    read_waves,
-    run_ngspice, run_ngspice_klu_first,
+    BITS, COLUMNS, ROWS, MeasurementError, cell_names, crossings, environment, final_cell_measures, hold_high,
+    includes, macro_ports, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.macro import (
-    FASTEST_CHOSEN_CODE, Access, check_toggles, expected_array, initial_cell, initial_word, pin_levels, word_cells,
+    FASTEST_CHOSEN_CODE, Access, check_toggles, expected_array, initial_word, pin_levels, probes, start_state,
+    word_cells,
 )
 
 # ============================================================================
@@ -425,13 +424,9 @@ def macro_deck(accesses, period: float, vdd: float, header: str, netlist: str) -
     lines += ["", f"XM {macro_ports()} atalis_sram32x8", ""]
     lines += [f"CQ{bit} q{bit} 0 {Q_LOAD_FF}f" for bit in range(BITS)]
 
-    lines += ["", "* array start state"] + cell_states(initial_cell, vdd)
-    lines += ["* control idle, q holding the complement of the first read"] + idle_control(vdd)
-    lines += output_latch_states(initial_q, vdd)
+    lines += start_state(initial_q, vdd)
 
-    saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
-    saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
-    vectors = " ".join(f"v({name})" for name in saved)
+    vectors = " ".join(f"v({name})" for name in probes())
     cells = " ".join(f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS))
     stop = macro_stop_ns(accesses, period)
     lines += [
