@@ -41,7 +41,9 @@ XPC2  pcb    pcbn   vdd    vdd  sg13_lv_pmos  w=3.0u  l=0.13u
 XNC2  pcb    pcbn   vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u
 
 * other seven amplifiers and wire
-CPCB  pcb    vss    30f
+* 7 x 1.26 fF + 15 fF of wire = 24 fF. An amplifier's load is the charge
+* its pcb pin takes on a rising edge at tt, divided by vdd.
+CPCB  pcb    vss    24f
 
 VSEIN saein  vss    pulse(0 {vdd} 0.9n 50p 50p 10n 20n)
 XPE1  saen   saein  vdd    vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=2
@@ -50,7 +52,8 @@ XPE2  sae    saen   vdd    vdd  sg13_lv_pmos  w=10.0u l=0.13u  ng=5
 XNE2  sae    saen   vss    vss  sg13_lv_nmos  w=5.0u  l=0.13u  ng=3
 
 * other seven amplifiers and wire
-CSAE  sae    vss    70f
+* 7 x 3.41 fF + 15 fF of wire = 39 fF, by the same charge measure as pcb.
+CSAE  sae    vss    39f
 
 * ============================================================================
 * Sense amplifier and output latch
