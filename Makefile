@@ -52,7 +52,8 @@ crossings: build
 	python3 scripts/crossings.py
 
 pins: build
-	signoff sim signoff/sram.toml pin_timing --corner ss_cold,ff_hot -j 2 --out build/signoff/sram.pins
+	signoff sim signoff/sram.toml pin_timing --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5 --out build/signoff/sram.pins
+	python3 scripts/minimum_cycle.py build/signoff/sram.pins
 
 plots: build
 	signoff sim signoff/sram.toml snm --samples 0 -j 2 --out build/signoff/sram.plot_snm

@@ -79,6 +79,18 @@ def idle_control(vdd: float):
     lines = []
     for flop in FLOPS + ["xctl"]:
         lines += hold_high(f"xm.{flop}.s", f"xm.{flop}.sb", vdd)
+    return lines + control_latches(vdd, "xm.")
+
+
+# disarmed, not stopped and sense enable low
+CONTROL_LATCHES = (("xctl.armb", "arm"), ("xctl.stopb", "xctl.stop"), ("xctl.saeb", "sae"))
+
+
+def control_latches(vdd: float, prefix: str = ""):
+    """Start lines for the control's arming, stop and sense-enable latches, idle."""
+    lines = []
+    for high, low in CONTROL_LATCHES:
+        lines += hold_high(prefix + high, prefix + low, vdd)
     return lines
 
 
@@ -100,6 +112,46 @@ def final_cell_measures(at_ns: float, prefix: str = "xm.xarr"):
 
 def cell_names():
     return [f"cell_{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
+
+
+# ============================================================================
+# Minimum cycle
+# ============================================================================
+# The pin-timing bench measures the shortest clock period at every corner;
+# scripts/minimum_cycle.py writes the table, and its longest period is the
+# macro's minimum cycle.
+
+MINIMUM_CYCLE_TABLE = ROOT / "tables" / "minimum_cycle.txt"
+MINIMUM_CYCLE_COLUMNS = ("corner", "chosen_code", "cycle_chosen_ns", "cycle_code7_ns", "cycle_ns")
+
+
+def minimum_cycle_rows(path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> dict:
+    """Corner to its row of the minimum-cycle table."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"minimum cycle: {error}") from error
+    rows = {}
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(MINIMUM_CYCLE_COLUMNS) or not all(re.fullmatch(NUMBER, f) for f in fields[1:]):
+            raise MeasurementError(f"minimum cycle: garbled row {line!r}")
+        values = [float(f) for f in fields[2:]]
+        if min(values) <= 0 or not math.isclose(values[2], max(values[:2]), abs_tol=5e-4):
+            raise MeasurementError(f"minimum cycle: row {line!r} is not the longer of its two periods")
+        if fields[0] in rows:
+            raise MeasurementError(f"minimum cycle: corner {fields[0]} listed twice")
+        rows[fields[0]] = dict(zip(MINIMUM_CYCLE_COLUMNS[1:], [int(fields[1])] + values))
+    if not rows:
+        raise MeasurementError("minimum cycle: the table has no row")
+    return rows
+
+
+def minimum_cycle(path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> float:
+    """The macro's minimum clock period in ns, the longest over the corners."""
+    return max(row["cycle_ns"] for row in minimum_cycle_rows(path).values())
 
 
 # ============================================================================

@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+from atalis_sram.bench import MINIMUM_CYCLE_TABLE
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 MODEL = "rtl/atalis_sram32x8_model.sv"
@@ -248,7 +250,7 @@ def main() -> int:
         faults = parse_faults((ROOT / arguments.faults).read_text())
         vdd_mv = lowest_supply(params, CORNER)
         plusargs = [f"+sram_params={params}", f"+sram_corner={CORNER}",
-                    f"+sram_vdd_mv={vdd_mv}", f"+bist_trim={CODE}"]
+                    f"+sram_vdd_mv={vdd_mv}", f"+sram_min_cycle={MINIMUM_CYCLE_TABLE}", f"+bist_trim={CODE}"]
         logic = [ROOT / CONTROLLER, ROOT / TESTBENCH]
 
         # fault free, with a second start

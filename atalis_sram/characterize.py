@@ -9,8 +9,8 @@ it, give the address path, the clock-to-wordline path, the replica delay at
 every code, one column read and the output latch. A read is composed from
 them at the half-supply crossings of the row select, the wordline, the
 replica wordline, the detector, sense enable and the amplifier's output.
-The minimum cycle is composed the same way from the control's precharge
-return, the replica bitline's recovery and the delayed detector's fall.
+The minimum cycle is composed the same way from the control's clear and
+precharge return and the replica bitline's recovery.
 """
 
 import dataclasses
@@ -19,7 +19,7 @@ import re
 import resource
 
 from atalis_sram import snm
-from atalis_sram.bench import ROOT, MeasurementError, read_results, run_ngspice
+from atalis_sram.bench import ROOT, MeasurementError, control_latches, read_results, run_ngspice
 
 CELLS = ROOT / "cells"
 TOP = CELLS / "atalis_sram32x8.spice"
@@ -271,8 +271,7 @@ def row_load(name: str, node: str, cells: int, netlist: str):
 
 def replica_row_load(netlist: str):
     """What the replica column puts on rwl, for a deck without the column."""
-    lines = load("RWON", "rwl", "0", [(BITCELL, "sram_cell", "XPG1", REPLICA_READ_CELLS),
-                                      (REPLICA, "replica_column", "XRWG", 1)])
+    lines = load("RWON", "rwl", "0", [(BITCELL, "sram_cell", "XPG1", REPLICA_READ_CELLS)])
     lines += load("RWOFF", "rwl", "vdd", [(BITCELL, "sram_cell", "XPG2", REPLICA_READ_CELLS)])
     lines.append(capacitor(REPLICA, "replica_column", "CRWL", "rwl"))
     wire = REPLICA_READ_CELLS * cell_wire(netlist, "wl")
@@ -317,8 +316,10 @@ def pulses(name: str, node: str, accesses, rising: bool, vdd: float, delay_ns: f
 
 
 # The replica wordline must be down before precharge returns, as it is in
-# the macro, or the replica cells fight the recovery of the bitline.
+# the macro, or the replica cells fight the recovery of the bitline. The
+# access is disarmed after precharge has returned, as the clear does it.
 PRECHARGE_AFTER_NS = 1.0
+DISARM_AFTER_NS = 0.5
 
 
 def precharge_source(vdd: float, accesses, edge):
@@ -333,25 +334,32 @@ def precharge_source(vdd: float, accesses, edge):
     return pwl("pcb", "pcb", points, vdd)
 
 
-def stop_source(vdd: float, accesses):
-    """The replica's stop, which ends the wordline at the end of each access,
-    low until precharge returns."""
-    points = [(0.0, 1.0)]
-    for _, end in accesses:
-        points += [(end, 1.0), (end + EDGE_PS / 1000, 0.0),
-                   (end + PRECHARGE_AFTER_NS, 0.0), (end + PRECHARGE_AFTER_NS + EDGE_PS / 1000, 1.0)]
-    return pwl("stop", "stop", points, vdd)
+def enable_sources(vdd: float, accesses):
+    """The arming (armb falls with the access) and the held stop (stopb falls
+    at the end of each access and rises once the access is disarmed, after
+    precharge has returned)."""
+    arm = [(0.0, 1.0)]
+    stop = [(0.0, 1.0)]
+    for start, end in accesses:
+        arm += [(start, 1.0), (start + EDGE_PS / 1000, 0.0)]
+        if end is not None:
+            stop += [(end, 1.0), (end + EDGE_PS / 1000, 0.0)]
+            after = end + PRECHARGE_AFTER_NS + DISARM_AFTER_NS
+            arm += [(after, 0.0), (after + EDGE_PS / 1000, 1.0)]
+            stop += [(after + EDGE_PS / 1000, 0.0), (after + 2 * EDGE_PS / 1000, 1.0)]
+    return pwl("armb", "armb", arm, vdd) + pwl("stopb", "stopb", stop, vdd)
 
 
 def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
-    """Footer gate, wordline enable, the wordline rail and the replica row
-    driver, as in the top level, for a deck with one real wl_driver.
+    """Footer gate, wordline enable, the wordline rail, the row enable and the
+    replica row driver, as in the control, for a deck with one real wl_driver.
 
     actb falls at the start of each access and rises at its end; fen, wlenb,
     the rail and the footer follow through copies of the control's own
-    drivers. Precharge is released with actb. Where the accesses end, stop
-    ends the wordline with actb and precharge returns along precharge_edge
-    after it; otherwise stop is held high and precharge stays released.
+    drivers. Precharge and the arming are released with actb. Where the
+    accesses end, the stop ends the rows through the row enable and precharge
+    returns along precharge_edge PRECHARGE_AFTER_NS later; otherwise the stop
+    stays low and precharge stays released.
     """
     ending = all(end is not None for _, end in accesses)
     if not ending and any(end is not None for _, end in accesses):
@@ -364,32 +372,35 @@ def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
         lines += precharge_source(vdd, accesses, precharge_edge)
     else:
         lines += pulses("pcb", "pcb", accesses, True, vdd)
+    lines += pulses("arm", "arm", accesses, True, vdd, PRECHARGE_AFTER_NS + DISARM_AFTER_NS)
     lines.append(device_copy(CONTROL, "timing_control", "XPF1", "XPF1", "fen actb vdd vdd"))
     lines.append(device_copy(CONTROL, "timing_control", "XNF1", "XNF1", "fen actb 0 0"))
     lines.append(capacitor(CONTROL, "timing_control", "CFEN", "fen"))
     lines += footer_share(reading_cells)
 
-    if ending:
-        lines.append("* wordline enable, ended by stop")
-        lines += stop_source(vdd, accesses)
-    else:
-        lines.append("* wordline enable, stop held high")
-        lines += static("stop", "stop", True, vdd)
-    for device, nodes in (("XPW1", "wlenb pcb vdd vdd"), ("XPW2", "wlenb fen vdd vdd"),
-                          ("XPW3", "wlenb stop vdd vdd"), ("XNW1", "wlenb stop xw1 0"),
-                          ("XNW2", "xw1 pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
-                          ("XPN", "wlen wlenb vdd vdd"), ("XNN", "wlen wlenb 0 0")):
+    lines.append("* arming and the held stop")
+    lines += enable_sources(vdd, [(start, end if ending else None) for start, end in accesses])
+    lines.append(device_copy(CONTROL, "timing_control", "XPTB", "XPTB", "stop stopb vdd vdd"))
+    lines.append(device_copy(CONTROL, "timing_control", "XNTB", "XNTB", "stop stopb 0 0"))
+
+    lines.append("* wordline enable and rail, with the other fifteen drivers")
+    for device, nodes in (("XPW1", "rwlenb pcb vdd vdd"), ("XPW2", "rwlenb fen vdd vdd"),
+                          ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
+                          ("XPW3", "wlenb pcb vdd vdd"), ("XPW4", "wlenb fen vdd vdd"),
+                          ("XPW9", "wlenb stopb vdd vdd"), ("XNW9", "wlenb stopb xr1 0"),
+                          ("XNWA", "xr1 pcb xr2 0"), ("XNWB", "xr2 fen 0 0"),
+                          ("XPH", "wlvdd wlenb vdd vdd"), ("XNH", "wlvdd wlenb 0 0")):
         lines.append(device_copy(CONTROL, "timing_control", device, device, nodes))
     lines.append(capacitor(CONTROL, "timing_control", "CWLEN", "wlenb"))
-
-    lines.append("* rail, with the other fifteen drivers' pull-ups and kill devices")
-    lines.append(device_copy(CONTROL, "timing_control", "XPH", "XPH", "wlvdd wlenb vdd vdd"))
     lines.append(capacitor(TOP, "atalis_sram32x8", "CWLV", "wlvdd"))
     lines += idle_drivers(ROWS - 1)
 
     lines.append("* replica row driver")
-    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWP", "XRWP", "rwl 0 wlvdd vdd"))
-    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWK", "XRWK", "rwl wlenb 0 0"))
+    for device, nodes in (("XPRW1", "yrw1 stop vdd vdd"), ("XPRW2", "yrw2 armb yrw1 vdd"),
+                          ("XPRW3", "rwl rwlenb yrw2 vdd"), ("XNRW1", "rwl rwlenb 0 0"),
+                          ("XNRW2", "rwl armb 0 0"), ("XNRW3", "rwl stop 0 0")):
+        lines.append(device_copy(CONTROL, "timing_control", device, device, nodes))
+    lines.append(capacitor(CONTROL, "timing_control", "CRWD", "rwl"))
     return lines
 
 
@@ -550,59 +561,40 @@ def select_source(name: str, node: str, address: dict, row: int, vdd: float):
 # replica's detector, well after both wordlines are up, so that detector to
 # sense enable is measured on its own. It stays high until precharge has
 # returned, as it does in the macro, where the replica bitline recovers only
-# after that.
-#
-# A second run of the same deck, the recovery run, holds the first read
-# alone. Its replica bitline recovers along the replica deck's edge from the
-# moment the first run returned precharge, so that the detector falls where
-# the replica deck puts it, and the delayed detector's fall is measured.
+# after that, and on until the clear has run through.
 
 DETECTOR_AFTER_NS = 3.5
 DETECTOR_RAMP_PS = 150.0
 DETECTOR_HIGH_NS = 4.0
-CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 0.8
-RECOVERY_STOP_AFTER_NS = 2.0
+CONTROL_STOP_AFTER_NS = DETECTOR_AFTER_NS + 3.0
 SELECT_PLACEMENT_S = 5e-12
 
-# The replica deck lumps the detector's NAND loads with their channels on,
-# while in the control their stacks float once the read state has cleared,
-# so its detector falls 30 to 60 ps later than the control's on the same
-# bitline. The delay chain has long settled by then, so the bound only
-# catches a misplaced edge.
-DETECTOR_PLACEMENT_S = 100e-12
 PRECHARGE_LEVELS = SELECT_LEVELS
 CONTROL_NAMES = tuple(
     f"{event}_{state}" for state in STATES
     for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
                   "select_at", "enable_at")
-) + ("clock_active", "detector_precharge", "precharge_at", "detector_fall_at") + tuple(
+) + ("clock_active", "detector_precharge", "precharge_at", "detector_fall_at",
+     "detector_clear", "detector_amplifiers") + tuple(
     f"precharge_{level}" for level in PRECHARGE_LEVELS
 )
-RECOVERY_NAMES = ("recovery_precharge_at", "recovery_detector_at", "detector_delayed")
 
 
-def detector_source(vdd: float, recovery=None):
+def detector_source(vdd: float):
     """The replica bitline that feeds the detector copy: low from
-    DETECTOR_AFTER_NS after each edge for DETECTOR_HIGH_NS, or in the
-    recovery run, low from the first edge until it rises along recovery
-    (ns, fraction of vdd)."""
+    DETECTOR_AFTER_NS after each edge for DETECTOR_HIGH_NS."""
     ramp = DETECTOR_RAMP_PS / 1000
-    edges = clock_edges()
     points = [(0.0, 1.0)]
-    for edge in edges[:1] if recovery else edges:
+    for edge in clock_edges():
         fall = edge + DETECTOR_AFTER_NS
         points += [(fall, 1.0), (fall + ramp, 0.0)]
-        if recovery:
-            points += list(recovery)
-        else:
-            points += [(fall + DETECTOR_HIGH_NS, 0.0), (fall + DETECTOR_HIGH_NS + ramp, 1.0)]
+        points += [(fall + DETECTOR_HIGH_NS, 0.0), (fall + DETECTOR_HIGH_NS + ramp, 1.0)]
     return pwl("rbl", "rbl", points, vdd)
 
 
-def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=None) -> str:
+def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     edges = clock_edges()
-    title = "control path, recovery" if recovery else "control path"
-    lines = [f"atalis_sram32x8 characterization, {title}"] + includes(header, netlist)
+    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
     lines += clock(vdd, REGISTERS - 1, True)
 
@@ -618,7 +610,8 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=
     lines += static("weq", "weq", False, vdd)
     lines += static("a0", "a0q", False, vdd)
     lines += static("a0b", "a0qb", True, vdd)
-    lines.append("XCTL clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd 0 timing_control")
+    lines.append("XCTL clk ce weq a0q a0qb det pcb spcb fen wlenb rwl arm sae rdb0 rdb1 wr0 wr1 wlvdd "
+                 "vdd 0 timing_control")
     lines.append("XFOOT avss fen vdd 0 array_footer")
     lines.append(capacitor(TOP, "atalis_sram32x8", "CAVSS", "avss"))
 
@@ -628,8 +621,9 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=
     column_io = CELLS / "column_io.spice"
     lines += load("PCB", "pcb", "vdd",
                   [(precharge, "precharge", device, COLUMNS) for device in ("XPB", "XPBB", "XPEQ")]
-                  + [(amplifier, "sense_amp", device, BITS) for device in ("XPP1", "XPP2", "XPEQ")]
                   + [(REPLICA, "replica_column", "XPRE", 1)])
+    lines += load("SPCB", "spcb", "vdd", [(amplifier, "sense_amp", device, BITS) for device in ("XPP1", "XPP2", "XPEQ")])
+    lines += load("ARM", "arm", "vdd", [(REPLICA, "replica_column", "XPRA", 1)])
     lines += load("SAEP", "sae", "vdd", [(amplifier, "sense_amp", device, BITS) for device in ("XPI1", "XPI2")])
     lines += load("SAEN", "sae", "0", [(amplifier, "sense_amp", device, BITS) for device in ("XNF1", "XNF2")])
     for node in ("rdb0", "rdb1"):
@@ -647,41 +641,24 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=
     lines.append(capacitor(TOP, "atalis_sram32x8", "CWLV", "wlvdd"))
     lines += idle_drivers(ROWS - 2)
 
-    lines.append("* replica row driver and the replica column's rwl")
-    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWP", "XRWP", "rwl 0 wlvdd vdd"))
-    lines.append(device_copy(TOP, "atalis_sram32x8", "XRWK", "XRWK", "rwl wlenb 0 0"))
+    lines.append("* the replica column's rwl")
     lines += replica_row_load(netlist)
 
     lines.append("* detector copy, fed by a replica bitline that falls late in each read")
-    lines += detector_source(vdd, recovery)
+    lines += detector_source(vdd)
     lines.append(device_copy(REPLICA, "replica_column", "XPD1", "XPD1", "det rbl vdd vdd"))
     lines.append(device_copy(REPLICA, "replica_column", "XND1", "XND1", "det rbl 0 0"))
 
-    lines.append("* idle start: the control holds 0")
+    lines.append("* idle start: the control holds 0, disarmed")
     lines += hold("xctl.s", "xctl.sb", vdd)
+    lines += control_latches(vdd)
 
     level = half(vdd)
-    if recovery:
-        lines += [
-            "",
-            ".control",
-            "set num_threads=1",
-            "save v(det) v(pcb) v(xctl.detd)",
-            f"tran 10p {recovery[-1][0] + RECOVERY_STOP_AFTER_NS:.4f}n",
-            f"meas tran recovery_precharge_at when v(pcb)={level} fall=1",
-            f"meas tran recovery_detector_at when v(det)={level} fall=1",
-            f"meas tran detector_delayed trig v(det) val={level} fall=1 targ v(xctl.detd) val={level} fall=1",
-            ".endc",
-            ".end",
-            "",
-        ]
-        return "\n".join(lines)
-
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(xctl.act)",
+        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(spcb) v(xctl.act) v(xctl.clr)",
         f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
     ]
     for state, index in zip(STATES, (1, 3)):
@@ -702,6 +679,8 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=
         f"meas tran detector_precharge trig v(det) val={level} rise=1 targ v(pcb) val={level} fall=1",
         f"meas tran precharge_at when v(pcb)={level} fall=1",
         f"meas tran detector_fall_at when v(det)={level} fall=1",
+        f"meas tran detector_clear trig v(det) val={level} rise=1 targ v(xctl.clr) val={level} fall=1",
+        f"meas tran detector_amplifiers trig v(det) val={level} rise=1 targ v(spcb) val={level} fall=1",
     ]
     for percent in PRECHARGE_LEVELS:
         lines.append(f"meas tran precharge_{percent} when v(pcb)={(1 - percent / 100) * vdd:.4f} fall=1")
@@ -718,20 +697,16 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict, recovery=
 # charge in the second. The trim pins are altered between runs. Precharge
 # returns after the first read along the edge that the control deck
 # measured, and the recovery of the replica bitline until the detector falls
-# is taken there. The slowest code's recovery edge feeds the control deck's
-# recovery run.
+# is taken there.
 
 RAIL_AT_NS = 0.3
 READ_LENGTH_NS = 1.5
 REPLICA_STOP_AFTER_NS = 1.7
-RECOVERY_LEVELS = (10, 20, 30, 40, 50, 60, 70, 80, 90, 95, 98)
-RECOVERY_CODE = CODES[-1]
 
 
 def replica_names():
     names = [f"replica_detector_{state}_{code}" for state in STATES for code in CODES]
-    names += [f"precharge_detector_{code}" for code in CODES]
-    return names + [f"recovery_{level}" for level in RECOVERY_LEVELS]
+    return names + [f"precharge_detector_{code}" for code in CODES]
 
 
 def precharge_edge(control: dict):
@@ -740,6 +715,11 @@ def precharge_edge(control: dict):
     times = [control[f"precharge_{level}"] for level in PRECHARGE_LEVELS]
     middle = control["precharge_at"]
     return [(1e9 * (time - middle), fallen) for time, fallen in select_edge(times, PRECHARGE_LEVELS)]
+
+
+# the control's gates on the detector: arming, stop, sense enable, write chain
+DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPW5")
+DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNW5")
 
 
 def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
@@ -760,11 +740,9 @@ def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
     lines.append("* replica column and the control's detector inputs")
     for bit in range(3):
         lines += static(f"trim{bit}", f"trim{bit}", False, vdd)
-    lines.append("XREP rwl pcb trim0 trim1 trim2 det vdd avss 0 replica_column")
-    lines += load("DETP", "det", "vdd", [(CONTROL, "timing_control", device, 1)
-                                         for device in ("XPX1", "XPE1", "XPL1")])
-    lines += load("DETN", "det", "0", [(CONTROL, "timing_control", device, 1)
-                                       for device in ("XNX1", "XNE1", "XNL1")])
+    lines.append("XREP rwl pcb arm trim0 trim1 trim2 det vdd avss 0 replica_column")
+    lines += load("DETP", "det", "vdd", [(CONTROL, "timing_control", device, 1) for device in DETECTOR_PMOS])
+    lines += load("DETN", "det", "0", [(CONTROL, "timing_control", device, 1) for device in DETECTOR_NMOS])
 
     level = half(vdd)
     stop = accesses[-1][0] + REPLICA_STOP_AFTER_NS
@@ -778,10 +756,6 @@ def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
                          f"targ v(det) val={level} rise={index}")
         lines.append(f"meas tran precharge_detector_{code} trig v(pcb) val={level} fall=1 "
                      f"targ v(det) val={level} fall=1")
-        if code == RECOVERY_CODE:
-            for percent in RECOVERY_LEVELS:
-                lines.append(f"meas tran recovery_{percent} trig v(pcb) val={level} fall=1 "
-                             f"targ v(xrep.rbl) val={percent / 100 * vdd:.4f} td={accesses[0][1]:.4f}n rise=1")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -1037,29 +1011,24 @@ def access_times(clock_sense: dict, sense_q):
     return [max(clock_sense[state][code] for state in STATES) + sense_q[code] for code in CODES]
 
 
-def recovery_edge(control: dict, replica: dict):
-    """The replica bitline's recovery at RECOVERY_CODE, placed at the control
-    deck's precharge return, as (ns, fraction of vdd) for the recovery run."""
-    times = [control["precharge_at"] + replica[f"recovery_{level}"] for level in RECOVERY_LEVELS]
-    return [(1e9 * time, fraction) for time, fraction in select_edge(times, RECOVERY_LEVELS)]
+def cycle_times(control: dict, replica: dict):
+    """Minimum cycle per code: from a read's clock edge to the later of the
+    clear's release and the replica detector's fall, less the clock to the
+    next access's active state.
 
-
-def cycle_times(control: dict, replica: dict, recovery: dict):
-    """Minimum cycle per code: from a read's clock edge to the fall of the
-    delayed detector, less the clock to the next access's active state.
-
-    The detector rises at the later of the two read states, precharge
-    returns after it as in the control deck, the replica bitline then
-    recovers until the detector falls as in the replica deck, and the delay
-    chain follows as in the recovery run.
+    The detector rises at the later of the two read states. The clear runs
+    from it as in the control deck, and the amplifiers' precharge returns;
+    precharge returns after it as well, and the replica bitline then recovers
+    until the detector falls as in the replica deck, which the next access
+    needs before it is armed.
     """
     cycles = []
     for code in CODES:
         detector = max(control[f"clock_replica_{state}"] + replica[f"replica_detector_{state}_{code}"]
                        for state in STATES)
-        ready = (detector + control["detector_precharge"] + replica[f"precharge_detector_{code}"]
-                 + recovery["detector_delayed"])
-        cycles.append(ready - control["clock_active"])
+        ready = max(control["detector_clear"], control["detector_amplifiers"],
+                    control["detector_precharge"] + replica[f"precharge_detector_{code}"])
+        cycles.append(detector + ready - control["clock_active"])
     return cycles
 
 
@@ -1138,18 +1107,6 @@ def check_precharge(control: dict):
                                "before precharge returned")
 
 
-def check_recovery(control: dict, replica: dict, recovery: dict):
-    """The recovery run must return precharge where the control run did, and
-    its detector must fall near where the replica deck puts it."""
-    offset = recovery["recovery_precharge_at"] - control["precharge_at"]
-    if abs(offset) > SELECT_PLACEMENT_S:
-        raise MeasurementError(f"recovery run: precharge returned {1e12 * offset:.1f} ps off the control run")
-    target = control["precharge_at"] + replica[f"precharge_detector_{RECOVERY_CODE}"]
-    offset = recovery["recovery_detector_at"] - target
-    if abs(offset) > DETECTOR_PLACEMENT_S:
-        raise MeasurementError(f"recovery run: detector fell {1e12 * offset:.1f} ps off the replica deck")
-
-
 def check_selects(address: dict, control: dict):
     """The control deck's row 9 select must cross half supply where the
     address deck saw it, in the first and the repeated read."""
@@ -1200,12 +1157,7 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
                              replica_names())
     clock_sense, after_wordline = sense_timing(control, replica)
 
-    # recovery after a read
-    recovery = decks.simulate("recovery", "recovery",
-                              control_deck(vdd, header, netlist, address, recovery_edge(control, replica)),
-                              RECOVERY_NAMES)
-    check_recovery(control, replica, recovery)
-    cycles = cycle_times(control, replica, recovery)
+    cycles = cycle_times(control, replica)
 
     # output latch, sense enable driver delay, then each code
     latch = decks.simulate("latch", "latch", latch_deck(vdd, header, netlist), LATCH_NAMES)
@@ -1242,7 +1194,6 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
             **{f"{name}_ns": 1e9 * value for name, value in address.items()},
             **{f"{name}_ns": 1e9 * value for name, value in control.items()},
             **{f"{name}_ns": 1e9 * value for name, value in replica.items()},
-            **{f"{name}_ns": 1e9 * value for name, value in recovery.items()},
             **{f"{name}_ns": 1e9 * value for name, value in latch.items()},
             **{f"sense_q_{code}_ns": 1e9 * value for code, value in zip(CODES, sense_q)},
         },

@@ -8,12 +8,15 @@ on the real-number model chooses the code. The run starts from the settled
 standby state (the transient's operating point holds the high node of every
 cell at vdd, so avss starts at its clamp level), reads a word from standby,
 writes two words and then reads them alternately, one read at code 1, at the
-chosen code and at every slower code. Each read returns the complement of the
-one before, so every q bit must toggle on every read.
+chosen code and at every slower code. Then, at the macro's minimum cycle with
+a guard of 10 percent, it writes the complement of each word just read and
+reads it back, once for every code read before. Each read returns the
+complement of the one before, so every q bit must toggle on every read.
 At the end every one of the 256 cells is compared with its expected state.
 The bench also prints how far the low bitline of a read still falls after
-sense enable, the worst over all reads, which shows how soon the wordline
-stops the cells. The model, characterized again at the corner's own supply,
+sense enable and how long after sense enable the wordline falls, the worst
+over all reads, which show how soon the wordline stops the cells, the split
+at every code read, and the energy of a write. The model, characterized again at the corner's own supply,
 is compared with the reads at the chosen code on access time and split.
 """
 
@@ -23,8 +26,9 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    environment, final_cell_measures, idle_control, includes, macro_ports, output_latch_states, read_results,
-    read_waves, run_ngspice_klu_first,
+    MINIMUM_CYCLE_TABLE, environment, final_cell_measures, idle_control, includes, macro_ports, minimum_cycle,
+    output_latch_states,
+    read_results, read_waves, run_ngspice_klu_first,
 )
 from atalis_sram.characterize import characterize, write_parameters
 from atalis_sram.march import MarchError
@@ -35,6 +39,7 @@ FASTEST_CHOSEN_CODE = 1
 SLOWEST_CODE = 7
 
 PERIOD_NS = 6.0
+CYCLE_GUARD = 1.10
 FIRST_EDGE_NS = 1.0
 EDGE_PS = 60.0
 STEP_PS = 20.0
@@ -43,6 +48,7 @@ STEP_PS = 20.0
 ADDRESS_STANDBY = 0b00110
 ADDRESS_A = 0b10010
 ADDRESS_B = 0b01100
+PATTERN_ADDRESSES = (ADDRESS_STANDBY, ADDRESS_A, ADDRESS_B)
 
 
 FIGURES = (
@@ -52,7 +58,10 @@ FIGURES = (
     "access_ns",
     "read_energy_pj",
     "bitline_overshoot_mv",
+    "wordline_fall_ps",
     "split_chosen_mv",
+    "write_energy_pj",
+    "fast_period_ns",
     "chosen_code",
     "model_access_ns",
     "model_access_error_pct",
@@ -72,6 +81,7 @@ class Access:
     address: int
     data: int
     code: int
+    period: float = PERIOD_NS
 
 
 def initial_cell(row: int, column: int) -> int:
@@ -96,8 +106,9 @@ def read_codes(chosen: int):
     return sorted({FASTEST_CHOSEN_CODE} | set(range(chosen, SLOWEST_CODE + 1)))
 
 
-def pattern(chosen: int):
-    """Accesses of the run, in order."""
+def pattern(chosen: int, fast_period: float = PERIOD_NS):
+    """Accesses of the run, in order: the relaxed part, then a write and its
+    read-back at fast_period for every code read."""
     word_b = initial_word(ADDRESS_STANDBY)
     word_a = word_b ^ 0xFF
     accesses = [Access(False, ADDRESS_STANDBY, word_b, chosen)]
@@ -108,6 +119,10 @@ def pattern(chosen: int):
             accesses.append(Access(False, ADDRESS_B, word_b, code))
         else:
             accesses.append(Access(False, ADDRESS_A, word_a, code))
+    for code in read_codes(chosen):
+        last = accesses[-1]
+        accesses.append(Access(True, last.address, last.data ^ 0xFF, code, fast_period))
+        accesses.append(Access(False, last.address, last.data ^ 0xFF, code, fast_period))
     return accesses
 
 
@@ -135,27 +150,31 @@ def check_toggles(accesses, initial_q: int):
 # Deck
 # ============================================================================
 
-def edge_time_ns(index: int) -> float:
-    return FIRST_EDGE_NS + index * PERIOD_NS
+def edge_times_ns(accesses):
+    """Clock edge of every access and of the idle cycle after the last."""
+    edges = [FIRST_EDGE_NS]
+    for access in accesses:
+        edges.append(edges[-1] + access.period)
+    return edges
 
 
-def pwl(levels, vdd: float) -> str:
-    """PWL text for a pin that changes half a period before each edge."""
+def pwl(levels, edges, vdd: float) -> str:
+    """PWL text for a pin that changes half a cycle before each edge."""
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
-        change = edge_time_ns(index) - PERIOD_NS / 2
+        change = edges[index] - (edges[index] - edges[index - 1]) / 2
         points.append((change, points[-1][1]))
         points.append((change + EDGE_PS / 1000, level))
     text = " ".join(f"{t:.4f}n {v * vdd:.4f}" for t, v in points)
     return f"pwl({text})"
 
 
-def clock_pwl(count: int, vdd: float) -> str:
+def clock_pwl(edges, vdd: float) -> str:
+    """High for half of each cycle."""
     points = [(0.0, 0.0)]
     edge = EDGE_PS / 1000
-    for index in range(count):
-        rise = edge_time_ns(index)
-        fall = rise + PERIOD_NS / 2
+    for rise, following in zip(edges, edges[1:]):
+        fall = rise + (following - rise) / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     text = " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
     return f"pwl({text})"
@@ -181,12 +200,14 @@ def start_state(initial_q: int, vdd: float):
 def probes():
     """Nodes that a whole-macro read is judged on, in the order they are written."""
     saved = ["clk", "xm.sae"] + [f"q{b}" for b in range(BITS)]
-    return saved + [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
+    saved += [f"xm.bl{c}" for c in range(COLUMNS)] + [f"xm.blb{c}" for c in range(COLUMNS)]
+    return saved + [f"xm.wl{address >> 1}" for address in PATTERN_ADDRESSES]
 
 
 def deck(accesses, vdd: float, header: str, netlist: str) -> str:
     count = len(accesses)
-    stop_ns = edge_time_ns(count) + 0.5
+    edges = edge_times_ns(accesses)
+    stop_ns = edges[-1] + 0.5
     initial_q = accesses[0].data ^ 0xFF
     check_toggles(accesses, initial_q)
 
@@ -199,7 +220,7 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
         f"Vdd vdd 0 {vdd}",
         "",
         "* clock through two inverters",
-        f"Vclk clks 0 {clock_pwl(count, vdd)}",
+        f"Vclk clks 0 {clock_pwl(edges, vdd)}",
         "XPC1 clkn clks vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "XNC1 clkn clks 0 0 sg13_lv_nmos w=1u l=0.13u",
         "XPC2 clk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u",
@@ -208,7 +229,7 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
         "* other pins through 1 kOhm",
     ]
     for name, levels in pins.items():
-        lines.append(f"V{name} {name}s 0 {pwl(levels, vdd)}")
+        lines.append(f"V{name} {name}s 0 {pwl(levels, edges, vdd)}")
         lines.append(f"R{name} {name}s {name} 1k")
     lines += ["", f"XM {macro_ports()} atalis_sram32x8", ""]
     for bit in range(BITS):
@@ -228,7 +249,8 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
         "let points = length(time)",
         'echo "points = $&points"',
     ]
-    lines += final_cell_measures(stop_ns)
+    # a measure at the run's last time point can fall outside it by rounding
+    lines += final_cell_measures(stop_ns - 0.05)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -248,11 +270,11 @@ def fall_after(time, values, at: float, stop: float) -> float:
     return float(level - min(level, values[window].min()))
 
 
-def cycle_energy(time, current, start: float, vdd: float) -> float:
-    """Energy drawn through current over one clock period from start, in J."""
+def cycle_energy(time, current, start: float, stop: float, vdd: float) -> float:
+    """Energy drawn through current from start to stop, in J."""
     import numpy
 
-    window = (time >= start) & (time <= start + PERIOD_NS * 1e-9)
+    window = (time >= start) & (time <= stop)
     return -numpy.trapezoid(current[window], time[window]) * vdd
 
 
@@ -263,7 +285,8 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
     q = vectors[2:2 + BITS]
     bl = vectors[2 + BITS:2 + BITS + COLUMNS]
     blb = vectors[2 + BITS + COLUMNS:2 + BITS + 2 * COLUMNS]
-    current = vectors[2 + BITS + 2 * COLUMNS]
+    wordlines = dict(zip(PATTERN_ADDRESSES, vectors[2 + BITS + 2 * COLUMNS:2 + BITS + 2 * COLUMNS + 3]))
+    current = vectors[2 + BITS + 2 * COLUMNS + 3]
     half = vdd / 2
     sae_rises = crossings(time, sae, half)
     clk_rises = crossings(time, clk, half)
@@ -271,20 +294,23 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
         raise MeasurementError("clock edges missing")
 
     # Reads at code 1 below a slower chosen code are kept apart, because the
-    # rows hold the chosen code and the slower ones.
+    # rows hold the chosen code and the slower ones. Access, split and energy
+    # are taken in the relaxed part of the run alone.
     readback_errors = {True: 0, False: 0}
     splits = {True: [], False: []}
-    overshoots = []
-    access_chosen = []
-    energy_chosen = []
-    split_chosen = []
+    code_splits = {}
+    overshoots, wordline_falls = [], []
+    access_chosen, energy_chosen, split_chosen, energy_write = [], [], [], []
     for index, access in enumerate(accesses):
         start = clk_rises[index]
-        stop = start + PERIOD_NS * 1e-9
+        stop = start + access.period * 1e-9
+        relaxed = access.period == PERIOD_NS
         pulses = sae_rises[(sae_rises > start) & (sae_rises < stop)]
         if access.write:
             if len(pulses):
                 raise MeasurementError(f"access {index}: sense enable fired on a write")
+            if relaxed:
+                energy_write.append(cycle_energy(time, current, start, stop, vdd))
             continue
         if len(pulses) != 1:
             raise MeasurementError(f"access {index}: {len(pulses)} sense-enable pulses, so its split is missing")
@@ -292,12 +318,18 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
         judged = access.code >= chosen
         worst_arrival = 0.0
         window = (time > start) & (time < stop)
+        falls = crossings(time[window], wordlines[access.address][window], half, rising=False)
+        if len(falls) != 1:
+            raise MeasurementError(f"access {index}: the wordline fell {len(falls)} times")
+        wordline_falls.append(falls[0] - at)
         for bit, (row, column) in enumerate(word_cells(access.address)):
             value = (access.data >> bit) & 1
             pair = numpy.interp(at, time, bl[column]) - numpy.interp(at, time, blb[column])
-            splits[judged].append(pair if value else -pair)
-            if access.code == chosen:
-                split_chosen.append(splits[judged][-1])
+            split = pair if value else -pair
+            splits[judged].append(split)
+            code_splits.setdefault(access.code, []).append(split)
+            if relaxed and access.code == chosen:
+                split_chosen.append(split)
             low = blb[column] if value else bl[column]
             overshoots.append(fall_after(time, low, at, stop))
             end_level = q[bit][window][-1]
@@ -309,19 +341,19 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
                 readback_errors[judged] += 1
                 continue
             worst_arrival = max(worst_arrival, edges[0] - start)
-        if access.code == chosen:
+        if relaxed and access.code == chosen:
             if worst_arrival == 0.0:
                 raise MeasurementError(f"access {index}: no q bit arrived, so its access time is missing")
             access_chosen.append(worst_arrival)
-            energy_chosen.append(cycle_energy(time, current, start, vdd))
+            energy_chosen.append(cycle_energy(time, current, start, stop, vdd))
 
     expected = expected_array(accesses)
     disturbed = sum(
         1 for cell, value in expected.items()
         if (final_cells[cell] > half) != bool(value)
     )
-    if not splits[True] or not access_chosen or not energy_chosen or not split_chosen:
-        raise MeasurementError("no read at the chosen code produced a split, access or energy figure")
+    if not splits[True] or not access_chosen or not energy_chosen or not split_chosen or not energy_write:
+        raise MeasurementError("no relaxed read at the chosen code or write produced a split, access or energy figure")
     figures = {
         "readback_errors": readback_errors[True],
         "disturbed_cells": disturbed,
@@ -329,8 +361,12 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
         "access_ns": 1e9 * max(access_chosen),
         "read_energy_pj": 1e12 * sum(energy_chosen) / len(energy_chosen),
         "bitline_overshoot_mv": 1000 * max(overshoots),
+        "wordline_fall_ps": 1e12 * max(wordline_falls),
         "split_chosen_mv": 1000 * min(split_chosen),
+        "write_energy_pj": 1e12 * sum(energy_write) / len(energy_write),
     }
+    for code, values in sorted(code_splits.items()):
+        figures[f"split_code{code}_mv"] = 1000 * min(values)
     if splits[False]:
         figures["faster_readback_errors"] = readback_errors[False]
         figures["faster_split_mv"] = 1000 * min(splits[False])
@@ -341,7 +377,7 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
 # Command
 # ============================================================================
 
-def model_code(folder, corner: str, vdd: float, header: str, netlist: str):
+def model_code(folder, corner: str, vdd: float, header: str, netlist: str, min_cycle=MINIMUM_CYCLE_TABLE):
     """Chosen code from the trim on the model at 1.08 V, and the model at vdd."""
     parameters = folder / "parameters.txt"
     parameters.unlink(missing_ok=True)
@@ -354,7 +390,7 @@ def model_code(folder, corner: str, vdd: float, header: str, netlist: str):
         (folder / "model_own").mkdir(exist_ok=True)
         own = characterize(folder / "model_own", vdd, header, netlist)
         write_parameters(parameters, corner, round(1000 * vdd), own)
-    chosen = choose_code(folder / "model_trim", parameters, corner, TRIM_VDD_MV)
+    chosen = choose_code(folder / "model_trim", parameters, corner, TRIM_VDD_MV, min_cycle=min_cycle)
     return chosen, own
 
 
@@ -363,11 +399,12 @@ def main() -> int:
         folder, vdd, header, netlist = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "")
         chosen, model = model_code(folder, corner, vdd, header, netlist)
-        accesses = pattern(chosen)
+        fast_period = CYCLE_GUARD * minimum_cycle()
+        accesses = pattern(chosen, fast_period)
         text = deck(accesses, vdd, header, netlist)
         output = run_ngspice_klu_first(folder, "macro", text)
         values = read_results(output, ["points"] + cell_names())
-        saved = 2 + BITS + 2 * COLUMNS + 1
+        saved = len(probes()) + 1
         time, vectors = read_waves(folder / "waves.dat", saved)
         final = {(r, c): values[f"cell_{r}_{c}"] for r in range(ROWS) for c in range(COLUMNS)}
         figures = evaluate(accesses, time, vectors, vdd, final, chosen)
@@ -376,11 +413,13 @@ def main() -> int:
         return 1
     figures["steps_per_cycle"] = values["points"] / (len(accesses) + 1)
     figures["chosen_code"] = chosen
+    figures["fast_period_ns"] = fast_period
     figures["model_access_ns"] = model.access_ns[chosen]
     figures["model_access_error_pct"] = 100 * abs(model.access_ns[chosen] - figures["access_ns"]) / figures["access_ns"]
     figures["model_split_mv"] = model.split_mv[chosen]
     figures["model_split_error_mv"] = abs(model.split_mv[chosen] - figures["split_chosen_mv"])
-    extra = [name for name in ("faster_readback_errors", "faster_split_mv") if name in figures]
+    extra = sorted(name for name in figures if name.startswith("split_code"))
+    extra += [name for name in ("faster_readback_errors", "faster_split_mv") if name in figures]
     for name in FIGURES + tuple(extra):
         print(f"{name} = {figures[name]:.6g}")
     return 0

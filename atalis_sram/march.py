@@ -6,7 +6,7 @@ import pathlib
 import re
 import subprocess
 
-from atalis_sram.bench import ROOT
+from atalis_sram.bench import MINIMUM_CYCLE_TABLE, ROOT
 
 SOURCES = ("rtl/atalis_sram32x8_model.sv", "rtl/march_cminus.sv", "rtl/march_run.sv")
 TOP = "march_run"
@@ -72,11 +72,13 @@ def compile_march(folder: pathlib.Path) -> pathlib.Path:
 
 
 def run_march(folder: pathlib.Path, parameters: pathlib.Path, corner: str, vdd_mv: int, code: int,
-              image: pathlib.Path = None) -> int:
+              image: pathlib.Path = None, min_cycle: pathlib.Path = MINIMUM_CYCLE_TABLE) -> int:
     """Failing reads of the full March C- at one trim code on the model.
 
     The testbench stops itself after a fixed number of cycles, so a march
-    that never finishes ends in an error rather than a hang.
+    that never finishes ends in an error rather than a hang. min_cycle is the
+    minimum-cycle table that the model holds every access to, or None for a
+    run that measures that cycle itself.
     """
     folder = pathlib.Path(folder)
     if image is None:
@@ -87,6 +89,7 @@ def run_march(folder: pathlib.Path, parameters: pathlib.Path, corner: str, vdd_m
         f"+sram_corner={corner}",
         f"+sram_vdd_mv={int(vdd_mv)}",
         f"+sram_code={int(code)}",
+        f"+sram_min_cycle={pathlib.Path(min_cycle).resolve()}" if min_cycle else "+sram_no_min_cycle",
     ]
     try:
         run = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)

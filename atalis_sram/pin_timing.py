@@ -7,11 +7,15 @@ Setup and hold come from block decks: each input register with the blocks
 that its outputs drive. A data change is met when the register captures the
 new value and every output it drives reaches half supply no more than
 PUSHOUT later than with the data settled long before the edge. Clock to q and
-the minimum cycle come from the whole macro.
+the minimum cycle come from the whole macro, at the code that the production
+trim chooses on the model and at code 7, which loads the replica most; the
+longer is the corner's minimum cycle. One more run at BELOW_SHARE of it
+shows which access fails first.
 """
 
 import argparse
 import dataclasses
+import os
 import resource
 import sys
 
@@ -20,8 +24,8 @@ from atalis_sram.bench import (
     includes, macro_ports, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.macro import (
-    FASTEST_CHOSEN_CODE, Access, check_toggles, expected_array, initial_word, pin_levels, probes, start_state,
-    word_cells,
+    SLOWEST_CODE, Access, check_toggles, expected_array, initial_word, model_code, pin_levels, probes,
+    start_state, word_cells,
 )
 
 # ============================================================================
@@ -52,6 +56,7 @@ RELAXED_PERIOD_NS = 6.0
 MACRO_STEP_PS    = 20.0
 CYCLE_STEPS      = 7
 MIN_SPLIT_MV     = 60.0
+BELOW_SHARE      = 0.8
 
 # rows 3, 9 and 12 hold the same word at the start and sit in different predecode groups
 ADDRESS_STANDBY = 0b00110
@@ -94,7 +99,8 @@ def ties(levels: dict):
 
 def control_instance():
     return [
-        "XCTL clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd 0 timing_control",
+        "XCTL clk ce weq a0q a0qb det pcb spcb fen wlenb rwl arm sae rdb0 rdb1 wr0 wr1 wlvdd vdd 0 "
+        "timing_control",
         "CWLV wlvdd 0 20f",
     ]
 
@@ -426,7 +432,7 @@ def macro_deck(accesses, period: float, vdd: float, header: str, netlist: str) -
 
     lines += start_state(initial_q, vdd)
 
-    vectors = " ".join(f"v({name})" for name in probes())
+    vectors = " ".join(f"v({name})" for name in probes()[:MACRO_VECTORS])
     cells = " ".join(f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS))
     stop = macro_stop_ns(accesses, period)
     lines += [
@@ -509,7 +515,7 @@ def evaluate_cycle(accesses, time, vectors, vdd: float, final_cells) -> CycleRes
 
 
 def cycle_run(folder, accesses, period, vdd, header, netlist):
-    name = f"cycle_{1000 * period:.0f}ps"
+    name = f"cycle_{accesses[0].code}_{1000 * period:.0f}ps"
     output = run_ngspice_klu_first(folder, name, macro_deck(accesses, period, vdd, header, netlist))
     values = read_results(output, ["points"] + cell_names())
     time, vectors = read_waves(folder / "cycle.dat", MACRO_VECTORS)
@@ -532,9 +538,34 @@ def clock_transition(time, clk, vdd: float) -> float:
 # Command
 # ============================================================================
 
+def cycle_search(folder, code: int, vdd: float, header: str, netlist: str) -> dict:
+    """Clock to q and split at the relaxed period, and the shortest period
+    that still works, at one trim code."""
+    accesses = pattern(code)
+    relaxed, steps, transition = cycle_run(folder, accesses, RELAXED_PERIOD_NS, vdd, header, netlist)
+    if relaxed.failures:
+        raise MeasurementError(f"code {code} fails at {RELAXED_PERIOD_NS} ns: " + "; ".join(relaxed.failures))
+
+    def trial(period):
+        result, _, _ = cycle_run(folder, accesses, period, vdd, header, netlist)
+        print(f"code {code}, cycle {period:.4f} ns: " + ("; ".join(result.failures) or "works"), file=sys.stderr)
+        return None if result.failures else result
+
+    shortest, _ = bisect(trial, RELAXED_PERIOD_NS, relaxed.access_ns, CYCLE_STEPS)
+    return {
+        f"clk_to_q_code{code}_ns": relaxed.access_ns,
+        f"split_code{code}_mv": relaxed.split_mv,
+        f"min_cycle_code{code}_ns": shortest,
+        "steps_per_cycle": steps,
+        "clk_transition_ps": transition,
+        "cycle_resolution_ns": (RELAXED_PERIOD_NS - relaxed.access_ns) / 2 ** CYCLE_STEPS,
+    }
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m atalis_sram.pin_timing")
-    parser.add_argument("--code", type=int, default=FASTEST_CHOSEN_CODE, choices=range(8), help="trim code of the reads")
+    parser.add_argument("--code", type=int, choices=range(8),
+                        help="trim code of the reads, in place of the chosen code and code 7")
     args = parser.parse_args(argv)
 
     figures = {}
@@ -549,30 +580,37 @@ def main(argv=None) -> int:
         figures.update(pin_figures(setups, holds))
         figures["register_clk_transition_ps"] = max(transitions)
 
-        accesses = pattern(args.code)
-        relaxed, steps, transition = cycle_run(folder, accesses, RELAXED_PERIOD_NS, vdd, header, netlist)
-        if relaxed.failures:
-            raise MeasurementError(f"fails at {RELAXED_PERIOD_NS} ns: " + "; ".join(relaxed.failures))
-        figures["clk_to_q_ns"] = relaxed.access_ns
-        figures["split_mv"] = relaxed.split_mv
-        figures["steps_per_cycle"] = steps
-        figures["clk_transition_ps"] = transition
-
-        def trial(period):
-            result, _, _ = cycle_run(folder, accesses, period, vdd, header, netlist)
-            print(f"cycle {period:.4f} ns: " + ("; ".join(result.failures) or "works"), file=sys.stderr)
-            return None if result.failures else result
-
-        shortest, _ = bisect(trial, RELAXED_PERIOD_NS, relaxed.access_ns, CYCLE_STEPS)
-        figures["min_cycle_ns"] = shortest
-        figures["cycle_resolution_ns"] = (RELAXED_PERIOD_NS - relaxed.access_ns) / 2 ** CYCLE_STEPS
+        if args.code is None:
+            # this bench measures the cycle that the minimum-cycle table holds,
+            # so its trim runs on the model without that table
+            chosen, _ = model_code(folder, os.environ.get("SIGNOFF_CORNER", ""), vdd, header, netlist,
+                                   min_cycle=None)
+            codes = sorted({chosen, SLOWEST_CODE})
+        else:
+            chosen, codes = args.code, [args.code]
+        figures["chosen_code"] = chosen
+        resolution = []
+        for code in codes:
+            found = cycle_search(folder, code, vdd, header, netlist)
+            resolution.append(found.pop("cycle_resolution_ns"))
+            figures.update(found)
+        figures["clk_to_q_ns"] = figures[f"clk_to_q_code{chosen}_ns"]
+        figures["min_cycle_ns"] = max(figures[f"min_cycle_code{code}_ns"] for code in codes)
+        figures["cycle_resolution_ns"] = max(resolution)
         figures["cycle_search_steps"] = CYCLE_STEPS
+
+        # below the minimum cycle, at the code that recovers last
+        below = BELOW_SHARE * figures["min_cycle_ns"]
+        result, _, _ = cycle_run(folder, pattern(codes[-1]), below, vdd, header, netlist)
+        for failure in result.failures:
+            print(f"below the minimum cycle, {below:.4f} ns: {failure}", file=sys.stderr)
+        figures["below_cycle_ns"] = below
+        figures["below_cycle_failures"] = len(result.failures)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"pin_timing bench: {error}", file=sys.stderr)
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["code"] = args.code
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,6 +6,7 @@ import argparse
 import pathlib
 import sys
 
+from atalis_sram.bench import MINIMUM_CYCLE_TABLE
 from atalis_sram.march import MarchError, compile_march, run_march
 
 TRIM_VDD_MV = 1080
@@ -18,7 +19,7 @@ class TrimError(RuntimeError):
 
 
 def choose_code(folder: pathlib.Path, parameters: pathlib.Path, corner: str,
-                vdd_mv: int = TRIM_VDD_MV, log=None) -> int:
+                vdd_mv: int = TRIM_VDD_MV, log=None, min_cycle=MINIMUM_CYCLE_TABLE) -> int:
     """First code whose march passes, plus the guard step.
 
     TrimError when no code passes, the guard step would leave trim[2:0] or the
@@ -27,7 +28,7 @@ def choose_code(folder: pathlib.Path, parameters: pathlib.Path, corner: str,
     """
     image = compile_march(folder)
     for code in CODES:
-        failures = run_march(folder, parameters, corner, vdd_mv, code, image)
+        failures = run_march(folder, parameters, corner, vdd_mv, code, image, min_cycle)
         if log:
             log(f"code {code}: {failures} failing reads")
         if failures == 0:
@@ -37,7 +38,7 @@ def choose_code(folder: pathlib.Path, parameters: pathlib.Path, corner: str,
                                 f"so the guard step does not fit in trim[2:0]")
 
             # A slower code that fails means the codes are out of order.
-            guard_failures = run_march(folder, parameters, corner, vdd_mv, chosen, image)
+            guard_failures = run_march(folder, parameters, corner, vdd_mv, chosen, image, min_cycle)
             if log:
                 log(f"code {chosen}: {guard_failures} failing reads")
             if guard_failures:

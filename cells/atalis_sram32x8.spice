@@ -31,7 +31,7 @@ CCLK clk vss 15f
 * Control
 * ============================================================================
 
-XCTL clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd vss
+XCTL clk ce weq a0q a0qb det pcb spcb fen wlenb rwl arm sae rdb0 rdb1 wr0 wr1 wlvdd vdd vss
 + timing_control
 
 XFOOT avss fen vdd vss array_footer
@@ -66,11 +66,6 @@ XWL15 pa3 pb3 wlenb wl15 wlvdd vdd vss wl_driver
 * gated driver rail
 CWLV wlvdd vss 20f
 
-* Replica row, always selected. It is the output stage of a wordline driver
-* with its pass gate tied on, because a full driver's select NAND would idle
-* with both pull-ups off.
-XRWP  rwl vss   wlvdd vdd sg13_lv_pmos w=2.50u l=0.13u
-XRWK  rwl wlenb vss   vss sg13_lv_nmos w=0.60u l=0.13u
 
 * ============================================================================
 * Array and replica
@@ -81,7 +76,7 @@ XARR bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 vdd avss vss sram_array
 
-XREP rwl pcb trim0 trim1 trim2 det vdd avss vss replica_column
+XREP rwl pcb arm trim0 trim1 trim2 det vdd avss vss replica_column
 
 * ============================================================================
 * Precharge
@@ -117,14 +112,14 @@ XIO5 bl10 blb10 bl11 blb11 rdb0 rdb1 wr0 wr1 weq d5q d5qb sa5 sab5 vdd vss colum
 XIO6 bl12 blb12 bl13 blb13 rdb0 rdb1 wr0 wr1 weq d6q d6qb sa6 sab6 vdd vss column_io
 XIO7 bl14 blb14 bl15 blb15 rdb0 rdb1 wr0 wr1 weq d7q d7qb sa7 sab7 vdd vss column_io
 
-XSA0 sa0 sab0 sae pcb do0 dob0 vdd vss sense_amp
-XSA1 sa1 sab1 sae pcb do1 dob1 vdd vss sense_amp
-XSA2 sa2 sab2 sae pcb do2 dob2 vdd vss sense_amp
-XSA3 sa3 sab3 sae pcb do3 dob3 vdd vss sense_amp
-XSA4 sa4 sab4 sae pcb do4 dob4 vdd vss sense_amp
-XSA5 sa5 sab5 sae pcb do5 dob5 vdd vss sense_amp
-XSA6 sa6 sab6 sae pcb do6 dob6 vdd vss sense_amp
-XSA7 sa7 sab7 sae pcb do7 dob7 vdd vss sense_amp
+XSA0 sa0 sab0 sae spcb do0 dob0 vdd vss sense_amp
+XSA1 sa1 sab1 sae spcb do1 dob1 vdd vss sense_amp
+XSA2 sa2 sab2 sae spcb do2 dob2 vdd vss sense_amp
+XSA3 sa3 sab3 sae spcb do3 dob3 vdd vss sense_amp
+XSA4 sa4 sab4 sae spcb do4 dob4 vdd vss sense_amp
+XSA5 sa5 sab5 sae spcb do5 dob5 vdd vss sense_amp
+XSA6 sa6 sab6 sae spcb do6 dob6 vdd vss sense_amp
+XSA7 sa7 sab7 sae spcb do7 dob7 vdd vss sense_amp
 
 XOL0 do0 dob0 q0 vdd vss output_latch
 XOL1 do1 dob1 q1 vdd vss output_latch

@@ -5,7 +5,7 @@
 * eight times faster than a real one. The cells have qb tied high and hold a
 * 0 on the replica side for good. With all sixteen the replica took under
 * 20 ps at tt, too little of the sense delay for the trim to move the split.
-.subckt replica_column rwl pcb trim0 trim1 trim2 det vdd avss vss
+.subckt replica_column rwl pcb arm trim0 trim1 trim2 det vdd avss vss
 
 * ============================================================================
 * Replica cells
@@ -42,34 +42,49 @@ CRBLB rbl vdd 0.000f
 * Column periphery copy
 * ============================================================================
 
-* precharge, equalizer, read mux and write mux drains of a real line, the
-* last as a junction only so that it does not leak
+* Precharge, with a second device that holds the line at vdd until the
+* access is armed. Equalizer, read mux and write mux drains of a real line,
+* the last as a junction only so that it does not leak.
 XPRE rbl pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPRA rbl arm vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPDM rbl vdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XNDM rbl vss rbl vss sg13_lv_nmos w=0.80u l=0.13u
 
 * ============================================================================
 * Trim loads
 * ============================================================================
-* Each step adds about 30 percent of the base load as access-device drains.
-* Switch widths follow the loads, so every load charges with the same time
-* constant and the codes stay in order.
-* The load devices have source and drain on one node, so an open switch
-* leaves that node floating near rbl and neither it nor its switch leaks.
+* Each step adds about 30 percent of the base load as access-device drains,
+* which track the real bitline's own junctions over the corners. The
+* switches are PMOS, so a load sits at vdd with the line and joins it from
+* the first millivolt of its fall; NMOS switches left their loads a
+* threshold low, so a load joined only near the detector's trip and a step
+* moved sense enable by a few picoseconds. Switch widths follow the loads,
+* so every load charges with the same time constant and the codes stay in
+* order. The load devices have source and drain on one node, so an open
+* switch leaves that node floating near rbl and neither it nor its switch
+* leaks.
 
-XT0S rbl trim0 t0 vss sg13_lv_nmos w=1.50u l=0.13u
-XT0L t0  vss   t0 vss sg13_lv_nmos w=6.00u  l=0.13u ng=6
-XT1S rbl trim1 t1 vss sg13_lv_nmos w=3.00u l=0.13u
-XT1L t1  vss   t1 vss sg13_lv_nmos w=12.0u  l=0.13u ng=12
-XT2S rbl trim2 t2 vss sg13_lv_nmos w=6.00u l=0.13u
-XT2L t2  vss   t2 vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
+* trim inverters, static
+XTI0P trimb0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XTI0N trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XTI1P trimb1 trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XTI1N trimb1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XTI2P trimb2 trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XTI2N trimb2 trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+XT0S rbl trimb0 t0 vdd sg13_lv_pmos w=1.00u l=0.13u
+XT0L t0  vss    t0 vss sg13_lv_nmos w=6.00u  l=0.13u ng=6
+XT1S rbl trimb1 t1 vdd sg13_lv_pmos w=2.00u l=0.13u
+XT1L t1  vss    t1 vss sg13_lv_nmos w=12.0u  l=0.13u ng=12
+XT2S rbl trimb2 t2 vdd sg13_lv_pmos w=4.00u l=0.13u
+XT2L t2  vss    t2 vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
 
 * ============================================================================
 * Detector
 * ============================================================================
 
-* one inverter skewed to trip at about 0.65 vdd, because each gate between the
-* replica and sense enable lets the real bitlines fall by another 100 mV or so
+* one inverter skewed to trip at about 0.65 vdd; it drives only the control's
+* arming, stop and sense-enable gates and its write chain
 XPD1 det rbl vdd vdd sg13_lv_pmos w=2.00u l=0.18u
 XND1 det rbl vss vss sg13_lv_nmos w=0.30u l=0.13u
 .ends replica_column

@@ -1,17 +1,17 @@
 * ----------------------------------------------------------------------------
 * timing_control.spice  self-timed access control
 * ----------------------------------------------------------------------------
-* The active state is a flop that captures ce on the rising clock edge and is
-* cleared by the delayed replica detector, but only while it is set.
-.subckt timing_control clk ce weq a0q a0qb det pcb fen wlenb sae rdb0 rdb1 wr0 wr1 wlvdd vdd vss
+* The active state is a flop that captures ce on the rising clock edge. It is
+* armed once the replica detector is seen low, stopped by the detector, and
+* cleared a fixed delay after the stop.
+.subckt timing_control clk ce weq a0q a0qb det pcb spcb fen wlenb rwl arm sae
++ rdb0 rdb1 wr0 wr1 wlvdd vdd vss
 
 * ============================================================================
 * Active flop with clear
 * ============================================================================
 * The path from the clock through actb, pcb and fen to wlenb and the wordline
-* rail is sized for speed. Its wide drivers idle off with full supply across
-* them, so they are 0.26 um long, which cuts their off current sixfold for
-* about 40 percent of their drive. Everything else is sized for leakage.
+* rail is sized for speed. Everything else is sized for leakage.
 
 * clock phases
 XPC1 ckb clk vdd vdd sg13_lv_pmos w=0.40u l=0.13u
@@ -37,128 +37,204 @@ XPT3 mb  ckb s   vdd sg13_lv_pmos w=0.60u l=0.13u
 XPS1 ys  s   vdd vdd sg13_lv_pmos w=1.20u l=0.18u
 XPS2 sb  clr ys  vdd sg13_lv_pmos w=1.20u l=0.18u
 XNS1 sb  s   vss vss sg13_lv_nmos w=0.15u l=0.13u
-XNS2 sb  clr vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNS2 sb  clr vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPS3 sf  sb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XNS3 sf  sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT4 sf  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u
 XPT4 sf  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* actb drives the precharge and footer drivers, about 45 fF
-XPA1 actb sb  vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XNA1 actb sb  vss vss sg13_lv_nmos w=1.50u l=0.13u
+* actb drives pcb, fen and the arming gates, about 45 fF. It idles high, so
+* its pull-down is a stacked pair.
+XPA1 actb sb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+XNA1 actb sb  xa  vss sg13_lv_nmos w=3.00u l=0.13u
+XNA3 xa   sb  vss vss sg13_lv_nmos w=3.00u l=0.13u
 
 * act, off the wordline path
-XPA2 act  actb vdd vdd sg13_lv_pmos w=0.45u l=0.26u
-XNA2 act  actb vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPA2 act  actb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNA2 act  actb vss vss sg13_lv_nmos w=0.50u l=0.13u
+
+* ============================================================================
+* Arming
+* ============================================================================
+* The access is armed once the detector has been seen low while active, so a
+* detector still high from the access before can neither stop nor clear this
+* one. Unarmed, the replica row stays off and the replica bitline is held at
+* vdd (arm gates a second replica precharge device), which also frees a
+* control that powers up active with the replica bitline low.
+
+* arms = nor(actb, det)
+XPR1 yr   actb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPR2 arms det  yr  vdd sg13_lv_pmos w=1.00u l=0.13u
+XNR1 arms actb vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNR2 arms det  vss vss sg13_lv_nmos w=0.30u l=0.13u
+
+* armb = nor(arms, arm), arm = nor(actb, armb)
+XPR3 yb   arms vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPR4 armb arm  yb  vdd sg13_lv_pmos w=1.20u l=0.13u
+XNR3 armb arms vss vss sg13_lv_nmos w=0.40u l=0.13u
+XNR4 armb arm  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPR5 ya   actb vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPR6 arm  armb ya  vdd sg13_lv_pmos w=1.20u l=0.13u
+XNR5 arm  actb vss vss sg13_lv_nmos w=0.60u l=0.13u
+XNR6 arm  armb vss vss sg13_lv_nmos w=0.30u l=0.13u
+
+* read and write arming, settled long before the detector fires; the clear
+* ends the read arming, and with it sense enable
+XPD1 rd   weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XND1 rd   weq  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPQ1 yq   armb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPQ2 yq2  weq  yq  vdd sg13_lv_pmos w=1.00u l=0.13u
+XPQ7 rdarm clr yq2 vdd sg13_lv_pmos w=1.00u l=0.13u
+XNQ1 rdarm armb vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNQ2 rdarm weq  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNQ7 rdarm clr  vss vss sg13_lv_nmos w=1.00u l=0.13u
+XPQ3 yw   armb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPQ4 wrarm rd  yw  vdd sg13_lv_pmos w=0.60u l=0.13u
+XNQ3 wrarm armb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNQ4 wrarm rd   vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ============================================================================
 * Precharge release and footer enable
 * ============================================================================
 
-* pcb = nand(actb, saen): 17 precharge groups and 8 sense-amplifier
-* precharges, about 110 fF. The saen input holds precharge off until sense
-* enable has fallen, so it returns only after the amplifiers are done.
-XPP1 pcb  actb vdd vdd sg13_lv_pmos w=8.00u l=0.26u
-XPP2 pcb  saen vdd vdd sg13_lv_pmos w=0.50u l=0.26u
-XNP1 pcb  actb xp  vss sg13_lv_nmos w=3.00u l=0.13u
-XNP2 xp   saen vss vss sg13_lv_nmos w=3.00u l=0.13u
+* pcb = nor(actb, stopd): 16 bitline precharges and the replica's, about
+* 55 fF. Precharge returns once the stop has taken the wordline down, long
+* before the active state clears. The pull-up stack idles off, so it is
+* short for speed.
+XPP1 yp   actb  vdd vdd sg13_lv_pmos w=8.00u l=0.13u
+XPP2 pcb  stopd yp  vdd sg13_lv_pmos w=8.00u l=0.13u
+XNP1 pcb  actb  vss vss sg13_lv_nmos w=1.00u l=0.13u
+XNP2 pcb  stopd vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * fen: footer gate, about 50 fF
 XPF1 fen  actb vdd vdd sg13_lv_pmos w=4.00u l=0.26u
 XNF1 fen  actb vss vss sg13_lv_nmos w=1.50u l=0.13u
 
-* ============================================================================
-* Wordline enable and rail
-* ============================================================================
-
-* stop = nand(det, rdact), low from a read's replica until the active state
-* clears. It repeats the sense-enable gate so that the detector reaches the
-* wordline through a light node, and both of its pull-downs idle off.
-XPX1 stop det   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XPX2 stop rdact vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNX1 stop det   xx  vss sg13_lv_nmos w=3.00u l=0.13u
-XNX2 xx   rdact vss vss sg13_lv_nmos w=3.00u l=0.13u
-
-* wlenb = nand(pcb, fen, stop): the wordline waits for precharge release and
-* the footer gate. When the active state clears, fen falls one stage after
-* actb and stop only four, so the wordline stays down. The node idles high, so its
-* pull-ups cost no leakage and the stop one is wide, because it ends a read.
-XPW1 wlenb pcb  vdd vdd sg13_lv_pmos w=0.50u l=0.13u
-XPW2 wlenb fen  vdd vdd sg13_lv_pmos w=0.50u l=0.13u
-XPW3 wlenb stop vdd vdd sg13_lv_pmos w=6.00u l=0.13u
-XNW1 wlenb stop xw1 vss sg13_lv_nmos w=4.00u l=0.13u
-XNW2 xw1   pcb  xw2 vss sg13_lv_nmos w=4.00u l=0.13u
-XNW3 xw2   fen  vss vss sg13_lv_nmos w=4.00u l=0.13u
-
-* Wordline rail, the source of every wordline driver; one row and the
-* replica row draw from it. The rail has no pull-down of its own: the
-* drivers' pull-downs end the wordline, and the rail follows the selected row
-* down to a PMOS threshold. A full swing on every read, with a pull-down that
-* fought the header while wlenb fell, cost about 0.1 pJ per read.
-XPH  wlvdd wlenb vdd vdd sg13_lv_pmos w=8.00u l=0.26u
-
-* wlen for the write gates
-XPN  wlen wlenb vdd vdd sg13_lv_pmos w=0.30u l=0.26u
-XNN  wlen wlenb vss vss sg13_lv_nmos w=0.30u l=0.13u
-
-* ============================================================================
-* Sense enable
-* ============================================================================
-
-* rd = !we
-XPD1 rd weq vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XND1 rd weq vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* read gate, settled long before the replica fires
-XPQ1 rab  act vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPQ2 rab  rd  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNQ1 rab  act xq  vss sg13_lv_nmos w=0.30u l=0.13u
-XNQ2 xq   rd  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPQ3 rdact rab vdd vdd sg13_lv_pmos w=0.45u l=0.26u
-XNQ3 rdact rab vss vss sg13_lv_nmos w=0.30u l=0.13u
-
-* sae = det & rdact, two stages from the detector because each gate there
-* lets the real bitlines fall by another 100 mV; 8 sense amplifiers at
-* 6.5 fF each and 15 fF of wire
-XPE1 saeb det   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XPE2 saeb rdact vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNE1 saeb det   xe  vss sg13_lv_nmos w=3.00u l=0.13u
-XNE2 xe   rdact vss vss sg13_lv_nmos w=3.00u l=0.13u
-XPE4 sae  saeb vdd vdd sg13_lv_pmos w=6.00u l=0.18u
-XNE4 sae  saeb vss vss sg13_lv_nmos w=2.00u l=0.13u
-
-* saen, taken after sae itself so that precharge waits for its fall
+* spcb = nand(rab, saen): the amplifiers' own precharge, released for a read
+* and held on through a write, returns only after sense enable has fallen
+XPQ5 rab  act  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPQ6 rab  rd   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNQ5 rab  act  xq  vss sg13_lv_nmos w=0.30u l=0.13u
+XNQ6 xq   rd   vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPE5 saen sae  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNE5 saen sae  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPE6 spcb rab  vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPE7 spcb saen vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNE6 spcb rab  xk  vss sg13_lv_nmos w=0.60u l=0.13u
+XNE7 xk   saen vss vss sg13_lv_nmos w=0.60u l=0.13u
 
 * ============================================================================
-* Clear
+* Wordline enable, rail and replica row
 * ============================================================================
 
-* det_d: six inverters with weak 0.35 um pull-ups give the sense amplifier
-* and the write pulse their time after the replica fires. The pull-downs stay
-* minimum size, because NMOS off current rises with length in this kit and
-* three of them idle off.
-XPL1 dl1  det  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL1 dl1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL2 dl2  dl1  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL2 dl2  dl1  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL3 dl3  dl2  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL3 dl3  dl2  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL4 dl4  dl3  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL4 dl4  dl3  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL5 dl5  dl4  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL5 dl5  dl4  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL6 detd dl5  vdd vdd sg13_lv_pmos w=0.15u l=0.35u
-XNL6 detd dl5  vss vss sg13_lv_nmos w=0.15u l=0.13u
+* rwlenb = nand(pcb, fen), the replica row's enable
+XPW1 rwlenb pcb  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPW2 rwlenb fen  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNW2 rwlenb pcb  xw2 vss sg13_lv_nmos w=3.00u l=0.13u
+XNW3 xw2    fen  vss vss sg13_lv_nmos w=3.00u l=0.13u
 
-* clr = detd & act
-XPK1 clrb detd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPK2 clrb act  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNK1 clrb detd xk  vss sg13_lv_nmos w=0.30u l=0.13u
-XNK2 xk   act  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPK3 clr  clrb vdd vdd sg13_lv_pmos w=0.45u l=0.26u
-XNK3 clr  clrb vss vss sg13_lv_nmos w=0.30u l=0.13u
+* wlenb = nand(pcb, fen, stopb): the rail waits for precharge release and the
+* footer gate, and falls on the stop, which is the detector itself in a
+* read. It also drives every row's kill device, so the selected row is
+* pulled down directly at the stop and held down between accesses. Its stop
+* pull-up ends a read, so it is wide.
+XPW3 wlenb pcb   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPW4 wlenb fen   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPW9 wlenb stopb vdd vdd sg13_lv_pmos w=6.00u l=0.13u
+XNW9 wlenb stopb xr1 vss sg13_lv_nmos w=4.00u l=0.13u
+XNWA xr1   pcb   xr2 vss sg13_lv_nmos w=4.00u l=0.13u
+XNWB xr2   fen   vss vss sg13_lv_nmos w=4.00u l=0.13u
+
+* Wordline rail, the source of every wordline driver. The rail falls with
+* the row at the stop, so the pass device never feeds the row against its
+* kill device. The header idles off with full supply across it, so it is
+* long.
+XPH  wlvdd wlenb vdd vdd sg13_lv_pmos w=8.00u l=0.26u
+XNH  wlvdd wlenb vss vss sg13_lv_nmos w=2.00u l=0.13u
+
+* replica row, rwl = nor(rwlenb, armb, stop): one strong stage after the
+* enable against the rail and pass device of a real row, so the replica
+* leads every row by about the detector's and sense enable's own delay
+XPRW1 yrw1 stop   vdd  vdd sg13_lv_pmos w=6.00u l=0.13u
+XPRW2 yrw2 armb   yrw1 vdd sg13_lv_pmos w=6.00u l=0.13u
+XPRW3 rwl  rwlenb yrw2 vdd sg13_lv_pmos w=6.00u l=0.13u
+XNRW1 rwl  rwlenb vss  vss sg13_lv_nmos w=0.60u l=0.13u
+XNRW2 rwl  armb  vss  vss sg13_lv_nmos w=0.60u l=0.13u
+XNRW3 rwl  stop  vss  vss sg13_lv_nmos w=1.00u l=0.13u
+
+* ============================================================================
+* Stop and sense enable
+* ============================================================================
+
+* stop = arm & (stop | rdarm & det | wrarm & detw), held until disarmed. A
+* read stops on the detector itself; a write stops after the write chain.
+XPT5 yt1  arm   vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT6 yt1  stop  vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT7 yt2  rdarm yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT8 yt2  det   yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT9 stopb wrarm yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
+XPTA stopb detw  yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
+XNT5 stopb arm   xt1 vss sg13_lv_nmos w=0.30u l=0.13u
+XNT6 xt1   stop  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNT7 stopb det   xt2 vss sg13_lv_nmos w=4.00u l=0.13u
+XNT8 xt2   rdarm vss vss sg13_lv_nmos w=4.00u l=0.13u
+XNT9 stopb detw  xt3 vss sg13_lv_nmos w=1.00u l=0.13u
+XNTA xt3   wrarm vss vss sg13_lv_nmos w=1.00u l=0.13u
+XPTB stop stopb vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+XNTB stop stopb vss vss sg13_lv_nmos w=1.00u l=0.13u
+
+* saeb = !(rdarm & (det | sae)): sense enable one gate after the detector,
+* in parallel with the stop, and held by its own feedback once the replica
+* bitline recovers, until the clear ends the read arming
+XPE1 saeb rdarm vdd vdd sg13_lv_pmos w=1.50u l=0.13u
+XPE2 ye   det   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPE3 saeb sae   ye  vdd sg13_lv_pmos w=0.60u l=0.13u
+XNE1 saeb det   xe  vss sg13_lv_nmos w=1.60u l=0.13u
+XNE2 saeb sae   xe  vss sg13_lv_nmos w=0.30u l=0.13u
+XNE3 xe   rdarm vss vss sg13_lv_nmos w=1.60u l=0.13u
+
+* sae: 8 sense amplifiers at 3.4 fF and 15 fF of wire
+XPE4 sae  saeb vdd vdd sg13_lv_pmos w=3.00u l=0.13u
+XNE4 sae  saeb vss vss sg13_lv_nmos w=1.00u l=0.13u
+
+* ============================================================================
+* Write chain and clear
+* ============================================================================
+
+* detw: the detector delayed by the write pulse's extra time
+XPW5 dw1  det  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW5 dw1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPW6 dw2  dw1  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW6 dw2  dw1  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPW7 dw3  dw2  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW7 dw3  dw2  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPW8 detw dw3  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW8 detw dw3  vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* stopd: the stop delayed past the wordline's fall, for precharge
+XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XND2 sd1  stop vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XND3 sd2  sd1  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPD4 sd3  sd2  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XND5 stopd sd3 vss vss sg13_lv_nmos w=0.60u l=0.13u
+
+* detd: the stop delayed by the sense amplifiers' and output latches' time;
+* slow on the rise only
+XPL1 dl1  stopd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNL1 dl1  stopd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPL2 detd dl1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNL2 detd dl1  vss vss sg13_lv_nmos w=0.30u l=0.13u
+
+* clr = stop & detd, so the clear falls one gate after the stop is released
+XPK1 clrb stop vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPK2 clrb detd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNK1 clrb stop xc  vss sg13_lv_nmos w=0.60u l=0.13u
+XNK2 xc   detd vss vss sg13_lv_nmos w=0.60u l=0.13u
+XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNK3 clr  clrb vss vss sg13_lv_nmos w=0.50u l=0.13u
 
 * ============================================================================
 * Column select
@@ -178,28 +254,31 @@ XNS12 rn1  a0qb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPS13 rdb1 rn1  vdd vdd sg13_lv_pmos w=1.00u l=0.26u
 XNS13 rdb1 rn1  vss vss sg13_lv_nmos w=0.50u l=0.13u
 
-* wr0 = wlen & we & !a0, wr1 = wlen & we & a0
-XPG01 wn0 wlen vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+* wr0 = pcb & we & !a0, wr1 = pcb & we & a0: the write driver is on from
+* precharge release, before the row opens, until precharge returns
+XPG01 wn0 pcb  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG02 wn0 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG03 wn0 a0qb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNG01 wn0 wlen xg01 vss sg13_lv_nmos w=0.60u l=0.13u
+XNG01 wn0 pcb  xg01 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG02 xg01 weq xg02 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG03 xg02 a0qb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=2.40u l=0.40u
+XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=1.60u l=0.26u
 XNG04 wr0 wn0 vss vss sg13_lv_nmos w=1.00u l=0.13u
-XPG11 wn1 wlen vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG11 wn1 pcb  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG12 wn1 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG13 wn1 a0q  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNG11 wn1 wlen xg11 vss sg13_lv_nmos w=0.60u l=0.13u
+XNG11 wn1 pcb  xg11 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG12 xg11 weq xg12 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG13 xg12 a0q  vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=2.40u l=0.40u
+XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=1.60u l=0.26u
 XNG14 wr1 wn1 vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * control wires
 CPCB  pcb   vss 30f
+CSPCB spcb  vss 10f
 CFEN  fen   vss 10f
 CWLEN wlenb vss 15f
+CRWD  rwl   vss 5f
 CSAE  sae   vss 15f
 CWR0  wr0   vss 10f
 CWR1  wr1   vss 10f

@@ -16,7 +16,8 @@ XNN2 x1   pb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPO  wl nsel wlvdd vdd sg13_lv_pmos w=2.50u l=0.13u
 XNO  wl nsel vss   vss sg13_lv_nmos w=0.40u l=0.13u
 
-* The enable ends the wordline. The rail has no pull-down, so it follows the
-* row down through the pass device to a PMOS threshold.
-XNK  wl enb  vss   vss sg13_lv_nmos w=0.60u l=0.13u
+* The enable rises at the stop, so this ends the row directly while the rail
+* falls with it, and holds the row down between accesses. The pass device
+* alone would leave the row at a PMOS threshold.
+XNK  wl enb  vss   vss sg13_lv_nmos w=1.00u l=0.13u
 .ends wl_driver

@@ -10,9 +10,12 @@
 // failed_reads. q is X from a read's edge until its data arrives.
 //
 // An access whose edge comes sooner after the last access's edge than that
-// access's minimum cycle fails as well, because the last access's delayed
-// detector can still clear it. A read then fails as above, and a write leaves
-// its word X, since the transistors may keep the old word or not.
+// access's minimum cycle fails as well, because the control may still be
+// clearing the last access. That cycle is the longer of the code's own, from
+// the characterization, and the macro's minimum cycle, the longest period in
+// the minimum-cycle table that the pin-timing bench writes. A read then fails
+// as above, and a write leaves its word X, since the transistors may keep the
+// old word or not.
 
 module atalis_sram32x8 (
   input  logic       clk,
@@ -41,6 +44,7 @@ module atalis_sram32x8 (
 
   string corner;
   int    vdd_mv;
+  real   min_cycle_ns;
 
   initial begin
     string path, line, row_corner, extra;
@@ -97,6 +101,47 @@ module atalis_sram32x8 (
     for (int code = 0; code < CODES; code++)
       if (!found[code])
         $fatal(1, "atalis_sram32x8: %s has no code %0d for %s at %0d mV", path, code, corner, vdd_mv);
+  end
+
+  // minimum-cycle table: corner, chosen code, cycle at that code, at code 7,
+  // and the longer of the two
+  initial begin : min_cycle_table
+    string path, line, row_corner, code_text, chosen_text, slowest_text, cycle_text, extra;
+    int    file, fields, line_number, rows;
+    real   row_cycle;
+
+    min_cycle_ns = 0.0;
+    if ($test$plusargs("sram_no_min_cycle")) begin
+      $display("atalis_sram32x8: no minimum-cycle table, each code's own cycle holds");
+      disable min_cycle_table;
+    end
+    if (!$value$plusargs("sram_min_cycle=%s", path))
+      $fatal(1, "atalis_sram32x8: no +sram_min_cycle=FILE or +sram_no_min_cycle");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "atalis_sram32x8: cannot open %s", path);
+    rows = 0;
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      line = uncommented(line);
+      if (is_blank(line))
+        continue;
+      fields = $sscanf(line, "%s %s %s %s %s %s", row_corner, code_text, chosen_text, slowest_text,
+                       cycle_text, extra);
+      if (fields != 5 || !is_integer(code_text) || !is_real(chosen_text) || !is_real(slowest_text)
+          || !is_real(cycle_text))
+        $fatal(1, "atalis_sram32x8: %s line %0d is garbled", path, line_number);
+      void'($sscanf(cycle_text, "%f", row_cycle));
+      if (!(row_cycle > 0.0))
+        $fatal(1, "atalis_sram32x8: %s line %0d has an invalid cycle", path, line_number);
+      if (row_cycle > min_cycle_ns)
+        min_cycle_ns = row_cycle;
+      rows++;
+    end
+    $fclose(file);
+    if (rows == 0)
+      $fatal(1, "atalis_sram32x8: %s has no row", path);
   end
 
   function automatic bit is_integer(string text);
@@ -159,11 +204,9 @@ module atalis_sram32x8 (
   // An unknown code may be any, so the longest cycle holds.
   function automatic real cycle_of(logic [2:0] code);
     real longest;
-    if (!$isunknown(code))
-      return cycle_ns[code];
-    longest = cycle_ns[0];
-    for (int other = 1; other < CODES; other++)
-      if (cycle_ns[other] > longest)
+    longest = min_cycle_ns;
+    for (int other = 0; other < CODES; other++)
+      if (($isunknown(code) || other == code) && cycle_ns[other] > longest)
         longest = cycle_ns[other];
     return longest;
   endfunction

@@ -30,9 +30,9 @@ from atalis_sram.bench import (  # noqa: E402
 #   key          title                                   top-level instances       control devices
 GROUPS = [
     ("flops",     "Input flops and clock wiring",         r"XF(WE|A\d|D\d)",       None),
-    ("decode",    "Predecode, WL drivers, wordline",      r"XPRE|XWL\d+",            r"XPH\w*"),
+    ("decode",    "Predecode, WL drivers, wordline",      r"XPRE|XWL\d+",            r"X[PN]H\w*"),
     ("precharge", "Precharge and bitline restore",        r"XPC\d+|XIO\d+",          r"X[PN]P\d"),
-    ("replica",   "Replica and trim loads",               r"XREP|XWLR|XRW[PK]",      None),
+    ("replica",   "Replica and trim loads",               r"XREP|XWLR|XRW[PK]",      r"X[PN]RW\d"),
     ("sense",     "Sense amplifiers and sense enable",    r"XSA\d+",                 r"X[PN]E\d"),
     ("output",    "Output latches and q",                 r"XOL\d+",                 None),
     ("control",   "Timing control and footer",            r"XCTL|XFOOT",             None),
@@ -46,9 +46,11 @@ TOP_CELL = "atalis_sram32x8.spice"
 # revision be measured against the present array
 CELLS = ROOT / "cells"
 
-# read of row 9 at the fixed code, whose stages the access budget lists
-STAGE_ACCESS = 3
-STAGE_ROW = 9
+# read of row 9 at the fixed code, whose stages the access budget lists;
+# the code is the one that the production trim chooses at tt
+STAGE_ACCESS = 4
+STAGE_ROW = 6
+STAGE_CODE = 6
 
 # Each event lists the nodes that can show it, first choice first, so the
 # table can be read on the present control and the one before it.
@@ -60,20 +62,23 @@ STAGES = [
     ("Predecode pb",                  [("xm.pb2", True)]),
     ("Footer gate up",                [("xm.fen", True)]),
     ("Precharge released",            [("xm.pcb", True)]),
-    ("Ready",                         [("xm.xctl.ready", True)]),
+    ("Armed",                         [("xm.arm", True), ("xm.xctl.ready", True)]),
     ("Wordline enable",               [("xm.wlenb", False), ("xm.wlen", True)]),
+    ("Replica wordline",              [("xm.rwl", True)]),
     ("Wordline at half supply",       [(f"xm.wl{STAGE_ROW}", True)]),
     ("Replica detector",              [("xm.det", True)]),
     ("Sense enable",                  [("xm.sae", True)]),
+    ("Stop",                          [("xm.xctl.stop", True)]),
     ("Wordline enable falls",         [("xm.wlenb", True), ("xm.wlen", False)]),
     ("Wordline falls",                [(f"xm.wl{STAGE_ROW}", False)]),
     ("Sense enable falls",            [("xm.sae", False)]),
     ("Active state clears",           [("xm.xctl.act", False)]),
     ("Precharge returns",             [("xm.pcb", False)]),
+    ("Amplifier precharge returns",   [("xm.spcb", False), ("xm.pcb", False)]),
 ]
 
 # row read before the stage read, whose wordline must stay low
-PREVIOUS_ROW = 6
+PREVIOUS_ROW = 9
 
 
 def supply(key: str) -> str:
@@ -230,7 +235,8 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
     head.write_text(header(corner, options))
     cells = netlist(folder, schematic)
     vdd = float(corner["vdd"])
-    accesses = macro.pattern(macro.FASTEST_CHOSEN_CODE)
+    # the relaxed part of the macro bench's pattern
+    accesses = macro.pattern(STAGE_CODE)[:3 + len(macro.read_codes(STAGE_CODE))]
     text = grouped_deck(macro.deck(accesses, vdd, str(head), str(cells)), folder, vdd)
     events = stage_nodes(cells, folder / TOP_CELL)
     nodes = {node for _, node, _ in events if node} | {f"q{b}" for b in range(BITS)}
@@ -239,7 +245,7 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({node})" for node in nodes) + " " + " ".join(currents()),
-        f"tran {macro.STEP_PS}p {macro.edge_time_ns(len(accesses)) + 0.5}n",
+        f"tran {macro.STEP_PS}p {macro.edge_times_ns(accesses)[-1] + 0.5}n",
         "wrdata waves.dat " + " ".join(f"v({node})" for node in nodes) + " " + " ".join(currents()),
         ".endc",
         ".end",
@@ -255,10 +261,11 @@ def read_run(folder: pathlib.Path, corner: dict, options: str, extra=(), schemat
 def read_energy(accesses, vdd, time, waves, events):
     """pJ per group, averaged over the reads at the fixed code."""
     edges = crossings(time, waves["clk"], vdd / 2)
-    reads = [i for i, a in enumerate(accesses) if not a.write and a.code == macro.FASTEST_CHOSEN_CODE]
+    reads = [i for i, a in enumerate(accesses) if not a.write and a.code == STAGE_CODE]
     energy = {}
     for name in currents():
-        total = sum(macro.cycle_energy(time, waves[name], edges[index], vdd) for index in reads)
+        total = sum(macro.cycle_energy(time, waves[name], edges[index], edges[index] + macro.PERIOD_NS * 1e-9, vdd)
+                    for index in reads)
         energy[name] = 1e12 * total / len(reads)
     return energy
 
@@ -400,10 +407,10 @@ def main() -> int:
         energies = {c: read_energy(*result) for c, result in read_results_.items()}
         run = ", ".join(read_results_)
         report += [f"Energy per read by group, macro bench pattern, {run}, {label}, "
-                   f"reads at code {macro.FASTEST_CHOSEN_CODE} (one clock period each).", "",
+                   f"reads at code {STAGE_CODE} (one clock period each).", "",
                    table("Group", "pJ", energies), ""]
         timings = {c: stages(*result) for c, result in read_results_.items()}
-        report += [f"Access stages, macro bench pattern, read of row {STAGE_ROW} at code {macro.FASTEST_CHOSEN_CODE} "
+        report += [f"Access stages, macro bench pattern, read of row {STAGE_ROW} at code {STAGE_CODE} "
                    f"(access {STAGE_ACCESS}), {label}, ns after the clock edge at the macro pin.", "",
                    stage_table(timings), ""]
     text = "\n".join(report)

@@ -112,75 +112,56 @@ def test_missing_replica_code_fails():
         ch.sense_timing(control, replica)
 
 
-def recovery_timing(first_replica, repeat_replica):
+def cycle_timing(first_replica, repeat_replica, clear=1.20, amplifiers=1.10):
     control, replica = timing(first_replica, repeat_replica, 0.82, 0.80)
-    control.update({"detector_precharge": 2.17, "clock_active": 0.49})
+    control.update({"detector_precharge": 0.35, "clock_active": 0.49,
+                    "detector_clear": clear, "detector_amplifiers": amplifiers})
     for code in ch.CODES:
-        replica[f"precharge_detector_{code}"] = 0.80 + 0.06 * code
-    return control, replica, {"detector_delayed": 0.45}
+        replica[f"precharge_detector_{code}"] = 0.30 + 0.06 * code
+    return control, replica
 
 
 def test_cycle_known_answer():
-    cycles = ch.cycle_times(*recovery_timing(0.15, 0.14))
-    assert cycles[0] == pytest.approx(0.79 + 0.15 + 2.17 + 0.80 + 0.45 - 0.49)
-    assert cycles[7] == pytest.approx(0.79 + 0.22 + 2.17 + 1.22 + 0.45 - 0.49)
+    cycles = ch.cycle_times(*cycle_timing(0.15, 0.14))
+    assert cycles[0] == pytest.approx(0.79 + 0.15 + 1.20 - 0.49)
+    assert cycles[7] == pytest.approx(0.79 + 0.22 + 1.20 - 0.49)
 
 
 def test_cycle_takes_the_later_detector_in_both_orders():
-    assert ch.cycle_times(*recovery_timing(0.15, 0.14))[1] == pytest.approx(0.94 + 0.01 + 3.48 - 0.49)
-    assert ch.cycle_times(*recovery_timing(0.15, 0.24))[1] == pytest.approx(1.00 + 0.01 + 3.48 - 0.49)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14))[1] == pytest.approx(0.94 + 0.01 + 1.20 - 0.49)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.24))[1] == pytest.approx(1.00 + 0.01 + 1.20 - 0.49)
+
+
+def test_cycle_takes_the_latest_of_clear_amplifiers_and_recovery():
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.20, 1.30))[0] == pytest.approx(0.94 + 1.30 - 0.49)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.30, 1.20))[0] == pytest.approx(0.94 + 1.30 - 0.49)
+    recovery = ch.cycle_times(*cycle_timing(0.15, 0.14, 0.50, 0.40))
+    assert recovery[0] == pytest.approx(0.94 + 0.35 + 0.30 - 0.49)
+    assert recovery[7] == pytest.approx(1.01 + 0.35 + 0.72 - 0.49)
 
 
 def test_cycle_subtracts_the_active_state():
-    control, replica, recovery = recovery_timing(0.15, 0.14)
-    before = ch.cycle_times(control, replica, recovery)[2]
+    control, replica = cycle_timing(0.15, 0.14)
+    before = ch.cycle_times(control, replica)[2]
     control["clock_active"] = 0.59
-    assert ch.cycle_times(control, replica, recovery)[2] == pytest.approx(before - 0.10)
+    assert ch.cycle_times(control, replica)[2] == pytest.approx(before - 0.10)
 
 
-def test_missing_recovery_figure_fails():
-    control, replica, recovery = recovery_timing(0.15, 0.14)
+def test_missing_cycle_figure_fails():
+    control, replica = cycle_timing(0.15, 0.14)
     del replica["precharge_detector_6"]
     with pytest.raises(KeyError):
-        ch.cycle_times(control, replica, recovery)
+        ch.cycle_times(control, replica)
+    control, replica = cycle_timing(0.15, 0.14)
+    del control["detector_clear"]
     with pytest.raises(KeyError):
-        ch.cycle_times(*recovery_timing(0.15, 0.14)[:2], {})
+        ch.cycle_times(control, replica)
 
 
 def test_detector_falling_before_precharge_fails():
     ch.check_precharge({"precharge_at": 6.82e-9, "detector_fall_at": 8.23e-9})
     with pytest.raises(MeasurementError, match="before precharge returned"):
         ch.check_precharge({"precharge_at": 6.82e-9, "detector_fall_at": 5.10e-9})
-
-
-def placed_recovery(precharge_ps, detector_ps):
-    control = {"precharge_at": 6.82e-9}
-    replica = {f"precharge_detector_{ch.RECOVERY_CODE}": 1.31e-9}
-    recovery = {"recovery_precharge_at": 6.82e-9 + precharge_ps * 1e-12,
-                "recovery_detector_at": 8.13e-9 + detector_ps * 1e-12}
-    return control, replica, recovery
-
-
-def test_recovery_placement_within_tolerance_passes():
-    ch.check_recovery(*placed_recovery(0.4, -58.0))
-    ch.check_recovery(*placed_recovery(-0.4, 31.0))
-
-
-@pytest.mark.parametrize("precharge, detector", [(6.0, 0.0), (-6.0, 0.0), (0.0, 110.0), (0.0, -110.0)])
-def test_recovery_placed_off_fails(precharge, detector):
-    with pytest.raises(MeasurementError, match="off"):
-        ch.check_recovery(*placed_recovery(precharge, detector))
-
-
-def test_recovery_edge_starts_at_the_precharge_return():
-    control = {"precharge_at": 6.8e-9}
-    replica = {f"recovery_{level}": (0.30 + 0.01 * index) * 1e-9
-               for index, level in enumerate(ch.RECOVERY_LEVELS)}
-    edge = ch.recovery_edge(control, replica)
-    assert edge[0] == pytest.approx((7.09, 0.0))
-    assert edge[1] == pytest.approx((7.10, 0.10))
-    assert edge[-2] == pytest.approx((7.20, 0.98))
-    assert edge[-1][1] == 1.0 and edge[-1][0] > 7.20
 
 
 def test_precharge_edge_is_taken_from_its_half_supply_crossing():
@@ -201,10 +182,16 @@ def test_precharge_source_returns_after_each_access():
     assert pairs[-1] == ("12.9000n", "0.0000")
 
 
-def test_stop_is_low_from_the_end_of_an_access_until_precharge():
-    points = ch.stop_source(1.2, [(0.3, 1.8)])[0].split("pwl(")[1].rstrip(")").split()
-    pairs = list(zip(points[::2], points[1::2]))
-    assert pairs[1:] == [("1.8000n", "1.2000"), ("1.8600n", "0.0000"), ("2.8000n", "0.0000"), ("2.8600n", "1.2000")]
+def test_stop_is_held_from_the_end_of_an_access_until_disarmed():
+    arm, _, stop, _ = ch.enable_sources(1.2, [(0.3, 1.8)])
+    assert source_points(arm)[1:] == [(0.3, 1.2), (0.36, 0.0), (3.3, 0.0), (3.36, 1.2)]
+    assert source_points(stop)[1:] == [(1.8, 1.2), (1.86, 0.0), (3.36, 0.0), (3.42, 1.2)]
+
+
+def test_open_access_is_armed_and_never_stopped():
+    arm, _, stop, _ = ch.enable_sources(1.2, [(0.3, None)])
+    assert source_points(arm)[1:] == [(0.3, 1.2), (0.36, 0.0)]
+    assert source_points(stop) == [(0.0, 1.2)]
 
 
 def source_points(line):
@@ -212,14 +199,11 @@ def source_points(line):
     return [(float(time.rstrip("n")), float(value)) for time, value in zip(points[::2], points[1::2])]
 
 
-def test_detector_source_falls_in_every_read_and_recovers_in_the_first_alone():
+def test_detector_source_falls_in_every_read():
     reads = source_points(ch.detector_source(1.2)[0])
     falls = [time for (time, value), (_, before) in zip(reads[1:], reads) if value == 0.0 and before == 1.2]
     assert falls == pytest.approx([edge + ch.DETECTOR_AFTER_NS + ch.DETECTOR_RAMP_PS / 1000
                                    for edge in ch.clock_edges()])
-    recovery = source_points(ch.detector_source(1.2, [(7.0, 0.0), (7.2, 0.5), (7.5, 1.0)])[0])
-    assert recovery[-3:] == [(7.0, 0.0), (7.2, 0.6), (7.5, 1.2)]
-    assert len(recovery) == 6
 
 
 def test_rail_with_ending_accesses_needs_the_precharge_edge():
@@ -289,9 +273,9 @@ def test_start_line_on_a_missing_node_fails(tmp_path):
 
 def test_loads_are_summed_by_model_and_length():
     lines = ch.load("DET", "det", "vdd", [(ch.CONTROL, "timing_control", device, 1)
-                                          for device in ("XPX1", "XPE1", "XPL1")])
-    assert lines == ["XLDET0 vdd det vdd vdd sg13_lv_pmos w=1.200u l=0.13u",
-                     "XLDET1 vdd det vdd vdd sg13_lv_pmos w=0.150u l=0.35u"]
+                                          for device in ("XPE2", "XPW5", "XPH")])
+    assert lines == ["XLDET0 vdd det vdd vdd sg13_lv_pmos w=0.900u l=0.13u",
+                     "XLDET1 vdd det vdd vdd sg13_lv_pmos w=8.000u l=0.26u"]
 
 
 # ============================================================================
@@ -353,8 +337,11 @@ def address_times():
     return times
 
 
-# The architecture allows each deck about 150 devices.
-DEVICE_LIMITS = {"address": 80, "control": 150, "recovery": 150, "replica": 140, "column": 165, "latch": 65,
+# The architecture allows each deck about 150 devices. The control deck holds
+# the whole timing control, 163 devices since the arming, the held stop and
+# the rail pull-down were added, and the replica and column decks its rail
+# and replica row drivers.
+DEVICE_LIMITS = {"address": 80, "control": 210, "replica": 160, "column": 180, "latch": 65,
                  "snm": 14}
 EDGE = [(-0.1, 0.0), (0.0, 0.5), (0.1, 1.0)]
 
@@ -366,7 +353,6 @@ def test_decks_stay_within_their_device_counts(tmp_path):
     decks = {
         "address": ch.address_deck(1.2, str(header), netlist),
         "control": ch.control_deck(1.2, str(header), netlist, address_times()),
-        "recovery": ch.control_deck(1.2, str(header), netlist, address_times(), [(7.0, 0.0), (7.5, 1.0)]),
         "replica": ch.replica_deck(1.2, str(header), netlist, EDGE),
         "column": ch.column_deck(1.2, str(header), netlist, 1, 1.0),
         "latch": ch.latch_deck(1.2, str(header), netlist),

@@ -4,7 +4,7 @@
 import numpy
 import pytest
 
-from atalis_sram import macro
+from atalis_sram import bench, macro
 from atalis_sram.bench import MeasurementError, crossings, read_results
 
 OUTPUT = """
@@ -83,21 +83,82 @@ def test_a_read_that_repeats_its_word_is_refused():
 
 
 def test_writes_flip_every_bit_of_their_word():
-    for access in macro.pattern(macro.FASTEST_CHOSEN_CODE):
+    words = {}
+    for access in macro.pattern(macro.FASTEST_CHOSEN_CODE, 3.0):
         if access.write:
-            assert access.data ^ macro.initial_word(access.address) == 0xFF
+            before = words.get(access.address, macro.initial_word(access.address))
+            assert access.data ^ before == 0xFF
+            words[access.address] = access.data
 
 
 def test_reads_cover_code_1_the_chosen_code_and_every_slower_one():
     assert macro.read_codes(1) == [1, 2, 3, 4, 5, 6, 7]
     assert macro.read_codes(4) == [1, 4, 5, 6, 7]
     assert macro.read_codes(7) == [1, 7]
-    accesses = macro.pattern(4)
+    accesses = macro.pattern(4, 3.0)
     macro.check_toggles(accesses, accesses[0].data ^ 0xFF)
-    assert [a.code for a in accesses if not a.write][1:] == [1, 4, 5, 6, 7]
+    relaxed = [a.code for a in accesses if not a.write and a.period == macro.PERIOD_NS]
+    fast = [a.code for a in accesses if not a.write and a.period == 3.0]
+    assert relaxed[1:] == [1, 4, 5, 6, 7]
+    assert fast == [1, 4, 5, 6, 7]
+
+
+def test_each_fast_read_follows_its_own_write():
+    accesses = macro.pattern(2, 3.0)
+    fast = [a for a in accesses if a.period == 3.0]
+    assert len(fast) == 2 * len(macro.read_codes(2))
+    for write, read in zip(fast[::2], fast[1::2]):
+        assert write.write and not read.write
+        assert (write.address, write.data, write.code) == (read.address, read.data, read.code)
+
+
+def test_edges_follow_each_access_period():
+    accesses = [macro.Access(False, 6, 0x55, 1), macro.Access(True, 6, 0xaa, 1, 2.5)]
+    assert macro.edge_times_ns(accesses) == pytest.approx([1.0, 7.0, 9.5])
 
 
 def test_a_chosen_code_outside_the_trim_range_is_refused():
     for code in (0, 8, -1):
         with pytest.raises(ValueError, match="chosen code"):
             macro.read_codes(code)
+
+
+# ============================================================================
+# Minimum-cycle table
+# ============================================================================
+
+TABLE = """# corner  chosen_code  cycle_chosen_ns  cycle_code7_ns  cycle_ns
+tt        2            2.412            2.530           2.530
+ss_cold   1            3.105            3.010           3.105
+"""
+
+
+def test_minimum_cycle_is_the_longest_row(tmp_path):
+    path = tmp_path / "minimum_cycle.txt"
+    path.write_text(TABLE)
+    assert bench.minimum_cycle(path) == pytest.approx(3.105)
+    path.write_text(TABLE.replace("3.105            3.010           3.105", "2.105            2.010           2.105"))
+    assert bench.minimum_cycle(path) == pytest.approx(2.530)
+    assert bench.minimum_cycle_rows(path)["tt"]["chosen_code"] == 2
+
+
+@pytest.mark.parametrize("row", [
+    "ff_hot 3 2.1 2.2\n",
+    "ff_hot 3 2.1 2.2 2.1\n",
+    "ff_hot x 2.1 2.2 2.2\n",
+    "ff_hot 3 2.1 -2.2 2.1\n",
+    "tt 3 2.1 2.2 2.2\n",
+])
+def test_a_garbled_or_inconsistent_row_fails(tmp_path, row):
+    path = tmp_path / "minimum_cycle.txt"
+    path.write_text(TABLE + row)
+    with pytest.raises(MeasurementError, match="minimum cycle"):
+        bench.minimum_cycle(path)
+
+
+def test_a_missing_or_empty_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="minimum cycle"):
+        bench.minimum_cycle(tmp_path / "none.txt")
+    (tmp_path / "empty.txt").write_text("# corner\n")
+    with pytest.raises(MeasurementError, match="no row"):
+        bench.minimum_cycle(tmp_path / "empty.txt")

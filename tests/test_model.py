@@ -132,8 +132,11 @@ def edge_run(folder: pathlib.Path) -> dict:
     image = folder / "edge_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "edge_tb", "-o", str(image), str(MODEL), str(bench)],
                    check=True)
+    table = folder / "minimum_cycle.txt"
+    table.write_text("tt 1 0.400 0.500 0.500\n")
     run = subprocess.run(["vvp", "-N", str(image), f"+sram_params={path}", "+sram_corner=tt",
-                          "+sram_vdd_mv=1080"], capture_output=True, text=True, check=True)
+                          "+sram_vdd_mv=1080", f"+sram_min_cycle={table}"], capture_output=True, text=True,
+                         check=True)
     lines = re.findall(r"^(\w+) q=(\S+) failed=(\d+)$", run.stdout, re.M)
     assert [name for name, _, _ in lines] == ["during", "arrived", "late_edge", "late_after", "next"]
     return {name: (value, int(failed)) for name, value, failed in lines}

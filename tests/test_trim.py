@@ -157,7 +157,16 @@ endmodule
 """
 
 
-def cycle_run(folder: pathlib.Path, cycle_ns: float) -> dict:
+def cycle_table(folder: pathlib.Path, cycle_ns: float) -> pathlib.Path:
+    """A minimum-cycle table whose longest row is cycle_ns."""
+    path = folder / "minimum_cycle.txt"
+    path.write_text("# corner chosen_code cycle_chosen_ns cycle_code7_ns cycle_ns\n"
+                    f"tt 2 {cycle_ns - 0.2:.3f} {cycle_ns:.3f} {cycle_ns:.3f}\n"
+                    f"ff_hot 3 0.300 0.400 0.400\n")
+    return path
+
+
+def cycle_run(folder: pathlib.Path, cycle_ns: float, table_ns: float = 0.5) -> dict:
     result = Characterization(vdd=1.08, access_ns=(1.5,) * 8, split_mv=(300.0,) * 8, snm_mv=150.0,
                               cycle_ns=(cycle_ns,) * 8, events={}, cpu_s=0.0)
     parameters = folder / "parameters.txt"
@@ -168,7 +177,8 @@ def cycle_run(folder: pathlib.Path, cycle_ns: float) -> dict:
     subprocess.run(["iverilog", "-g2012", "-s", "cycle_tb", "-o", str(image),
                     str(ROOT / "rtl" / "atalis_sram32x8_model.sv"), str(bench)], check=True)
     run = subprocess.run(["vvp", "-N", str(image), f"+sram_params={parameters}", "+sram_corner=tt",
-                          "+sram_vdd_mv=1080"], capture_output=True, text=True, check=True)
+                          "+sram_vdd_mv=1080", f"+sram_min_cycle={cycle_table(folder, table_ns)}"],
+                         capture_output=True, text=True, check=True)
     lines = re.findall(r"^(\w+) at=(\S+) q=(\S+) failed=(\d+) word=(\S+)$", run.stdout, re.M)
     edges = [float(at) for _, at, _, _, _ in lines]
     assert edges == pytest.approx([1.0, 11.0, 14.0, 19.0, 22.0, 28.0, 32.0])
@@ -216,6 +226,19 @@ def test_the_same_gaps_pass_under_a_shorter_cycle(tmp_path):
     assert checks["early"] == ("10100101", 0, "10100101")
     assert checks["early_write"][1:] == (0, "00111100")
     assert checks["at_cycle"] == ("00111100", 0, "00111100")
+
+
+def test_the_macro_minimum_cycle_holds_over_a_shorter_code_cycle(tmp_path):
+    checks = cycle_run(tmp_path, 2.9, table_ns=4.0)
+    assert checks["early"] == ("xxxxxxxx", 1, "10100101")
+    assert checks["early_write"][1:] == (1, "xxxxxxxx")
+    assert checks["at_cycle"] == ("00111100", 1, "00111100")
+
+
+def test_the_shorter_table_cycle_leaves_a_longer_code_cycle_in_force(tmp_path):
+    checks = cycle_run(tmp_path, 4.0, table_ns=2.9)
+    assert checks["early"] == ("xxxxxxxx", 1, "10100101")
+    assert checks["legal"] == ("10100101", 1, "10100101")
 
 
 # ============================================================================
