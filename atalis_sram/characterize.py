@@ -387,8 +387,8 @@ def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
     for device, nodes in (("XPW1", "rwlenb pcb vdd vdd"), ("XPW2", "rwlenb fen vdd vdd"),
                           ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
                           ("XPW3", "wlenb pcb vdd vdd"), ("XPW4", "wlenb fen vdd vdd"),
-                          ("XPW9", "wlenb stopb vdd vdd"), ("XNW9", "wlenb stopb xr1 0"),
-                          ("XNWA", "xr1 pcb xr2 0"), ("XNWB", "xr2 fen 0 0"),
+                          ("XPW9", "wlenb stopb vdd vdd"), ("XNWA", "wlenb pcb xr1 0"),
+                          ("XNWB", "xr1 fen xr2 0"), ("XNW9", "xr2 stopb 0 0"),
                           ("XPH", "wlvdd wlenb vdd vdd"), ("XNH", "wlvdd wlenb 0 0")):
         lines.append(device_copy(CONTROL, "timing_control", device, device, nodes))
     lines.append(capacitor(CONTROL, "timing_control", "CWLEN", "wlenb"))

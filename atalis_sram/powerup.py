@@ -36,9 +36,9 @@ def forced(state: str, vdd: float):
         return lines
     lines.append(f".ic v(xm.xctl.s)={low} v(xm.xctl.sb)={high} v(xm.xctl.actb)={low} v(xm.xctl.act)={high}")
     if state == "active":
-        lines.append(f".ic v(xm.det)={low} v(xm.xctl.stop)={low} v(xm.xctl.detd)={low} v(xm.sae)={low}")
+        lines.append(f".ic v(xm.det)={low} v(xm.xctl.stop)={low} v(xm.xctl.stopd)={low} v(xm.sae)={low}")
     else:
-        lines.append(f".ic v(xm.det)={high} v(xm.xctl.stop)={high} v(xm.xctl.detd)={high} v(xm.sae)={high}")
+        lines.append(f".ic v(xm.det)={high} v(xm.xctl.stop)={high} v(xm.xctl.stopd)={high} v(xm.sae)={high}")
     return lines
 
 

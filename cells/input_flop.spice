@@ -45,5 +45,5 @@ XPO1 qb  sb  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XNO1 qb  sb  xo1 vss sg13_lv_nmos w=0.30u l=0.13u
 XNO3 xo1 sb  vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPO2 q   s   vdd vdd sg13_lv_pmos w=0.60u l=0.26u
-XNO2 q   s   vss vss sg13_lv_nmos w=1.00u l=0.13u
+XNO2 q   s   vss vss sg13_lv_nmos w=0.60u l=0.13u
 .ends input_flop

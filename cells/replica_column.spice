@@ -60,9 +60,7 @@ XNDM rbl vss rbl vss sg13_lv_nmos w=0.80u l=0.13u
 * threshold low, so a load joined only near the detector's trip and a step
 * moved sense enable by a few picoseconds. Switch widths follow the loads,
 * so every load charges with the same time constant and the codes stay in
-* order. The load devices have source and drain on one node, so an open
-* switch leaves that node floating near rbl and neither it nor its switch
-* leaks.
+* order. The load devices have source and drain on one node.
 
 * trim inverters, static
 XTI0P trimb0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -78,6 +76,13 @@ XT1S rbl trimb1 t1 vdd sg13_lv_pmos w=2.00u l=0.13u
 XT1L t1  vss    t1 vss sg13_lv_nmos w=12.0u  l=0.13u ng=12
 XT2S rbl trimb2 t2 vdd sg13_lv_pmos w=4.00u l=0.13u
 XT2L t2  vss    t2 vss sg13_lv_nmos w=24.0u  l=0.13u ng=24
+
+* An open load is held at vdd, so its switch sees no voltage and does not
+* leak; a floating load drifts to ground through its junctions, and its
+* switch then leaks with full supply across it.
+XT0H t0  trim0  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XT1H t1  trim1  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XT2H t2  trim2  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * ============================================================================
 * Detector

@@ -43,14 +43,14 @@ XNS3 sf  sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT4 sf  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u
 XPT4 sf  ck  s   vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* actb drives pcb, fen and the arming gates, about 45 fF. It idles high, so
-* its pull-down is a stacked pair.
+* actb drives pcb, fen and the arming gates, about 45 fF. It idles high;
+* a stacked pull-down leaked more than this single one, through the wide
+* diffusion of its middle node.
 XPA1 actb sb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u
-XNA1 actb sb  xa  vss sg13_lv_nmos w=3.00u l=0.13u
-XNA3 xa   sb  vss vss sg13_lv_nmos w=3.00u l=0.13u
+XNA1 actb sb  vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * act, off the wordline path
-XPA2 act  actb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPA2 act  actb vdd vdd sg13_lv_pmos w=0.45u l=0.26u
 XNA2 act  actb vss vss sg13_lv_nmos w=0.50u l=0.13u
 
 * ============================================================================
@@ -63,8 +63,8 @@ XNA2 act  actb vss vss sg13_lv_nmos w=0.50u l=0.13u
 * control that powers up active with the replica bitline low.
 
 * arms = nor(actb, det)
-XPR1 yr   actb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XPR2 arms det  yr  vdd sg13_lv_pmos w=1.00u l=0.13u
+XPR1 yr   actb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPR2 arms det  yr  vdd sg13_lv_pmos w=0.60u l=0.13u
 XNR1 arms actb vss vss sg13_lv_nmos w=0.30u l=0.13u
 XNR2 arms det  vss vss sg13_lv_nmos w=0.30u l=0.13u
 
@@ -73,21 +73,25 @@ XPR3 yb   arms vdd vdd sg13_lv_pmos w=1.20u l=0.13u
 XPR4 armb arm  yb  vdd sg13_lv_pmos w=1.20u l=0.13u
 XNR3 armb arms vss vss sg13_lv_nmos w=0.40u l=0.13u
 XNR4 armb arm  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPR5 ya   actb vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-XPR6 arm  armb ya  vdd sg13_lv_pmos w=1.20u l=0.13u
+XPR5 ya   actb vdd vdd sg13_lv_pmos w=0.80u l=0.13u
+XPR6 arm  armb ya  vdd sg13_lv_pmos w=0.80u l=0.13u
 XNR5 arm  actb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XNR6 arm  armb vss vss sg13_lv_nmos w=0.30u l=0.13u
 
-* read and write arming, settled long before the detector fires; the clear
-* ends the read arming, and with it sense enable
+* read and write arming, settled long before the detector fires
 XPD1 rd   weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XND1 rd   weq  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPQ1 yq   armb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XPQ2 yq2  weq  yq  vdd sg13_lv_pmos w=1.00u l=0.13u
-XPQ7 rdarm clr yq2 vdd sg13_lv_pmos w=1.00u l=0.13u
-XNQ1 rdarm armb vss vss sg13_lv_nmos w=0.30u l=0.13u
-XNQ2 rdarm weq  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XNQ7 rdarm clr  vss vss sg13_lv_nmos w=1.00u l=0.13u
+* rdarm = arm & rd & clrb, about 10 fF of gates in the stop and sense-enable
+* stacks; its inverter is wide because it must be up well before the
+* detector fires, and it falls on the clear to end sense enable
+XPQ1 rdarmb arm  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPQ2 rdarmb rd   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPQ7 rdarmb clrb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNQ1 rdarmb arm  xq1 vss sg13_lv_nmos w=0.60u l=0.13u
+XNQ2 xq1    rd   xq2 vss sg13_lv_nmos w=0.60u l=0.13u
+XNQ7 xq2    clrb vss vss sg13_lv_nmos w=0.60u l=0.13u
+XPQ8 rdarm  rdarmb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNQ8 rdarm  rdarmb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPQ3 yw   armb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPQ4 wrarm rd  yw  vdd sg13_lv_pmos w=0.60u l=0.13u
 XNQ3 wrarm armb vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -99,10 +103,11 @@ XNQ4 wrarm rd   vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * pcb = nor(actb, stopd): 16 bitline precharges and the replica's, about
 * 55 fF. Precharge returns once the stop has taken the wordline down, long
-* before the active state clears. The pull-up stack idles off, so it is
-* short for speed.
-XPP1 yp   actb  vdd vdd sg13_lv_pmos w=8.00u l=0.13u
-XPP2 pcb  stopd yp  vdd sg13_lv_pmos w=8.00u l=0.13u
+* before the active state clears. The release is on the wordline's path,
+* so the stack is wide; it idles off with full supply across it, so both
+* devices are a little longer than minimum, which halves their leakage.
+XPP1 yp   actb  vdd vdd sg13_lv_pmos w=7.00u l=0.18u
+XPP2 pcb  stopd yp  vdd sg13_lv_pmos w=7.00u l=0.18u
 XNP1 pcb  actb  vss vss sg13_lv_nmos w=1.00u l=0.13u
 XNP2 pcb  stopd vss vss sg13_lv_nmos w=1.00u l=0.13u
 
@@ -118,8 +123,8 @@ XNQ5 rab  act  xq  vss sg13_lv_nmos w=0.30u l=0.13u
 XNQ6 xq   rd   vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPE5 saen sae  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNE5 saen sae  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPE6 spcb rab  vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XPE7 spcb saen vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPE6 spcb rab  vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XPE7 spcb saen vdd vdd sg13_lv_pmos w=0.60u l=0.18u
 XNE6 spcb rab  xk  vss sg13_lv_nmos w=0.60u l=0.13u
 XNE7 xk   saen vss vss sg13_lv_nmos w=0.60u l=0.13u
 
@@ -130,8 +135,8 @@ XNE7 xk   saen vss vss sg13_lv_nmos w=0.60u l=0.13u
 * rwlenb = nand(pcb, fen), the replica row's enable
 XPW1 rwlenb pcb  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPW2 rwlenb fen  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNW2 rwlenb pcb  xw2 vss sg13_lv_nmos w=3.00u l=0.13u
-XNW3 xw2    fen  vss vss sg13_lv_nmos w=3.00u l=0.13u
+XNW2 rwlenb pcb  xw2 vss sg13_lv_nmos w=1.50u l=0.13u
+XNW3 xw2    fen  vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * wlenb = nand(pcb, fen, stopb): the rail waits for precharge release and the
 * footer gate, and falls on the stop, which is the detector itself in a
@@ -141,9 +146,9 @@ XNW3 xw2    fen  vss vss sg13_lv_nmos w=3.00u l=0.13u
 XPW3 wlenb pcb   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPW4 wlenb fen   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPW9 wlenb stopb vdd vdd sg13_lv_pmos w=6.00u l=0.13u
-XNW9 wlenb stopb xr1 vss sg13_lv_nmos w=4.00u l=0.13u
-XNWA xr1   pcb   xr2 vss sg13_lv_nmos w=4.00u l=0.13u
-XNWB xr2   fen   vss vss sg13_lv_nmos w=4.00u l=0.13u
+XNWA wlenb pcb   xr1 vss sg13_lv_nmos w=3.00u l=0.13u
+XNWB xr1   fen   xr2 vss sg13_lv_nmos w=3.00u l=0.13u
+XNW9 xr2   stopb vss vss sg13_lv_nmos w=3.00u l=0.13u
 
 * Wordline rail, the source of every wordline driver. The rail falls with
 * the row at the stop, so the pass device never feeds the row against its
@@ -155,9 +160,9 @@ XNH  wlvdd wlenb vss vss sg13_lv_nmos w=2.00u l=0.13u
 * replica row, rwl = nor(rwlenb, armb, stop): one strong stage after the
 * enable against the rail and pass device of a real row, so the replica
 * leads every row by about the detector's and sense enable's own delay
-XPRW1 yrw1 stop   vdd  vdd sg13_lv_pmos w=6.00u l=0.13u
-XPRW2 yrw2 armb   yrw1 vdd sg13_lv_pmos w=6.00u l=0.13u
-XPRW3 rwl  rwlenb yrw2 vdd sg13_lv_pmos w=6.00u l=0.13u
+XPRW1 yrw1 stop   vdd  vdd sg13_lv_pmos w=3.00u l=0.13u
+XPRW2 yrw2 armb   yrw1 vdd sg13_lv_pmos w=3.00u l=0.13u
+XPRW3 rwl  rwlenb yrw2 vdd sg13_lv_pmos w=3.00u l=0.13u
 XNRW1 rwl  rwlenb vss  vss sg13_lv_nmos w=0.60u l=0.13u
 XNRW2 rwl  armb  vss  vss sg13_lv_nmos w=0.60u l=0.13u
 XNRW3 rwl  stop  vss  vss sg13_lv_nmos w=1.00u l=0.13u
@@ -176,12 +181,12 @@ XPT9 stopb wrarm yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
 XPTA stopb detw  yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
 XNT5 stopb arm   xt1 vss sg13_lv_nmos w=0.30u l=0.13u
 XNT6 xt1   stop  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XNT7 stopb det   xt2 vss sg13_lv_nmos w=4.00u l=0.13u
-XNT8 xt2   rdarm vss vss sg13_lv_nmos w=4.00u l=0.13u
+XNT7 stopb det   xt2 vss sg13_lv_nmos w=3.00u l=0.13u
+XNT8 xt2   rdarm vss vss sg13_lv_nmos w=3.00u l=0.13u
 XNT9 stopb detw  xt3 vss sg13_lv_nmos w=1.00u l=0.13u
 XNTA xt3   wrarm vss vss sg13_lv_nmos w=1.00u l=0.13u
-XPTB stop stopb vdd vdd sg13_lv_pmos w=2.00u l=0.13u
-XNTB stop stopb vss vss sg13_lv_nmos w=1.00u l=0.13u
+XPTB stop stopb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNTB stop stopb vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * saeb = !(rdarm & (det | sae)): sense enable one gate after the detector,
 * in parallel with the stop, and held by its own feedback once the replica
@@ -189,51 +194,46 @@ XNTB stop stopb vss vss sg13_lv_nmos w=1.00u l=0.13u
 XPE1 saeb rdarm vdd vdd sg13_lv_pmos w=1.50u l=0.13u
 XPE2 ye   det   vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPE3 saeb sae   ye  vdd sg13_lv_pmos w=0.60u l=0.13u
-XNE1 saeb det   xe  vss sg13_lv_nmos w=1.60u l=0.13u
+XNE1 saeb det   xe  vss sg13_lv_nmos w=2.40u l=0.13u
 XNE2 saeb sae   xe  vss sg13_lv_nmos w=0.30u l=0.13u
-XNE3 xe   rdarm vss vss sg13_lv_nmos w=1.60u l=0.13u
+XNE3 xe   rdarm vss vss sg13_lv_nmos w=2.40u l=0.13u
 
 * sae: 8 sense amplifiers at 3.4 fF and 15 fF of wire
-XPE4 sae  saeb vdd vdd sg13_lv_pmos w=3.00u l=0.13u
+XPE4 sae  saeb vdd vdd sg13_lv_pmos w=3.00u l=0.18u
 XNE4 sae  saeb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * ============================================================================
-* Write chain and clear
+* Write chain, precharge return and clear
 * ============================================================================
 
 * detw: the detector delayed by the write pulse's extra time
 XPW5 dw1  det  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNW5 dw1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW6 dw2  dw1  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPW6 dw2  dw1  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
 XNW6 dw2  dw1  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPW7 dw3  dw2  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNW7 dw3  dw2  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW8 detw dw3  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XPW8 detw dw3  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
 XNW8 detw dw3  vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * stopd: the stop delayed past the wordline's fall, for precharge
 XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XND2 sd1  stop vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.30u l=0.18u
 XND3 sd2  sd1  vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPD4 sd3  sd2  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=0.45u l=0.18u
 XND5 stopd sd3 vss vss sg13_lv_nmos w=0.60u l=0.13u
 
-* detd: the stop delayed by the sense amplifiers' and output latches' time;
-* slow on the rise only
-XPL1 dl1  stopd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNL1 dl1  stopd vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPL2 detd dl1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNL2 detd dl1  vss vss sg13_lv_nmos w=0.30u l=0.13u
-
-* clr = stop & detd, so the clear falls one gate after the stop is released
-XPK1 clrb stop vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XPK2 clrb detd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNK1 clrb stop xc  vss sg13_lv_nmos w=0.60u l=0.13u
-XNK2 xc   detd vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+* clr = stop & stopd, so the clear follows the precharge's return by one
+* gate and falls one gate after the stop is released; the stop chain sets
+* the sense-enable pulse, about 0.6 ns at ss_cold
+XPK1 clrb stop  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPK2 clrb stopd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNK1 clrb stop  xc  vss sg13_lv_nmos w=0.60u l=0.13u
+XNK2 xc   stopd vss vss sg13_lv_nmos w=0.60u l=0.13u
+XPK3 clr  clrb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
 XNK3 clr  clrb vss vss sg13_lv_nmos w=0.50u l=0.13u
 
 * ============================================================================
@@ -262,7 +262,7 @@ XPG03 wn0 a0qb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNG01 wn0 pcb  xg01 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG02 xg01 weq xg02 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG03 xg02 a0qb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=1.60u l=0.26u
+XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=2.00u l=0.40u
 XNG04 wr0 wn0 vss vss sg13_lv_nmos w=1.00u l=0.13u
 XPG11 wn1 pcb  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG12 wn1 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -270,7 +270,7 @@ XPG13 wn1 a0q  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNG11 wn1 pcb  xg11 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG12 xg11 weq xg12 vss sg13_lv_nmos w=0.60u l=0.13u
 XNG13 xg12 a0q  vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=1.60u l=0.26u
+XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=2.00u l=0.40u
 XNG14 wr1 wn1 vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * control wires
