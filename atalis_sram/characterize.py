@@ -800,7 +800,7 @@ def latch_inputs(dout: str, doutb: str):
     """The output latch's gates on the amplifier's outputs. Every load device
     idles off, as the latch's own gates do between reads."""
     lines = load("DOUTP", dout, "vdd", [(LATCH, "output_latch", "XPR1", 1)])
-    lines += load("DOUTN", dout, "0", [(LATCH, "output_latch", "XNR1", 1)])
+    lines += load("DOUTN", dout, "0", [(LATCH, "output_latch", device, 1) for device in ("XNR1", "XNR4")])
     lines += load("DOUTBP", doutb, "vdd", [(LATCH, "output_latch", device, 1) for device in ("XPS1", "XPB1")])
     lines += load("DOUTBN", doutb, "0", [(LATCH, "output_latch", device, 1) for device in ("XNS1", "XNB2")])
     return lines
