@@ -227,8 +227,9 @@ XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=0.45u l=0.18u
 XND5 stopd sd3 vss vss sg13_lv_nmos w=0.60u l=0.13u
 
 * clr = stop & stopd, so the clear follows the precharge's return by one
-* gate and falls one gate after the stop is released; the stop chain sets
-* the sense-enable pulse, about 0.6 ns at ss_cold
+* gate and falls one gate after the stop is released. The stop chain and
+* the clear set the sense-enable pulse, which must outlast the output
+* latch's clear, about 0.6 ns at ss_cold.
 XPK1 clrb stop  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPK2 clrb stopd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XNK1 clrb stop  xc  vss sg13_lv_nmos w=0.60u l=0.13u
