@@ -20,7 +20,8 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    BITS, COLUMNS, ROWS, MeasurementError, cell_names, crossings, environment, final_cell_measures, hold_high,
+    BITS, COLUMNS, ROWS, MeasurementError, cell_names, control_latches, crossings, environment, final_cell_measures,
+    hold_high,
     includes, macro_ports, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.macro import (
@@ -205,6 +206,8 @@ def register_deck(register: Register, old: int, new: int, change_ns: float, mode
     for slave in register.slaves:
         high, low = (f"{slave}.s", f"{slave}.sb") if old == 0 else (f"{slave}.sb", f"{slave}.s")
         lines += hold_high(high, low, vdd)
+    if any(line.startswith("XCTL ") for line in register.body):
+        lines += control_latches(vdd)
 
     nodes = ["clk"] + list(register.pins) + [node for node, _ in register.outputs]
     vectors = " ".join(f"v({node})" for node in nodes)

@@ -206,15 +206,22 @@ XNE4 sae  saeb vss vss sg13_lv_nmos w=1.00u l=0.13u
 * Write chain, precharge return and clear
 * ============================================================================
 
-* detw: the detector delayed by the write pulse's extra time
+* detw: the detector delayed by the write pulse's extra time, six inverters
+* whose long pull-ups slow the rising edge only; they idle off, where the
+* length also cuts their leakage. At ff_hot the replica fires before the row
+* is fully up, so the chain alone sets how long the row is written.
 XPW5 dw1  det  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNW5 dw1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPW6 dw2  dw1  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
 XNW6 dw2  dw1  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPW7 dw3  dw2  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XNW7 dw3  dw2  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW8 detw dw3  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
-XNW8 detw dw3  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPWB dw4  dw3  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
+XNWC dw4  dw3  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPWD dw5  dw4  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNWE dw5  dw4  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPW8 detw dw5  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
+XNW8 detw dw5  vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * stopd: the stop delayed past the wordline's fall, for precharge
 XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.30u l=0.13u

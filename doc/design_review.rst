@@ -310,3 +310,111 @@ address faults) were all flagged by the bist bench. It ran no flow.
        (faster_readback_errors, faster_split_mv).
      - ``macro`` bench. The trim chooses code 1 at every corner, so no run has
        read below the chosen code yet.
+
+4. Review of the read path for margin
+=====================================
+
+The signed-off macro was reviewed from its netlists and the macro bench's tt
+waveforms, and the plan drawn from that review was read once more before the
+work. Rows R29 to R38 are findings 20 to 29 of the third review and of the
+review of that plan in the design review of the architecture, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The replica's own discharge was about 30 ps of a 0.17 to 0.33 ns path
+       from the detector to sense enable, so each trim code moved the split
+       by about 20 mV on a base of 400 to 600 mV and the trim chose code 1 at
+       every corner.
+     - serious
+     - Sense enable is one gate after the detector, the replica row is
+       driven one stage after the enable while a real row waits for the
+       rail and its pass device, and the trim switches are PMOS, which pass
+       a full level. The split now grows by 20 to 30 mV per code from 6 to
+       64 mV at code 0 (model bench, 1.08 V), and the trim chooses codes 3
+       to 6.
+     - ``model`` bench (split per code); ``macro`` bench (split at every
+       code read, split at the chosen code); bitline_split row.
+   * - R30
+     - The wordline fell about 0.5 ns after the detector at ss_cold, because
+       each row's pull-down also discharged the 60 fF rail through the pass
+       device.
+     - serious
+     - The held stop is set by the detector itself in a read and drives
+       wlenb, which pulls the rail down and turns on every row's kill
+       device, in parallel with sense enable.
+     - ``macro`` bench (wordline_fall_ps, bitline_overshoot_mv);
+       read_energy row.
+   * - R31
+     - Stacked 3 um feet and 1 um isolation devices loaded sense enable with
+       about 125 fF, and the amplifiers and their enable took 0.675 pJ per
+       read at tt.
+     - serious
+     - Isolation 0.5 um, feet 2 x 0.4 um in parallel, latch pair 1.8/0.2 um,
+       for an offset sigma of 9.6 to 9.9 mV (sa_offset, 30 samples).
+     - sa_offset_sigma row; read_energy row.
+   * - R32
+     - The sense-enable pulse lasted 1.83 ns at ss_cold because it ended
+       through six weak inverters and the flop's clear, and a detector still
+       high at the next edge cleared a new write.
+     - serious
+     - Bitline and replica precharge return once the row is down (stopd);
+       the amplifiers' own precharge after sense enable falls. The clear is
+       stop and stopd, released one gate after the access is disarmed, and
+       an access is armed only once the detector has been seen low.
+     - ``pin_timing`` bench (minimum cycle at the chosen code and code 7,
+       and a run below it); ``powerup`` bench; readback row at the minimum
+       cycle; planted fault clear_release_slow.
+   * - R33
+     - At the end of a write the stop stayed high, so the wordline fell only
+       through the weak pull-ups of wlenb while precharge and the equalizer
+       returned one stage after actb.
+     - serious
+     - A write has its own stop, set by the write chain from the detector,
+       and precharge returns from stopd, after the row is down.
+     - readback row at every corner and at the minimum cycle.
+   * - R34
+     - The amplifiers' inner nodes floated during a write, since their
+       precharge was gated by pcb, which is high then.
+     - minor
+     - The amplifiers' precharge spcb is low whenever no read is sensing,
+       writes included, and its comment says so.
+     - readback row after a write at every corner.
+   * - R35
+     - Leakage was met by 5 percent (243 nA at ff_hot), with idle-off
+       drivers on sense enable, actb and q and fourteen registers at 40.5 nA.
+     - serious
+     - Registers and output latches resized (about 21 nA less); off-path
+       control devices narrow and longer than minimum.
+     - leakage_per_bit row; per-group leakage table.
+   * - R36
+     - The wordline target after the detector, with sense enable one gate
+       after it, would still leave the wordline 0.1 ns after sense enable.
+     - serious
+     - The target is measured against sense enable, the stop firing from
+       the detector in parallel with it.
+     - ``macro`` bench (wordline_fall_ps).
+   * - R37
+     - The minimum cycle was measured at code 1 with no guard, while code 7
+       carries about three times the replica load and recovers last.
+     - serious
+     - The pin-timing bench measures it at the chosen code and at code 7 at
+       every corner, the longer goes to tables/minimum_cycle.txt, which the
+       model and the macro bench read, and the macro bench runs a write and
+       its read-back at that cycle plus 10 percent for every code it reads.
+     - readback and read_disturb rows; ``pin_timing`` bench.
+   * - R38
+     - Three parts of the work each touched the sense-enable driver or the
+       amplifier it drives.
+     - serious
+     - The sense-enable path and the amplifier's size were set in one part;
+       the registers and output latches, which leave the path alone, in
+       another.
+     - bitline_split row; split printed at every code.

@@ -23,12 +23,12 @@ set access_max_ns 4.0
 # lower bound is specified, so the earliest change is taken at the edge
 set access_min_ns 0.0
 
-# The macro's worst setup and hold over its pins, pin_timing bench at
-# ss_cold and ff_hot: setup 0.025 ns (ce, ss_cold), hold 0.114 ns (addr,
+# The macro's worst setup and hold over its pins, pin_timing bench at the
+# five corners (make pins): setup 0.116 ns, hold 0.142 ns (both addr,
 # ss_cold), each rounded up. The bench does not run at the library's hot
 # slow corner, so the setup is given twice its measured value.
-set macro_setup_ns 0.05
-set macro_hold_ns  0.12
+set macro_setup_ns 0.24
+set macro_hold_ns  0.15
 
 # ============================================================================
 # System side

@@ -50,7 +50,7 @@ CELLS = ROOT / "cells"
 # the code is the one that the production trim chooses at tt
 STAGE_ACCESS = 4
 STAGE_ROW = 6
-STAGE_CODE = 6
+STAGE_CODE = 4
 
 # Each event lists the nodes that can show it, first choice first, so the
 # table can be read on the present control and the one before it.

@@ -34,16 +34,19 @@ def corner_row(log: pathlib.Path, corner: str) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Write the minimum-cycle table from pin-timing runs.")
-    parser.add_argument("runs", type=pathlib.Path, help="signoff sim output folder of the pin_timing bench")
+    parser.add_argument("runs", type=pathlib.Path, nargs="+",
+                        help="signoff sim output folders of the pin_timing bench; a corner is taken from the first that has it")
     args = parser.parse_args(argv)
     lines = [
         "# Minimum clock period of atalis_sram32x8 per corner, written by scripts/minimum_cycle.py",
-        f"# from the pin_timing bench ({args.runs.name}); the longest is the macro's minimum cycle.",
+        f"# from the pin_timing bench ({', '.join(run.name for run in args.runs)}); the longest is the macro's minimum cycle.",
         "# " + "  ".join(MINIMUM_CYCLE_COLUMNS),
     ]
     try:
         for corner in CORNERS:
-            lines.append(corner_row(args.runs / "spec" / "pin_timing" / corner / "command.log", corner))
+            logs = [run / "spec" / "pin_timing" / corner / "command.log" for run in args.runs]
+            found = [log for log in logs if log.exists()]
+            lines.append(corner_row(found[0] if found else logs[0], corner))
         text = "\n".join(lines) + "\n"
         staged = MINIMUM_CYCLE_TABLE.with_suffix(".new")
         staged.write_text(text)
