@@ -7,17 +7,18 @@ The blocks are characterized first at 1.08 V, and the production trim run
 on the real-number model chooses the code. The run starts from the settled
 standby state (the transient's operating point holds the high node of every
 cell at vdd, so avss starts at its clamp level), reads a word from standby,
-writes two words and then reads them alternately, one read at code 1, at the
-chosen code and at every slower code. Then, at the macro's minimum cycle with
-a guard of 10 percent, it writes the complement of each word just read and
-reads it back, once for every code read before. Each read returns the
-complement of the one before, so every q bit must toggle on every read.
-At the end every one of the 256 cells is compared with its expected state.
+writes two words and then reads them alternately, once at the chosen code
+and at every slower code, and then once at code 1. Then, at the macro's
+minimum cycle with a guard of 10 percent, it writes the complement of the
+word just read and reads it back, at the chosen code and every slower one.
+Each read returns the complement of the one before, so every q bit must
+toggle on every read that follows a good one. At the end every one of the
+256 cells is compared with its expected state.
 The bench also prints how far the low bitline of a read still falls after
 sense enable and how long after sense enable the wordline falls, the worst
-over all reads, which show how soon the wordline stops the cells, the split
-at every code read, and the energy of a write. The model, characterized again at the corner's own supply,
-is compared with the reads at the chosen code on access time and split.
+over all reads, the split at every code read, and the energy of a write.
+The model, characterized again at the corner's own supply, is compared with
+the reads at the chosen code on access time and split.
 """
 
 import dataclasses
@@ -114,12 +115,16 @@ def pattern(chosen: int, fast_period: float = PERIOD_NS):
     accesses = [Access(False, ADDRESS_STANDBY, word_b, chosen)]
     accesses.append(Access(True, ADDRESS_A, word_a, chosen))
     accesses.append(Access(True, ADDRESS_B, word_b, chosen))
-    for index, code in enumerate(read_codes(chosen)):
+    # Code 1 is read last: below a slower chosen code it may fail, and the
+    # rows hold only the chosen code and the slower ones.
+    judged = [code for code in read_codes(chosen) if code >= chosen]
+    faster = [code for code in read_codes(chosen) if code < chosen]
+    for index, code in enumerate(judged + faster):
         if index % 2:
             accesses.append(Access(False, ADDRESS_B, word_b, code))
         else:
             accesses.append(Access(False, ADDRESS_A, word_a, code))
-    for code in read_codes(chosen):
+    for code in judged:
         last = accesses[-1]
         accesses.append(Access(True, last.address, last.data ^ 0xFF, code, fast_period))
         accesses.append(Access(False, last.address, last.data ^ 0xFF, code, fast_period))
@@ -332,12 +337,19 @@ def evaluate(accesses, time, vectors, vdd, final_cells, chosen: int):
                 split_chosen.append(split)
             low = blb[column] if value else bl[column]
             overshoots.append(fall_after(time, low, at, stop))
-            end_level = q[bit][window][-1]
-            if (end_level > half) != bool(value):
+            # A read below the chosen code may fail and leave q at the value
+            # that the next read returns, and then that read has no edge.
+            levels = q[bit][window]
+            if (levels[-1] > half) != bool(value):
                 readback_errors[judged] += 1
                 continue
-            edges = crossings(time[window], q[bit][window], half, rising=bool(value))
-            if len(edges) != 1:
+            edges = crossings(time[window], levels, half, rising=bool(value))
+            wrong = crossings(time[window], levels, half, rising=not value)
+            if (levels[0] > half) == bool(value):
+                if len(edges) or len(wrong):
+                    readback_errors[judged] += 1
+                continue
+            if len(edges) != 1 or len(wrong):
                 readback_errors[judged] += 1
                 continue
             worst_arrival = max(worst_arrival, edges[0] - start)

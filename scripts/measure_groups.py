@@ -48,8 +48,8 @@ CELLS = ROOT / "cells"
 
 # read of row 9 at the fixed code, whose stages the access budget lists;
 # the code is the one that the production trim chooses at tt
-STAGE_ACCESS = 4
-STAGE_ROW = 6
+STAGE_ACCESS = 3
+STAGE_ROW = 9
 STAGE_CODE = 4
 
 # Each event lists the nodes that can show it, first choice first, so the
@@ -78,7 +78,7 @@ STAGES = [
 ]
 
 # row read before the stage read, whose wordline must stay low
-PREVIOUS_ROW = 9
+PREVIOUS_ROW = 6
 
 
 def supply(key: str) -> str:

@@ -99,14 +99,16 @@ def test_reads_cover_code_1_the_chosen_code_and_every_slower_one():
     macro.check_toggles(accesses, accesses[0].data ^ 0xFF)
     relaxed = [a.code for a in accesses if not a.write and a.period == macro.PERIOD_NS]
     fast = [a.code for a in accesses if not a.write and a.period == 3.0]
-    assert relaxed[1:] == [1, 4, 5, 6, 7]
-    assert fast == [1, 4, 5, 6, 7]
+    assert relaxed[1:] == [4, 5, 6, 7, 1]
+    assert fast == [4, 5, 6, 7]
+    accesses = macro.pattern(1, 3.0)
+    assert [a.code for a in accesses if not a.write and a.period == 3.0] == [1, 2, 3, 4, 5, 6, 7]
 
 
 def test_each_fast_read_follows_its_own_write():
     accesses = macro.pattern(2, 3.0)
     fast = [a for a in accesses if a.period == 3.0]
-    assert len(fast) == 2 * len(macro.read_codes(2))
+    assert len(fast) == 2 * len(range(2, 8))
     for write, read in zip(fast[::2], fast[1::2]):
         assert write.write and not read.write
         assert (write.address, write.data, write.code) == (read.address, read.data, read.code)

@@ -12,14 +12,16 @@ The 6T cell is sized from the closed-form static-noise margin of Seevinck, List 
    |  input registers (input_flop x14, ce in the control)
    |   |  |     |        |                             |
  timing_control -- pcb, fen            array_footer   |
-   |   |      \                          (avss)        |
-   |   |       wlenb, wordline rail wlvdd              |
-   |  predecoder -> 16 wl_driver -> sram_array 16 x 16   replica_column
-   |                               precharge x16         (16 cells, trim loads,
-   |                                    |                 detector -> det)
+   |   |      \ \                       (avss)        |
+   |   |       \ rwl, arm ------------------------> replica_column
+   |   |       wlenb, wordline rail wlvdd           (16 cells, trim loads,
+   |  predecoder -> 16 wl_driver -> sram_array 16 x 16  detector -> det)
+   |                               precharge x16            |
+   |                                    |                   |
    |                      column_io x8 (2:1 mux, write driver)
-   |                                    |
-   +------ sae <- det ----------> sense_amp x8
+   |                                    |                   |
+   +------ sae, spcb <- det <-----------|-------------------+
+                                   sense_amp x8
                                         |
                                  output_latch x8 -> q[7:0]
 ```
@@ -141,13 +143,13 @@ The cell has r = 2.1 (driver 0.42/0.13 um against access 0.20/0.13 um) and a lon
 
 ## 7. Model, trim and self-test
 
-The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. Each deck holds at most 163 devices, and one supply takes 44 to 48 s of CPU time (model bench, CI run). The file also gives each code's minimum cycle, and the model fails every access that comes sooner. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
+The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. The control deck holds the whole timing control, 204 devices, and the others at most 172; one supply takes 44 to 46 s of CPU time (model bench, `signoff run` on commit e3fd63b). The file also gives each code's minimum cycle. The model also reads the minimum-cycle table `tables/minimum_cycle.txt`, which `make pins` writes from the pin-timing bench at the five corners, and fails every access that comes sooner than the longer of the two. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
 
-The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at code 1, at the chosen code and at every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors.
+The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at the chosen code, at every slower code and at code 1, then writes and reads back at the minimum cycle of the table plus 10 percent at the chosen and every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors.
 
 The self-test controller `rtl/march_cminus.sv` runs March C- (backgrounds 0x00 and 0xff, 320 accesses) on the macro's pins, one access per clock, with start, done and a sticky fail. The `bist` bench runs it in Icarus on the fault-free model and on copies of the model with each fault of `tests/cases/bist_faults.txt` edited in, and a reset test checks every output for X or Z. The `flow` bench takes the controller through the PDK's stock OpenROAD flow (`flow/config.mk`, slow and fast libraries, a 10 ns clock and a 5 percent derate) and reads the routed design's violations and worst slacks.
 
-The production trim chose code 1 at every corner, because code 0 already passes with a split of 402 mV or more (model bench, CI run); the datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Three planted faults are caught in the CI run: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row) and the controller comparing seven bits of q (bist_bench row). The tile configuration has its own layout fault.
+The production trim chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, where the model's split at 1.08 V is 124 to 145 mV; at code 0 it is 6 to 64 mV (model bench, `signoff run` on commit e3fd63b). The datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Four planted faults are caught in CI: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row), the controller comparing seven bits of q (bist_bench row) and the clear's stop-side pull-up drawn 0.15/1.00 um, which holds the clear past the next edge at the minimum cycle (readback row). The tile configuration has its own layout fault.
 
 ## 8. Use
 
@@ -160,7 +162,7 @@ Two commands each set up what they need on a fresh machine (a Python virtual env
 | `make test`  | Builds, runs the pytest cases, then `signoff run` on `signoff/sram.toml` and `signoff/tile.toml` |
 | `make groups` | Builds, then measures idle leakage, energy per read and the read's events for each block group (outside CI) |
 | `make crossings` | Builds, then runs each block's bench at the crossings of the ranges and writes `doc/crossings.md` (outside CI) |
-| `make pins` | Builds, then runs the pin-timing bench at ss_cold and ff_hot (outside CI) |
+| `make pins` | Builds, then runs the pin-timing bench at the five corners and rewrites `tables/minimum_cycle.txt` (outside CI) |
 | `make plots` | Builds, then runs the snm, snm_supply and model benches at every corner and draws the datasheet's plots (outside CI) |
 
 `signoff` is a required tool. It is installed on the project's machines, not by this repository, and it judges every bench against the locked limits in `signoff/sram.limits.toml` and `signoff/tile.limits.toml`. Only a last line of `SIGNOFF PASS` means the macro is signed off; `SIGNOFF OPEN` means every failing item is on the pending list. ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, the IHP SG13G2 PDK under `PDK_ROOT` and the OpenROAD flow scripts under `FLOW_HOME` are required as well.

@@ -12,14 +12,16 @@ The array holds 16 rows of 16 six-transistor cells. Each data bit owns two adjac
    |  input registers (input_flop x14, ce in the control)
    |   |  |     |        |                             |
  timing_control -- pcb, fen            array_footer   |
-   |   |      \                          (avss)        |
-   |   |       wlenb, wordline rail wlvdd              |
-   |  predecoder -> 16 wl_driver -> sram_array 16 x 16   replica_column
-   |                               precharge x16         (16 cells, trim loads,
-   |                                    |                 detector -> det)
+   |   |      \ \                       (avss)        |
+   |   |       \ rwl, arm ------------------------> replica_column
+   |   |       wlenb, wordline rail wlvdd           (16 cells, trim loads,
+   |  predecoder -> 16 wl_driver -> sram_array 16 x 16  detector -> det)
+   |                               precharge x16            |
+   |                                    |                   |
    |                      column_io x8 (2:1 mux, write driver)
-   |                                    |
-   +------ sae <- det ----------> sense_amp x8
+   |                                    |                   |
+   +------ sae, spcb <- det <-----------|-------------------+
+                                   sense_amp x8
                                         |
                                  output_latch x8 -> q[7:0]
 ```
