@@ -45,76 +45,78 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the project's benches in one whole `signoff run` of each configuration, the CI run on a clean clone of commit c052872, which ended with SIGNOFF PASS on both. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 1 at every corner, and the macro reads at code 1 and every slower code.
+The figures below come from the project's benches through `signoff run signoff/sram.toml` on commit e3fd63b (its spec stage), with the macro bench run again at the five corners on commit 318dd55, whose circuits are the same, after its readback check was made to accept a read that follows a failed read below the chosen code (`signoff sim`). The tile rows come from the CI run on a clean clone of commit c052872, since the tile is unchanged. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, and the macro reads at the chosen code, every slower code and code 1.
 
-| Row | Limit | Figure | Where | Bench | Netlist |
-|-----|-------|--------|-------|-------|---------|
-| Read SNM, worst corner, cell in a read row on the footer | at least 130 mV | 155.2 mV | ff_hot, 85 C, 1.08 V | snm | extracted cell |
-| Read SNM of the tile's inner live cell, worst corner | at least 130 mV | 154.9 mV | ff_hot, 85 C, 1.08 V | tile_snm | extracted tile |
-| Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 115.5 mV | ff_hot, 1.08 V | snm | extracted cell |
-| Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | tt | snm_supply | extracted cell |
-| Write trip on the bitline, worst | at least 200 mV | 341.3 mV | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
-| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.950 nA | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
-| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.258 nA | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
-| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 7.39 to 7.62 mV | all five corners | sa_offset | schematic |
-| Readback errors, typical and the chosen code 1 to code 7 | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
-| Cells changed by reads | 0 | 0 | all five corners | macro | extracted cell, tile loads, schematic periphery |
-| Bitline split at sense enable, least over all reads | at least 60 mV | 420.5 mV (584.6 mV at tt) | sf_cold | macro | extracted cell, tile loads, schematic periphery |
-| Clock to data out at the chosen code 1 | at most 4 ns | 2.255 ns (1.490 ns at tt) | ss_cold | macro | extracted cell, tile loads, schematic periphery |
-| Energy per read | at most 2.5 pJ | 2.488 pJ | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
-| Timing control idle after a supply ramp | 0 | 0 | all five corners | powerup | extracted cell, schematic periphery |
-| Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | sf_cold | standby | extracted cell, schematic footer |
-| Settled standby avss (project row) | at most 500 mV | 344.8 to 461.8 mV | all five corners | standby | extracted cell, schematic footer |
-| Tile DRC, LVS and kit-rule measurements | as specified | met | drawn tile | drc, lvs, kit_rules | drawn tile |
-| Model against transistors on access time | at most 10 % | 1.60 % (0.01 % at tt) | ss_cold | macro | model from block decks against the macro on transistors |
-| March C- failures on the model, chosen and slower codes | 0 | 0 | all five corners | model | model from block decks |
-| Self-checking bench of the March C- controller | 0 | 0 | no corner | bist | model, controller RTL |
-| Controller outputs unknown after reset | 0 | 0 | no corner | bist | controller RTL |
-| Routing violations of the controller | 0 | 0 | slow and fast libraries | flow | routed controller |
-| Setup slack, slow library, 5 % derate | at least 0 | 4.880 ns | slow library | flow | routed controller |
-| Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | fast library | flow | routed controller |
+| Row | Limit | Figure | Margin | Where | Bench | Netlist |
+|-----|-------|--------|--------|-------|-------|---------|
+| Read SNM, worst corner, cell in a read row on the footer | at least 130 mV | 155.2 mV | 19 % | ff_hot, 85 C, 1.08 V | snm | extracted cell |
+| Read SNM of the tile's inner live cell, worst corner | at least 130 mV | 154.9 mV | 19 % | ff_hot, 85 C, 1.08 V | tile_snm | extracted tile |
+| Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 115.5 mV | 189 % | ff_hot, 1.08 V | snm | extracted cell |
+| Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | 3.5 % | tt | snm_supply | extracted cell |
+| Write trip on the bitline, worst | at least 200 mV | 341.3 mV | 71 % | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
+| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.950 nA | 5.0 % | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.254 nA | 75 % | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 9.62 to 9.90 mV | 34 % | all five corners | sa_offset | schematic |
+| Readback errors, typical, chosen and slower codes, relaxed and at the minimum cycle plus 10 % | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
+| Cells changed by reads | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
+| Bitline split at sense enable, least over the chosen and slower codes | at least 60 mV | 168.1 mV (189.1 mV at tt) | 180 % | sf_cold | macro | extracted cell, tile loads, schematic periphery |
+| Clock to data out at the chosen code | at most 4 ns | 2.176 ns (1.422 ns at tt) | 46 % | ss_cold | macro | extracted cell, tile loads, schematic periphery |
+| Energy per read | at most 2.5 pJ | 2.147 pJ | 14 % | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
+| Timing control idle after a supply ramp | 0 | 0 | | all five corners | powerup | extracted cell, schematic periphery |
+| Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | 133 % | sf_cold | standby | extracted cell, schematic footer |
+| Settled standby avss (project row) | at most 500 mV | 344.7 to 461.8 mV | 7.6 % | all five corners | standby | extracted cell, schematic footer |
+| Tile DRC, LVS and kit-rule measurements | as specified | met | | drawn tile | drc, lvs, kit_rules | drawn tile |
+| Model against transistors on access time | at most 10 % | 0.63 % | 94 % | tt | macro | model from block decks against the macro on transistors |
+| March C- failures on the model, chosen and slower codes | 0 | 0 | | all five corners | model | model from block decks |
+| Self-checking bench of the March C- controller | 0 | 0 | | no corner | bist | model, controller RTL |
+| Controller outputs unknown after reset | 0 | 0 | | no corner | bist | controller RTL |
+| Routing violations of the controller | 0 | 0 | | slow and fast libraries | flow | routed controller |
+| Setup slack, slow library, 5 % derate | at least 0 | 4.880 ns | | slow library | flow | routed controller |
+| Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | | fast library | flow | routed controller |
 
-The energy row is met with 12 fJ of margin, and the leakage row with 0.05 nA per bit. The low bitline falls a further 163 to 203 mV after sense enable (181 mV at tt, `bitline_overshoot_mv` of the macro bench), and the split is far above its limit at code 1 at every corner, so the replica fires later than the amplifiers need. The extracted tile's SNM agrees with the read-row bench within 0.3 mV. The runs at the crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges": every row holds there except read energy at ss, 1.32 V, -20 C (2.957 pJ), where the specification sets no limit, since its energy row is at tt alone.
+The leakage row is met by 5.0 percent. The registers and output latches were resized to take 19.9 nA off (section 4), but the arming, the held stop, the rail's pull-down and the write chain that the rebuilt control needs spend about as much again, so the figure is where it was; the target of 0.85 nA per bit is missed and listed. The SNM spread is a stretch row and gates nothing; the cell is unchanged. The split at the chosen code lies between 168 and 221 mV at the five corners, inside the 90 to 250 mV that the trim is meant to hold, and grows by 30 to 40 mV per code. The low bitline falls a further 131 to 194 mV after sense enable (180 mV at tt, `bitline_overshoot_mv`), and the wordline reaches half supply 40 to 128 ps after sense enable (72 ps at tt, 40 ps at ff_hot, `wordline_fall_ps`, worst over all reads). A write costs 2.333 pJ at tt (`write_energy_pj`). The model's split at the corner's own supply is 42 to 62 mV below the transistors' at the chosen code, so the trim is conservative. The crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges".
 
-Every row of the specification is met. The design targets of the retime that were missed after seven recorded attempts, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing and the split against trim code at every corner.
+Every row of the specification is met. The targets of the rebuilt read path that were missed, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing, the minimum cycle and the split against trim code at every corner.
 
 ## 4. Read path
 
-The read control was retimed after the first landing. The wordline enable (wlenb) is a NAND of precharge release, the footer gate and the replica stop, so a wordline still never rises against a precharge device or onto a raised avss. It drives a wordline rail that feeds every row driver, and the path from the clock edge to that rail is sized for speed. The replica detector ends the wordline through one NAND with the read state. Precharge, the sense amplifiers' own included, returns only after the active state clears and sense enable has fallen. The design note "Retimed read control" gives the failures met on the way.
+The read control was rebuilt for margin after the second landing, so that the trim sets the split at sense enable, the wordline falls with sense enable, and precharge returns as soon as the row is down. An access is armed once the replica detector has been seen low, so a detector still high from the access before can neither stop nor clear it. The replica row is driven one strong stage after the row enable, while a real row waits for the wordline rail and its pass device, so the replica leads every row, and PMOS trim switches add its load from the first millivolt of its fall. Sense enable is one gate after the detector. In parallel the held stop raises wlenb, which pulls the rail down and turns on every row's kill device. Bitline and replica precharge return four stages after the stop, the amplifiers' own precharge after sense enable falls, and the clear follows the precharge's return by one gate. A write has its own stop, the detector delayed by a write chain, and its drivers are on from precharge release. The design notes "Read path with margin" and "Read path with margin: failures met" give the circuit and the failures met on the way.
 
-The table below gives the events of a read of row 9 at code 1, in ns after the clock edge at the macro pin, before and after the retime (`make groups`, which reads the macro bench's waveforms). The figures before come from the earlier control on the schematic cell with estimated wire loads (commit f92539c), those after from the retimed control on the extracted bitcell with the extracted tile's wire loads.
+The table below gives the events of one read, in ns after the clock edge at the macro pin, before and after the rebuild (`make groups`, which runs the macro bench's pattern with one supply per block group; extracted bitcell, tile loads, schematic periphery; after on commit e3fd63b). Before, it is the read of row 9 at code 1, the code then chosen at every corner (commit 016cd09). After, it is the read of row 6 at code 4, the code chosen at tt.
 
 | Event                          | Before, ss_cold | Before, tt | After, ss_cold | After, tt |
 |--------------------------------|-----------------|------------|----------------|-----------|
-| Active state set               | 0.47            | 0.29       | 0.59           | 0.39      |
-| Footer gate up                 | 0.79            | 0.52       | 0.66           | 0.45      |
-| Precharge released             | 1.04            | 0.70       | 0.67           | 0.46      |
-| Wordline enable                | 1.62            | 1.07       | 0.88           | 0.60      |
-| Wordline at half supply        | 1.93            | 1.26       | 1.19           | 0.80      |
-| Replica detector               | 2.21            | 1.43       | 1.31           | 0.92      |
-| Sense enable                   | 2.42            | 1.58       | 1.64           | 1.09      |
-| Wordline falls                 | 3.04            | 1.94       | 1.83           | 1.20      |
-| Sense enable falls             | 3.84            | 2.52       | 3.47           | 2.35      |
-| Precharge returns              | 3.56            | 2.35       | 3.93           | 2.64      |
-| q at half supply, last bit     | 2.93            | 1.91       | 2.25           | 1.48      |
+| Active state set               | 0.59            | 0.39       | 0.61           | 0.40      |
+| Footer gate up                 | 0.66            | 0.45       | 0.69           | 0.48      |
+| Precharge released             | 0.67            | 0.46       | 0.77           | 0.53      |
+| Armed                          | none            | none       | 0.96           | 0.62      |
+| Wordline enable                | 0.88            | 0.60       | 1.05           | 0.71      |
+| Replica wordline               | none            | none       | 1.04           | 0.69      |
+| Wordline at half supply        | 1.19            | 0.80       | 1.38           | 0.94      |
+| Replica detector               | 1.31            | 0.92       | 1.36           | 0.89      |
+| Sense enable                   | 1.64            | 1.09       | 1.57           | 1.03      |
+| Wordline falls                 | 1.83            | 1.20       | 1.69           | 1.10      |
+| Precharge returns              | 3.93            | 2.64       | 2.61           | 1.75      |
+| Active state clears            | 2.59            | 1.77       | 2.79           | 1.85      |
+| Sense enable falls             | 3.47            | 2.35       | 2.89           | 1.91      |
+| Amplifier precharge returns    | 3.93            | 2.64       | 3.26           | 2.13      |
+| q at half supply, last bit     | 2.25            | 1.48       | 2.09           | 1.39      |
 
-Before the retime, precharge returned while sense enable was still high. The access budget of the architecture is 2.10 ns at ss_cold, of which register, decode and wordline take 0.90 ns. The retimed path puts the wordline at half supply at 1.19 ns, so the register and control stages still take about 0.3 ns more than budgeted, and the replica, detector and sense stages together take less.
-
-Idle leakage at ff_hot and energy per read for each block group are given below, each group on its own supply (`make groups`, same runs as above). The energy is that of a read at code 1 in the macro bench's pattern, and the budget is the architecture's at tt.
+The wordline now falls 0.07 ns after sense enable at tt (0.11 ns before), and bitline precharge returns 0.9 to 1.3 ns sooner. Idle leakage at ff_hot and energy per read for each block group are given below, each group on its own supply (`make groups`, same runs as above). The budget is the architecture's at tt.
 
 | Group                              | Leakage before (nA) | Leakage after (nA) | Energy before, tt (pJ) | Energy after, tt (pJ) | Energy after, ss_cold (pJ) | Budget (pJ) |
 |------------------------------------|---------------------|--------------------|------------------------|-----------------------|----------------------------|-------------|
-| Input flops and clock wiring       | 40.63               | 40.54              | 0.313                  | 0.329                 | 0.254                      | 0.50        |
-| Predecode, WL drivers, wordline    | 21.02               | 28.73              | 0.125                  | 0.172                 | 0.131                      | 0.20        |
-| Precharge and bitline restore      | 17.25               | 17.88              | 0.588                  | 0.465                 | 0.367                      | 0.35        |
-| Replica and trim loads             | 9.11                | 7.02               | 0.086                  | 0.081                 | 0.063                      | 0.10        |
-| Sense amplifiers and sense enable  | 32.46               | 29.94              | 0.719                  | 0.675                 | 0.513                      | 0.20        |
-| Output latches and q               | 24.53               | 18.17              | 0.166                  | 0.165                 | 0.129                      | 0.15        |
-| Timing control and footer          | 30.40               | 29.21              | 0.282                  | 0.435                 | 0.332                      | 0.15        |
-| Array                              | 80.45               | 71.82              | 0.118                  | 0.165                 | 0.140                      | (in restore) |
-| Total                              | 255.85              | 243.29             | 2.396                  | 2.488                 | 1.929                      | 1.65        |
+| Input flops and clock wiring       | 40.54               | 28.61              | 0.329                  | 0.382                 | 0.292                      | 0.50        |
+| Predecode, WL drivers, wordline    | 28.73               | 29.03              | 0.172                  | 0.165                 | 0.139                      | 0.20        |
+| Precharge and bitline restore      | 17.88               | 19.48              | 0.465                  | 0.340                 | 0.300                      | 0.35        |
+| Replica and trim loads             | 7.02                | 12.57              | 0.081                  | 0.143                 | 0.111                      | 0.10        |
+| Sense amplifiers and sense enable  | 29.94               | 23.71              | 0.675                  | 0.265                 | 0.196                      | 0.20        |
+| Output latches and q               | 18.17               | 10.25              | 0.165                  | 0.129                 | 0.101                      | 0.15        |
+| Timing control and footer          | 29.21               | 47.01              | 0.435                  | 0.563                 | 0.435                      | 0.15        |
+| Array                              | 71.82               | 71.82              | 0.165                  | 0.115                 | 0.103                      | (in restore) |
+| Total                              | 243.29              | 242.47             | 2.488                  | 2.100                 | 1.677                      | 1.65        |
 
-The leakage budget is 0.45 nA per bit for the array and 0.45 nA per bit for the periphery, with 0.14 nA per bit for the clock-to-wordline path. The array now takes 0.28 nA per bit and the periphery 0.67 nA per bit. The sense amplifiers exceed their energy budget most, by 0.48 pJ, and the retimed control adds 0.15 pJ of its own. The targets after the retime (at most 0.92 nA per bit, 2.2 pJ, a wordline that falls within 0.15 ns of the detector, a low bitline that falls less than 150 mV after sense enable) were missed after seven recorded attempts; the design note "Retimed read control: targets missed" gives the attempts and the reasons, and signoff/pending lists them.
+The sense amplifiers, resized for an offset sigma near 10 mV, take 0.41 pJ less, and the bitline restore 0.13 pJ less, since the low bitline now falls from vdd by the split and its further fall rather than to near ground. The control takes 0.13 pJ more: arming, the held stop, the rail's pull-down and the write chain switch on every access. The registers and output latches, resized for leakage (design note "Leakage of the registers and output latches"), take 19.9 nA less, which the new control's 17.8 nA spends again. The targets of the rebuild that were missed (energy per read 2.0 pJ, leakage 0.85 nA per bit, the wordline's fall within 60 ps of sense enable at tt, and a minimum cycle of 3.2 ns) stand in `signoff/pending` with their best figures, and the design note "Read path with margin" gives the attempts and the reasons.
 
 ## 5. Bitcell tile
 

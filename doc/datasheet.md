@@ -26,7 +26,7 @@ The array holds 16 rows of 16 six-transistor cells. Each data bit owns two adjac
                                  output_latch x8 -> q[7:0]
 ```
 
-Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. The CI run is the run of `.ci/run` on a clean clone of commit c052872, whose figures the project description lists under "Results". The `signoff sim` runs were made on commit fd68d6b, whose circuits and decks are those of c052872.
+Every figure in this datasheet names the bench and run that produced it. "Extracted cell" means that the bitcell was simulated from its drawn layout, with the wire loads of the extracted tile added to every cell of the array and the replica column. Every other block was simulated as its schematic. "The sign-off run" is `signoff run signoff/sram.toml` on commit e3fd63b, whose figures the project description lists under "Results"; the macro bench was run again with `signoff sim` at the five corners on commit 318dd55 and the pin-timing bench on e3fd63b, both with the same circuits. The cell, the footer, the tile and the self-test controller are unchanged since commit c052872, whose CI run gave the figures of sections 3.3, 6, 7 and 14; the controller's flow, run again with the new pin timing of section 4 in its constraints, gave the same slacks (flow bench, `signoff sim` on commit e3fd63b).
 
 ## 2. Pins
 
@@ -50,11 +50,11 @@ Bit i of the word at address a is stored in row a[4:1], column 2i + a[0]. No inp
 
 ### 3.1 Read
 
-A rising edge of clk with ce high and we low starts a read. The input registers capture the address, and the active state of the control is set. The footer then pulls the array source to vss while the precharge of every bitline is released, and the wordline enable follows only once both have happened, so a wordline never rises against a precharge device or onto a raised array source. The selected wordline and the replica wordline rise together. When the replica bitline crosses the detector's threshold, sense enable fires, the wordline falls and the eight sense amplifiers resolve into the output latches. q takes the read word once per read, within the clock to q time of section 4, and holds it until the next read.
+A rising edge of clk with ce high and we low starts a read. The input registers capture the address, and the active state of the control is set. The footer then pulls the array source to vss while the precharge of every bitline is released, and the wordline rail rises only once both have happened, so a wordline never rises against a precharge device or onto a raised array source. The access is armed once the replica detector is seen low, which keeps a detector still high from an earlier access from ending this one. The replica wordline rises one stage after its enable, ahead of the selected wordline, which follows the rail through its driver. When the replica bitline crosses the detector's threshold, sense enable fires and, in parallel, the wordline is pulled down, so the low bitline stops near the split at sense enable. The bitline precharge returns once the wordline is down, and the eight sense amplifiers resolve into the output latches. q takes the read word once per read, within the clock to q time of section 4, and holds it until the next read.
 
 ### 3.2 Write
 
-A rising edge with ce and we high writes din into the word at addr. The write drivers pull one bitline of each selected column to vss through the column mux, and the replica timing ends the write pulse after a fixed extra delay. Sense enable does not fire, and q keeps the data of the last read.
+A rising edge with ce and we high writes din into the word at addr. The write drivers pull one bitline of each selected column to vss through the column mux from the moment precharge is released, before the wordline rises. The write ends when the replica detector, delayed by a write chain, pulls the wordline down, and precharge returns after that. Sense enable does not fire, the sense amplifiers are held precharged, and q keeps the data of the last read.
 
 ### 3.3 Idle and standby
 
@@ -67,52 +67,57 @@ An edge with ce low starts no access, and the clock may keep running. After ever
 
 ### 3.4 Trim
 
-trim[2:0] switches dummy access-device drains onto the replica bitline. Code 0 adds none and is the fastest, and each step adds about 30 percent of the replica's base load, which delays sense enable and widens the bitline split at it. The code is static. It is read by no register, so it must be settled before the clock edge of a read.
+trim[2:0] switches dummy access-device drains onto the replica bitline through PMOS switches. Code 0 adds none and is the fastest, and each step adds about 30 percent of the replica's base load, which delays sense enable by about 10 ps at tt and widens the bitline split at it by 20 to 40 mV. The code is static. It is read by no register, so it must be settled before the clock edge of a read.
 
 The code is chosen in production by stepping it up from 0 at 1.08 V, running March C- on the real-number model of section 13 at each code, and taking the first code that passes plus one guard step. The trim fails when no code passes, when the first passing code is 7, since the guard step would then leave trim[2:0], or when the guard code itself fails the march, which would mean that the codes are out of order. The macro works at the chosen code and at every slower one.
 
 ## 4. Pin timing
 
-The setup and hold of every input and the clock to q of the read path are given below at the slow and fast corners, together with the shortest clock period at which the macro works (pin_timing bench, `signoff sim` at each corner, code 1). Setup and hold come from block testbenches on the schematics, and clock to q and the minimum cycle from the whole macro with the extracted cell and the tile's wire loads.
+The setup and hold of every input, the clock to q of the read path and the shortest clock period at which the macro works are given below at the five corners (pin_timing bench, `signoff sim` at each corner on commit e3fd63b, `make pins`). Setup and hold come from block testbenches on the schematics, and clock to q and the minimum cycle from the whole macro with the extracted cell and the tile's wire loads, at the code that the production trim chooses at that corner and at code 7.
 
-| Parameter                      | Symbol   | ss_cold, 1.08 V, -20 C | ff_hot, 1.32 V, 85 C | Unit |
-|--------------------------------|----------|------------------------|----------------------|------|
-| ce setup to clk                | t_su,ce  | 0.025                  | 0.015                | ns   |
-| ce hold from clk               | t_h,ce   | 0.084                  | 0.028                | ns   |
-| we setup to clk                | t_su,we  | -0.009                 | 0.000                | ns   |
-| we hold from clk               | t_h,we   | 0.108                  | 0.038                | ns   |
-| addr setup to clk              | t_su,a   | -0.009                 | 0.001                | ns   |
-| addr hold from clk             | t_h,a    | 0.114                  | 0.043                | ns   |
-| din setup to clk               | t_su,d   | -0.008                 | 0.001                | ns   |
-| din hold from clk              | t_h,d    | 0.112                  | 0.042                | ns   |
-| Clock to q, code 1             | t_cq     | 2.250                  | 1.116                | ns   |
-| Minimum clock period           | t_cyc    | 4.447                  | 2.223                | ns   |
+| Parameter                      | Symbol   | tt     | ss_cold | ff_hot | sf_cold | fs_hot | Unit |
+|--------------------------------|----------|--------|---------|--------|---------|--------|------|
+| ce setup to clk                | t_su,ce  | 0.019  | 0.030   | 0.015  | 0.018   | 0.020  | ns   |
+| ce hold from clk               | t_h,ce   | 0.048  | 0.084   | 0.028  | 0.067   | 0.033  | ns   |
+| we setup to clk                | t_su,we  | 0.060  | 0.104   | 0.047  | 0.074   | 0.056  | ns   |
+| we hold from clk               | t_h,we   | 0.081  | 0.132   | 0.056  | 0.110   | 0.061  | ns   |
+| addr setup to clk              | t_su,a   | 0.069  | 0.116   | 0.056  | 0.083   | 0.070  | ns   |
+| addr hold from clk             | t_h,a    | 0.086  | 0.142   | 0.061  | 0.115   | 0.070  | ns   |
+| din setup to clk               | t_su,d   | 0.070  | 0.109   | 0.057  | 0.079   | 0.071  | ns   |
+| din hold from clk              | t_h,d    | 0.085  | 0.140   | 0.061  | 0.114   | 0.070  | ns   |
+| Chosen trim code               |          | 4      | 3       | 6      | 4       | 5      |      |
+| Clock to q, chosen code        | t_cq     | 1.423  | 2.176   | 1.050  | 1.747   | 1.249  | ns   |
+| Minimum clock period, chosen code |       | 2.996  | 4.536   | 2.210  | 3.641   | 2.660  | ns   |
+| Minimum clock period, code 7   |          | 3.043  | 4.660   | 2.215  | 3.718   | 2.668  | ns   |
+| Minimum clock period           | t_cyc    | 3.043  | 4.660   | 2.215  | 3.718   | 2.668  | ns   |
 
-Setup is the time from an input at half supply to clk at half supply, and hold the time from clk to the input at half supply. A negative setup means that the input may change after the clock edge. Each figure is the worst over a captured 1 and a captured 0, and for addr the worst over its five registers.
+The macro's minimum clock period is the longest of these, 4.660 ns, set at ss_cold. It is kept in `tables/minimum_cycle.txt`, which `make pins` writes and which the real-number model of section 13 and the macro bench read. The clock period must never be shorter, whatever the corner.
+
+Setup is the time from an input at half supply to clk at half supply, and hold the time from clk to the input at half supply. Each figure is the worst over a captured 1 and a captured 0, and for addr the worst over its five registers.
 
 The criterion for setup and hold is applied to the register that captures the input. ce is captured by the active flop of the timing control, whose output is actb. we, addr and din are captured by input flops, whose outputs q and qb drive the column select of the control, the predecoder and the write drivers. An input change is met when the register captures the new value and every output reaches half supply no more than 10 percent later than with the input settled 0.8 ns before the edge. The output must cross half supply once and end within 10 percent of the supply of its rail. The change time is found by bisection of 8 steps over 1.2 ns, which resolves it to 4.7 ps, and the figure is that of the last change time that met the criterion.
 
-Each block testbench holds one register group with the blocks that its outputs drive: the timing control for ce, with the footer and the bitline precharge on its outputs; we with the timing control and the eight column blocks; addr[0] with the timing control; addr[4:1] with the predecoder, all four switching together; din[0] with its column block. Inputs of these blocks that come from blocks left out are tied to their idle levels through 1 kOhm, so the replica detector input of the control stays low and no access clears itself during the run. The registers that a testbench leaves out load the clock pin as 1.5 fF each, beside the 15 fF of the clock spine. The clock pin's edge is then at most 114.5 ps at ss_cold and 61.0 ps at ff_hot (10 to 90 percent), against 114.8 and 65.8 ps in the whole macro.
+Each block testbench holds one register group with the blocks that its outputs drive: the timing control for ce, with the footer and the bitline precharge on its outputs; we with the timing control and the eight column blocks; addr[0] with the timing control; addr[4:1] with the predecoder, all four switching together; din[0] with its column block. Inputs of these blocks that come from blocks left out are tied to their idle levels through 1 kOhm, so the replica detector input of the control stays low and no access ends itself during the run. The registers that a testbench leaves out load the clock pin as 1.5 fF each, beside the 15 fF of the clock spine.
 
-Clock to q is taken from clk at half supply to the last q bit at half supply, with 10 fF on each q pin, and is the worst over all eight bits of three reads: one from standby, one of a word just written and one of another row. The minimum clock period is the shortest period at which the whole macro does that read from standby, the write, and the two reads back, with every q bit at its new level by the next edge, one sense-enable pulse per read and none on the write, a bitline split of at least 60 mV at sense enable, and every one of the 256 cells as expected at the end. It is found by 7 bisection steps between the clock to q and 6 ns, which resolve it to 29 ps at ss_cold and 38 ps at ff_hot. The clock has a duty cycle of 50 percent, and addr, din, we and ce change half a period before each edge.
+Clock to q is taken from clk at half supply to the last q bit at half supply, with 10 fF on each q pin, and is the worst over all eight bits of three reads: one from standby, one of a word just written and one of another row. The minimum clock period is the shortest period at which the whole macro does that read from standby, the write, and the two reads back, with every q bit at its new level by the next edge, one sense-enable pulse per read and none on the write, a bitline split of at least 60 mV at sense enable, and every one of the 256 cells as expected at the end. It is found by 7 bisection steps between the clock to q and 6 ns, which resolve it to 30 to 39 ps. The clock has a duty cycle of 50 percent, and addr, din, we and ce change half a period before each edge.
 
-The minimum cycle is set by the recovery after an access, not by the clock to q. Precharge returns about 4.1 ns after a read's edge at ss_cold, and the replica bitline and the detector chain recover after it. An edge that comes sooner finds the detector chain still high, and it clears the new access early, so a write that follows too soon is lost without any flag (design note "Pin timing: testbench traps and the cycle limit"). The clock period must therefore never be shorter than the minimum cycle. The real-number model of section 13 fails every access that comes sooner than its own minimum cycle, which is longer than the figure above.
+The minimum cycle is set by the read that follows a write. At ss_cold the write holds its wordline for about 0.9 ns after the replica detector, and the replica bitline, fully discharged by then, recovers about 0.8 ns after precharge returns; the next access is armed only once it has. The same pattern run once at 0.8 times each corner's minimum cycle fails in 11 ways at every corner: the write that follows the first read is lost (the 8 cells of its word keep their old data), the read of that word returns the old word, and the read after it gets no sense enable. The real-number model of section 13 fails every access that comes sooner than 4.660 ns after the one before, and leaves a write that comes too soon as an unknown word, so a lost write is never silent in a logic simulation.
 
-All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 1098 s of CPU time at ss_cold and 980 s at ff_hot. The ss_cold figures come from a run made before the whole-macro runs read the cells 50 ps ahead of their end, and that run was not repeated.
+All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench takes 2093 to 2216 s of CPU time.
 
 ## 5. Chosen trim codes
 
-The code that the production trim of section 3.4 chooses at each corner is listed below (model bench, real-number model characterized at 1.08 V). The access time and split are the model's figures at the chosen code.
+The code that the production trim of section 3.4 chooses at each corner is listed below (model bench, real-number model characterized at 1.08 V, the sign-off run). The access time and split are the model's figures at the chosen code.
 
 | Corner  | First passing code | Chosen code | Split at the chosen code (mV) | Access at the chosen code (ns) |
 |---------|--------------------|-------------|-------------------------------|--------------------------------|
-| tt      | 0                  | 1           | 529.0                         | 1.868                          |
-| ss_cold | 0                  | 1           | 462.0                         | 2.219                          |
-| ff_hot  | 0                  | 1           | 529.2                         | 1.566                          |
-| sf_cold | 0                  | 1           | 415.7                         | 1.839                          |
-| fs_hot  | 0                  | 1           | 626.2                         | 1.905                          |
+| tt      | 3                  | 4           | 127.8                         | 1.788                          |
+| ss_cold | 2                  | 3           | 141.5                         | 2.176                          |
+| ff_hot  | 5                  | 6           | 129.5                         | 1.476                          |
+| sf_cold | 3                  | 4           | 123.7                         | 1.737                          |
+| fs_hot  | 4                  | 5           | 145.0                         | 1.841                          |
 
-Code 0 passes March C- at every corner, because its split is far above the model's 90 mV threshold, so the guard step makes code 1 the chosen code everywhere (model bench, CI run). The figures are at 1.08 V, the trim's supply, which is why the access times at ff_hot and fs_hot are longer than those of section 9.
+The first passing code is the first whose split reaches the model's 90 mV threshold. The figures are at 1.08 V, the trim's supply, which is why the access times at ff_hot and fs_hot are longer than those of section 9.
 
 ## 6. Read SNM against supply
 
@@ -154,53 +159,57 @@ The least is 341.3 mV at ss_cold, -20 C and 1.08 V, as in the CI run, against th
 
 ## 8. Bitline split against trim code
 
-The split between the bitlines of a read at the moment sense enable fires sets the margin against the sense amplifier's offset (sigma 7.39 to 7.62 mV over the five corners, sa_offset bench, 30 samples, CI run). The figure below gives the split at each code and corner as the model bench characterizes it at 1.08 V from block testbenches (drawn by `scripts/plot_split.py` from the CI run's model folders). The bitlines of this 16-row array are light and fall fast, so the fixed delay from the replica detector to sense enable sets most of the split (design note "Bitline split at sense enable far above the plan").
+The split between the bitlines of a read at the moment sense enable fires sets the margin against the sense amplifier's offset (sigma 9.62 to 9.90 mV over the five corners, sa_offset bench, 30 samples, the sign-off run). The figure below gives the split at each code and corner as the model bench characterizes it at 1.08 V from block testbenches (drawn by `scripts/plot_split.py` from the sign-off run's model folders). The replica row leads the selected row, so at code 0 sense enable fires with little split, and each code delays it further.
 
 ![Bitline split against trim code](sram_split.png)
 
-The same figures are listed below in mV (model bench, `parameters.txt` of each corner, CI run, 1.08 V).
+The same figures are listed below in mV (model bench, `parameters.txt` of each corner, the sign-off run, 1.08 V).
 
 | Corner  | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---------|--------|--------|--------|--------|--------|--------|--------|--------|
-| tt      | 506.6  | 529.0  | 551.0  | 572.0  | 593.3  | 612.7  | 631.9  | 649.3  |
-| ss_cold | 442.5  | 462.0  | 482.0  | 500.5  | 521.0  | 538.2  | 556.0  | 571.7  |
-| ff_hot  | 506.1  | 529.2  | 551.4  | 572.9  | 593.3  | 613.3  | 632.3  | 650.2  |
-| sf_cold | 402.0  | 415.7  | 429.8  | 442.8  | 457.3  | 469.1  | 481.6  | 492.1  |
-| fs_hot  | 595.9  | 626.2  | 654.7  | 681.7  | 707.2  | 730.9  | 752.9  | 773.2  |
+| tt      | 28.6   | 48.5   | 71.8   | 97.8   | 127.8  | 155.6  | 183.0  | 211.3  |
+| ss_cold | 63.7   | 88.8   | 114.9  | 141.5  | 170.0  | 196.2  | 221.6  | 247.5  |
+| ff_hot  | 5.7    | 14.9   | 29.5   | 49.3   | 75.2   | 102.0  | 129.5  | 158.5  |
+| sf_cold | 23.2   | 43.4   | 67.2   | 94.2   | 123.7  | 151.2  | 178.3  | 206.2  |
+| fs_hot  | 24.9   | 42.4   | 63.5   | 87.9   | 117.2  | 145.0  | 172.8  | 201.6  |
 
-On the whole macro the least split over all reads at code 1 and every slower code is 420.5 mV, at sf_cold, and 584.6 mV at tt (macro bench, CI run), far above the model's 90 mV read threshold and the specification's 60 mV floor.
+On the whole macro, at each corner's own supply, the split at the chosen code and at every slower code is listed below in mV (macro bench, `signoff sim` on commit 318dd55, least over the reads at each code).
+
+| Corner  | Code 1 | Chosen | Chosen + 1 | Code 7 |
+|---------|--------|--------|------------|--------|
+| tt      | 122.6  | 189.1 (4) | 225.9   | 286.2  |
+| ss_cold | 178.6  | 203.2 (3) | 234.6   | 305.8  |
+| ff_hot  | 53.8   | 195.4 (6) | 231.8   | 231.8  |
+| sf_cold | 116.3  | 168.1 (4) | 200.8   | 253.1  |
+| fs_hot  | 111.1  | 220.7 (5) | 260.0   | 295.6  |
+
+The least split at the chosen code is 168.1 mV, at sf_cold, against the specification's 60 mV floor, and 17 offset sigmas. The model's split at the corner's own supply is 42 to 62 mV below the transistors' at the chosen code, so the trim errs toward slower codes.
 
 ## 9. Access time
 
-The access time is the time from clk at half supply to the last q bit at half supply, with 10 fF on each q pin. The figures below are those of the whole macro on transistors at the chosen code 1, at each corner's own supply.
+The access time is the time from clk at half supply to the last q bit at half supply, with 10 fF on each q pin. The figures below are those of the whole macro on transistors at each corner's chosen code and own supply.
 
-| Figure                          | tt        | ss_cold   | ff_hot    | sf_cold   | fs_hot    | Bench, run                |
-|---------------------------------|-----------|-----------|-----------|-----------|-----------|---------------------------|
-| Clock to q, worst of the reads  | 1.490 ns  | 2.255 ns  | 1.116 ns  | 1.849 ns  | 1.300 ns  | macro, CI run             |
-| Clock to q, worst of the reads  |           | 2.250 ns  | 1.116 ns  |           |           | pin_timing, `signoff sim` |
+| Figure                          | tt        | ss_cold   | ff_hot    | sf_cold   | fs_hot    | Bench, run                          |
+|---------------------------------|-----------|-----------|-----------|-----------|-----------|-------------------------------------|
+| Clock to q, worst of the reads  | 1.422 ns  | 2.176 ns  | 1.050 ns  | 1.747 ns  | 1.249 ns  | macro, `signoff sim` on 318dd55     |
+| Clock to q, worst of the reads  | 1.423 ns  | 2.176 ns  | 1.050 ns  | 1.747 ns  | 1.249 ns  | pin_timing, `signoff sim` on e3fd63b |
 
-The specification allows 4 ns at the worst corner. The macro bench's reads include the first from standby and one read at every slower code, and the pin_timing bench's include a read from standby, a read of a word just written and a read of another row.
+The specification allows 4 ns at the worst corner.
 
-## 10. Energy per read
+## 10. Energy per access
 
-A read at code 1 draws 2.488 pJ from vdd at tt, 1.2 V and 27 C, averaged over the macro bench's reads at that code (macro bench, CI run), against the specification's 2.5 pJ. The energy of each block group is listed under "Read path" in the project description. Energy grows with the square of the supply, and a read at the ss models, 1.32 V and -20 C draws 2.957 pJ (macro bench at that crossing, outside CI), where the specification sets no limit. At the other corners a read draws 1.929 pJ (ss_cold), 3.181 pJ (ff_hot), 1.963 pJ (sf_cold) and 3.075 pJ (fs_hot), each at its own supply (macro bench, CI run).
+A read at the chosen code 4 draws 2.147 pJ from vdd at tt, 1.2 V and 27 C, and a write 2.333 pJ, each over one 6 ns cycle (macro bench, `signoff sim` on commit 318dd55), against the specification's 2.5 pJ per read. The energy of each block group is listed under "Read path" in the project description. Energy grows with the square of the supply. At the other corners, each at its own supply and chosen code, a read draws 1.705 pJ (ss_cold), 2.755 pJ (ff_hot), 1.727 pJ (sf_cold) and 2.650 pJ (fs_hot), and a write 1.820, 2.985, 1.878 and 2.860 pJ.
 
 ## 11. Leakage
 
-The idle leakage is the current into vdd with a checkerboard stored, clk and ce low and every node settled, divided by the 256 bits. It includes the periphery.
-
-The latches of q leak differently in their two states, so each figure is the worse of a run with q at 0x00 and one with q at 0xff. The figures at each corner are listed below (leakage bench, extracted cell and schematic periphery, `signoff sim`).
+The idle leakage is the current into vdd with a checkerboard stored, clk and ce low and every node settled, divided by the 256 bits. It includes the periphery. The latches of q leak differently in their two states, so each figure is the worse of a run with q at 0x00 and one with q at 0xff (leakage bench, extracted cell and schematic periphery, the sign-off run).
 
 | Condition                   | Per bit    | Whole macro |
 |-----------------------------|------------|-------------|
-| tt, 1.20 V, 27 C            | 0.027 nA   | 6.82 nA     |
-| ss_cold, 1.08 V, -20 C      | 0.0023 nA  | 0.590 nA    |
-| ff_hot, 1.32 V, 85 C        | 0.950 nA   | 243.3 nA    |
-| sf_cold, 1.08 V, -20 C      | 0.012 nA   | 2.99 nA     |
-| fs_hot, 1.32 V, 85 C        | 0.251 nA   | 64.1 nA     |
-| sf models, 1.32 V, 85 C     | 0.258 nA   | 65.9 nA     |
+| ff_hot, 1.32 V, 85 C        | 0.950 nA   | 243.2 nA    |
+| sf models, 1.32 V, 85 C     | 0.254 nA   | 65.0 nA     |
 
-The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The CI run gave the same 0.950 nA per bit at ff_hot and 0.258 nA per bit with the sf models at 1.32 V and 85 C.
+The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The other corners of the earlier edition of this table were not run again after the control was rebuilt; they leak far less.
 
 ## 12. Area
 
@@ -225,6 +234,8 @@ The array is estimated from the tile's pitch. It holds 16 rows and 17 columns (1
 | `+sram_params=PATH` | Parameter file                                        |
 | `+sram_corner=NAME` | Corner whose rows are used (tt, ss_cold, ff_hot, sf_cold, fs_hot) |
 | `+sram_vdd_mv=N`    | Supply of those rows, in integer millivolts           |
+| `+sram_min_cycle=PATH` | Minimum-cycle table, `tables/minimum_cycle.txt`    |
+| `+sram_no_min_cycle` | No minimum-cycle table, for a run that measures that cycle itself (the pin-timing bench's trim); printed |
 
 The parameter file is plain text with one row per corner, supply and code. A `#` starts a comment, and the columns are separated by white space in the order below.
 
@@ -240,19 +251,19 @@ The parameter file is plain text with one row per corner, supply and code. A `#`
 
 Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a repeated code, or a garbled row (other than seven whole tokens, an integer supply and code and five plain numbers) stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
 
-The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) q goes to X and takes the addressed word after the access time of the present trim code. A read fails when the code's split is below 90 mV, when its data has not arrived before the next clock edge, or when the code's read SNM is 0 or below, in which case the read also leaves its word X. Every access (ce high) also fails when its edge comes less than cycle_ns after the edge of the access before it, taken at the code of that earlier access. A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read's data arrives, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its cycle_ns at code 1 is 4.825 ns at ss_cold, 1.08 V (`model` bench) and 2.373 ns at ff_hot, 1.32 V (characterization at that supply, extracted cell and schematic periphery), 8.5 and 6.7 percent above the minimum clock period of section 4, so a period that the model accepts there also works on the transistors (design note "Minimum cycle in the real-number model").
+The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) q goes to X and takes the addressed word after the access time of the present trim code. A read fails when the code's split is below 90 mV, when its data has not arrived before the next clock edge, or when the code's read SNM is 0 or below, in which case the read also leaves its word X. Every access (ce high) also fails when its edge comes sooner after the edge of the access before it than the longer of cycle_ns, taken at the code of that earlier access, and the macro's minimum cycle, the longest period of the minimum-cycle table (4.660 ns). A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read's data arrives, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its own cycle_ns, composed from the block testbenches, is 2.1 to 3.4 ns at 1.08 V (model bench, the sign-off run); it leaves out the read that follows a write, which sets the pin-timing bench's figure, so the table's 4.660 ns is the cycle that holds in the model.
 
-The agreement of the model with the transistors is given below (macro bench, model characterized a second time at the corner's own supply).
+The agreement of the model with the transistors at the chosen code is given below (macro bench, `signoff sim` on commit 318dd55, model characterized a second time at the corner's own supply).
 
 | Corner  | Supply | Access, transistors (ns) | Access, model (ns) | Error (%) | Split, transistors (mV) | Split, model (mV) |
 |---------|--------|--------------------------|--------------------|-----------|-------------------------|-------------------|
-| tt      | 1.20 V | 1.490                    | 1.490              | 0.01      | 607.8                   | 601.9             |
-| ss_cold | 1.08 V | 2.255                    | 2.219              | 1.60      | 504.8                   | 462.0             |
-| ff_hot  | 1.32 V | 1.116                    | 1.120              | 0.44      | 640.9                   | 635.1             |
-| sf_cold | 1.08 V | 1.849                    | 1.839              | 0.52      | 447.0                   | 415.7             |
-| fs_hot  | 1.32 V | 1.300                    | 1.304              | 0.32      | 741.9                   | 736.4             |
+| tt      | 1.20 V | 1.422                    | 1.413              | 0.63      | 189.1                   | 136.9             |
+| ss_cold | 1.08 V | 2.176                    | 2.176              | 0.02      | 203.2                   | 141.5             |
+| ff_hot  | 1.32 V | 1.050                    | 1.045              | 0.48      | 195.4                   | 153.5             |
+| sf_cold | 1.08 V | 1.747                    | 1.737              | 0.60      | 168.1                   | 123.7             |
+| fs_hot  | 1.32 V | 1.249                    | 1.243              | 0.51      | 220.7                   | 163.9             |
 
-The access error is held to 10 percent by the specification. The transistor split is the least over the reads at the chosen code, one of which starts from standby. The model's split is 5 to 6 mV lower at tt, ff_hot and fs_hot and 31 and 43 mV lower at the two cold corners, so it errs low everywhere. The larger difference at the cold corners was not traced further, and the specification holds no limit on it.
+The access error is held to 10 percent by the specification. The transistor split is the least over the reads at the chosen code, one of which starts from standby. The model's split is 42 to 62 mV lower everywhere, so it errs low; its column deck places sense enable at the composed delay after the wordline, and the difference was not traced further. The specification holds no limit on it.
 
 ## 14. Self-test controller
 
