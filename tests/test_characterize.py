@@ -338,7 +338,7 @@ def address_times():
 
 
 # The architecture allows each deck about 150 devices. The control deck holds
-# the whole timing control, 163 devices since the arming, the held stop and
+# the whole timing control, 164 devices since the arming, the held stop and
 # the rail pull-down were added, and the replica and column decks its rail
 # and replica row drivers.
 DEVICE_LIMITS = {"address": 80, "control": 210, "replica": 160, "column": 180, "latch": 65,

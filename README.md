@@ -145,7 +145,7 @@ The cell has r = 2.1 (driver 0.42/0.13 um against access 0.20/0.13 um) and a lon
 
 ## 7. Model, trim and self-test
 
-The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. The control deck holds the whole timing control, 204 devices, and the others at most 172; one supply takes 44 to 46 s of CPU time (model bench, `signoff run` on commit e3fd63b). The file also gives each code's minimum cycle. The model also reads the minimum-cycle table `tables/minimum_cycle.txt`, which `make pins` writes from the pin-timing bench at the five corners, and fails every access that comes sooner than the longer of the two. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
+The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. The control deck holds the whole timing control, 205 devices in all, and the others at most 171; one supply takes 44 to 46 s of CPU time (model bench, `signoff run` on commit e3fd63b). The file also gives each code's minimum cycle. The model also reads the minimum-cycle table `tables/minimum_cycle.txt`, which `make pins` writes from the pin-timing bench at the five corners, and fails every access that comes sooner than the longer of the two. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
 
 The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at the chosen code, at every slower code and at code 1, then writes and reads back at the minimum cycle of the table plus 10 percent at the chosen and every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors.
 
@@ -180,8 +180,8 @@ The repository is laid out as below.
 | `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, block characterization, the production trim, and the command benches (macro, model, leakage, powerup, standby post, bist, flow, pin_timing) |
 | `rtl/`              | Real-number model of the macro, March C- controller and their testbenches |
 | `flow/`             | Stock OpenROAD flow settings and constraints of the controller |
-| `scripts/`          | Tile drawing, wire-load table, array generator, sizing tables, per-group measurement, crossing runs, datasheet plots |
-| `tables/`           | Sizing decks, the generated gm/ID, off-current and delay tables (`scripts/make_tables.py`) and the tile's wire loads (`scripts/tile_loads.py`) |
+| `scripts/`          | Tile drawing, wire-load table, array generator, sizing tables, per-group measurement, crossing runs, minimum-cycle table, datasheet plots |
+| `tables/`           | Sizing decks, the generated gm/ID, off-current and delay tables (`scripts/make_tables.py`), the tile's wire loads (`scripts/tile_loads.py`) and the minimum-cycle table (`scripts/minimum_cycle.py`, from `make pins`) |
 | `signoff/`          | Sign-off configurations, locked limits and the pending list      |
 | `tests/`            | pytest cases; `tests/cases/` holds inputs written for them, the self-test's fault list and the model parameters it runs on, and `tests/faults/` the planted faults |
 | `doc/`              | Datasheet and its plots, design review table, crossing runs and notes on design failures |
