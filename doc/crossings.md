@@ -133,3 +133,15 @@ The pending list holds `model_agreement`, which is not built yet, so no figure i
 ## Passives
 
 The design contains no kit resistor or capacitor, so there is no case of passive corners crossed with transistor corners.
+
+## Macro after the rebuilt read path
+
+The read control was rebuilt after the runs above (design note "Read path with margin"), and the macro bench was run again at its three crossings on commit 318dd55 (`signoff sim signoff/sram.toml macro` with `--at`, extracted bitcell, tile loads, every other block schematic). Each run chooses its own trim code on the model at 1.08 V and reads and writes at the minimum cycle of `tables/minimum_cycle.txt` plus 10 percent as well as at 6 ns. The other benches were not run again at the crossings.
+
+| Crossing | Chosen code | Readback errors | Cells changed | Split at the chosen code | Clock to q | Energy per read | Energy per write |
+|----------|-------------|-----------------|---------------|--------------------------|------------|-----------------|------------------|
+| ss, 1.32 V, -20 C | 3 | 0 | 0 | 225.1 mV | 1.312 ns | 2.570 pJ | 2.786 pJ |
+| ss, 1.08 V, 85 C  | 4 | 0 | 0 | 192.9 mV | 2.226 ns | 1.716 pJ | 1.831 pJ |
+| ff, 1.08 V, 85 C  | 6 | 0 | 0 | 167.6 mV | 1.487 ns | 1.835 pJ | 1.954 pJ |
+
+Every row of the macro bench holds at the three crossings. Read energy at ss, 1.32 V and -20 C is 2.570 pJ, above the 2.5 pJ that the specification sets at tt, 1.2 V and 27 C alone, and it stays listed in `signoff/pending` (2.957 pJ before the rebuild).
