@@ -1161,12 +1161,22 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
 
     # output latch, sense enable driver delay, then each code
     latch = decks.simulate("latch", "latch", latch_deck(vdd, header, netlist), LATCH_NAMES)
-    guess = RAIL_AT_NS + 1e9 * after_wordline[0] + 0.5
-    placed = decks.simulate("column", "column_place", column_deck(vdd, header, netlist, 1, guess),
-                            ["wordline_at", "sense_at"])
-    driver = placed["sense_at"] - guess * 1e-9
+    slowest_latch = max(latch["latch_q_1"], latch["latch_q_0"])
+    sensed = [target for target in after_wordline if target > 0]
+    if sensed:
+        guess = RAIL_AT_NS + 1e9 * max(sensed) + 0.5
+        placed = decks.simulate("column", "column_place", column_deck(vdd, header, netlist, 1, guess),
+                                ["wordline_at", "sense_at"])
+        driver = placed["sense_at"] - guess * 1e-9
     splits, sense_q, unresolved = [], [], []
     for code, target in zip(CODES, after_wordline):
+        # Sense enable at or before the wordline's half-supply point finds no
+        # split, so the read fails in the model without a column run.
+        if target <= 0:
+            splits.append(0.0)
+            unresolved.append(code)
+            sense_q.append(COLUMN_STOP_AFTER_NS * 1e-9 + slowest_latch)
+            continue
         at_ns = 1e9 * (placed["wordline_at"] + target - driver)
         split, delay = read_column(decks, vdd, header, netlist, code, target, at_ns, latch)
         splits.append(split)
@@ -1176,7 +1186,7 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
         # the slower latch, a lower bound.
         if delay is None:
             unresolved.append(code)
-            delay = COLUMN_STOP_AFTER_NS * 1e-9 - driver + max(latch["latch_q_1"], latch["latch_q_0"])
+            delay = COLUMN_STOP_AFTER_NS * 1e-9 - driver + slowest_latch
         sense_q.append(delay)
 
     decks.run("snm", "snm", snm_deck(vdd, header, netlist))

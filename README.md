@@ -151,7 +151,7 @@ The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model t
 
 The self-test controller `rtl/march_cminus.sv` runs March C- (backgrounds 0x00 and 0xff, 320 accesses) on the macro's pins, one access per clock, with start, done and a sticky fail. The `bist` bench runs it in Icarus on the fault-free model and on copies of the model with each fault of `tests/cases/bist_faults.txt` edited in, and a reset test checks every output for X or Z. The `flow` bench takes the controller through the PDK's stock OpenROAD flow (`flow/config.mk`, slow and fast libraries, a 10 ns clock and a 5 percent derate) and reads the routed design's violations and worst slacks.
 
-The production trim chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, where the model's split at 1.08 V is 124 to 145 mV; at code 0 it is 6 to 64 mV (model bench, `signoff run` on commit e3fd63b). The datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Four planted faults are caught in CI: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row), the controller comparing seven bits of q (bist_bench row) and the clear's stop-side pull-up drawn 0.15/1.00 um, which holds the clear past the next edge at the minimum cycle (readback row). The tile configuration has its own layout fault.
+The production trim chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, where the model's split at 1.08 V is 124 to 145 mV; at code 0 it is 6 to 64 mV (model bench, `signoff run` on commit e3fd63b). The datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Three planted faults are caught in CI: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row, where the model now fails every read whose sense enable comes before the wordline is up) and the controller comparing seven bits of q (bist_bench row). A fourth, the clear's stop-side pull-up drawn 0.15/1.00 um, was meant to hold the clear past the next edge at the minimum cycle, but moved no row in the CI run on commit 318dd55, and it stands in `signoff/pending` as a listed miss. The tile configuration has its own layout fault.
 
 ## 8. Use
 
