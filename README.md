@@ -188,4 +188,4 @@ The repository is laid out as below.
 
 ## 10. Run time
 
-The CI run on a clean clone of commit c052872 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 225 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its three planted faults, and on `signoff/tile.toml`) took 12 min 56 s of wall time and 78 min of CPU time (4598 s user, 59 s system) on eight cores, against the 2 CPU hours allowed. The sram configuration's spec stage took 573 s of it, its faults stage 141 s, and the whole tile configuration under 30 s. The macro bench took 268 s (ss_cold) to 345 s (ff_hot) of wall time per corner, of which the whole-macro transient took 222 to 258 s with 318 to 355 time steps per clock cycle (337 at tt), and the characterization the rest, once at 1.08 V and once more at 1.20 or 1.32 V. One characterization takes 44 to 45 s of CPU time (model bench), and the controller's flow 67 s (flow bench). An earlier CI run on commit 71ea2d6, before the model's read rules were tightened after review, gave the same figures in every row. A later CI run on commit a61fa35, after the model again took a comment after a parameter row and two code clean-ups, gave the same figures as well, in 12 min 51 s of wall time and 77 min of CPU time.
+The CI run on a clean clone of commit 318dd55 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 233 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its four planted faults) took 36 min 44 s of wall time and 131 min of CPU time (7770 s user, 71 s system) on eight cores, above the 2 CPU hours that the project allows itself. Its spec stage passed all 22 rows in 861 s, and its faults stage took 1287 s and failed on two faults: the slow clear release moved no row, and the wordline fault stopped the model bench instead of failing its march. The run ended there, before the tile configuration. The macro bench now writes and reads back at the minimum cycle at the chosen and every slower code, which made each corner's run 10 to 12 min of wall time, and the fault aimed at the readback row reruns it at every corner, about 55 min of CPU time. The wordline fault was fixed in commit 60d78c7, and the slow clear release is listed in `signoff/pending`. One characterization takes 44 to 46 s of CPU time (model bench), the controller's flow 67 s (flow bench), and the pin-timing bench 2093 to 2216 s per corner (outside CI, `make pins`).
