@@ -371,7 +371,8 @@ review of that plan in the design review of the architecture, in that order.
        an access is armed only once the detector has been seen low.
      - ``pin_timing`` bench (minimum cycle at the chosen code and code 7,
        and a run below it); ``powerup`` bench; readback row at the minimum
-       cycle; planted fault clear_release_slow.
+       cycle. The planted fault clear_release_slow, meant for this row,
+       moved no row and is a listed miss in signoff/pending.
    * - R33
      - At the end of a write the stop stayed high, so the wordline fell only
        through the weak pull-ups of wlenb while precharge and the equalizer
