@@ -189,3 +189,5 @@ The repository is laid out as below.
 ## 10. Run time
 
 The CI run on a clean clone of commit 318dd55 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 233 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its four planted faults) took 36 min 44 s of wall time and 131 min of CPU time (7770 s user, 71 s system) on eight cores, above the 2 CPU hours that the project allows itself. Its spec stage passed all 22 rows in 861 s, and its faults stage took 1287 s and failed on two faults: the slow clear release moved no row, and the wordline fault stopped the model bench instead of failing its march. The run ended there, before the tile configuration. The macro bench now writes and reads back at the minimum cycle at the chosen and every slower code, which made each corner's run 10 to 12 min of wall time, and the fault aimed at the readback row reruns it at every corner, about 55 min of CPU time. The wordline fault was fixed in commit 60d78c7, and the slow clear release is listed in `signoff/pending`. One characterization takes 44 to 46 s of CPU time (model bench), the controller's flow 67 s (flow bench), and the pin-timing bench 2093 to 2216 s per corner (outside CI, `make pins`).
+
+A second CI run, on a clean clone of commit 60d78c7 with the wordline fault fixed and the slow clear release listed, passed its 233 pytest cases and all 22 rows of the sram configuration (spec stage 640 s), caught three of the four planted faults and ended `SIGNOFF OPEN` for sram with only that listed miss open, and `SIGNOFF PASS` for the tile. It took 32 min 21 s of wall time and 123 min of CPU time (7289 s user, 67 s system), still above the 2 CPU hours.
