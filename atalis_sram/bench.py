@@ -154,6 +154,14 @@ def minimum_cycle(path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> float:
     return max(row["cycle_ns"] for row in minimum_cycle_rows(path).values())
 
 
+def corner_cycle(corner: str, path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> float:
+    """The minimum clock period in ns of one corner's row."""
+    rows = minimum_cycle_rows(path)
+    if corner not in rows:
+        raise MeasurementError(f"minimum cycle: no row for corner {corner!r}")
+    return rows[corner]["cycle_ns"]
+
+
 # ============================================================================
 # Running
 # ============================================================================

@@ -8,8 +8,8 @@ on the real-number model chooses the code. The run starts from the settled
 standby state (the transient's operating point holds the high node of every
 cell at vdd, so avss starts at its clamp level), reads a word from standby,
 writes two words and then reads them alternately, once at the chosen code
-and at every slower code, and then once at code 1. Then, at the macro's
-minimum cycle with a guard of 10 percent, it writes the complement of the
+and at every slower code, and then once at code 1. Then, at the corner's
+own row of the minimum-cycle table with a guard of 10 percent, it writes the complement of the
 word just read and reads it back, at the chosen code and every slower one.
 Each read returns the complement of the one before, so every q bit must
 toggle on every read that follows a good one. At the end every one of the
@@ -27,7 +27,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    MINIMUM_CYCLE_TABLE, environment, final_cell_measures, idle_control, includes, macro_ports, minimum_cycle,
+    MINIMUM_CYCLE_TABLE, corner_cycle, environment, final_cell_measures, idle_control, includes, macro_ports,
     output_latch_states,
     read_results, read_waves, run_ngspice_klu_first,
 )
@@ -411,7 +411,7 @@ def main() -> int:
         folder, vdd, header, netlist = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "")
         chosen, model = model_code(folder, corner, vdd, header, netlist)
-        fast_period = CYCLE_GUARD * minimum_cycle()
+        fast_period = CYCLE_GUARD * corner_cycle(corner)
         accesses = pattern(chosen, fast_period)
         text = deck(accesses, vdd, header, netlist)
         output = run_ngspice_klu_first(folder, "macro", text)

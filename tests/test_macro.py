@@ -164,3 +164,12 @@ def test_a_missing_or_empty_table_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("# corner\n")
     with pytest.raises(MeasurementError, match="no row"):
         bench.minimum_cycle(tmp_path / "empty.txt")
+
+
+def test_corner_cycle_reads_the_corner_own_row(tmp_path):
+    path = tmp_path / "minimum_cycle.txt"
+    path.write_text(TABLE)
+    assert bench.corner_cycle("tt", path) == pytest.approx(2.530)
+    assert bench.corner_cycle("ss_cold", path) == pytest.approx(3.105)
+    with pytest.raises(MeasurementError, match="no row for corner"):
+        bench.corner_cycle("nocorner", path)
