@@ -36,6 +36,7 @@ COLUMNS = 16
 BITS = 8
 REGISTERS = 15
 REPLICA_READ_CELLS = 8
+REPLICA_CELLS = 16
 
 # the read whose stages the project's read path table lists: row 9, column 0
 ROW = 9
@@ -269,39 +270,108 @@ def row_load(name: str, node: str, cells: int, netlist: str):
     return lines
 
 
+def scaled_copy(path: pathlib.Path, subckt: str, name: str, new_name: str, nodes: str, count: int) -> str:
+    """A transistor of a block as count of them in parallel, one device."""
+    tokens = element(path, subckt, name)
+    sizes = [f"w={count * width(path, subckt, name):.3f}u" if token.lower().startswith("w=") else token
+             for token in tokens[6:]]
+    return " ".join([new_name, nodes, tokens[5]] + sizes)
+
+
+def read_row(node: str, cells: int, netlist: str):
+    """Cells of a row being read, lumped into one: the access device on the
+    side that holds 0, drawing its bitline's current into avss through the
+    driver, and the one on the side that holds 1, off.
+
+    Gate loads at a fixed bias made the top of the wordline's rise 40 mV
+    slow at tt, and with it the split, because a conducting access device
+    is in saturation with its source lifted, not a full channel at 0 V.
+    """
+    lines = [
+        scaled_copy(BITCELL, "sram_cell", "XPG1", f"XRON{node}", f"vdd {node} {node}_q 0", cells),
+        scaled_copy(BITCELL, "sram_cell", "XPD1", f"XRDN{node}", f"{node}_q vdd avss 0", cells),
+        scaled_copy(BITCELL, "sram_cell", "XPG2", f"XROFF{node}", f"vdd {node} vdd 0", cells),
+    ]
+    wire = cells * cell_wire(netlist, "wl")
+    if wire > 0:
+        lines.append(f"CRW{node} {node} 0 {wire * 1e15:.4f}f")
+    return lines
+
+
+def replica_row_devices():
+    """Replica cells on rwl, and copies of the column's other devices on it."""
+    rename = {"rwl": "rwl", "vss": "0", "vdd": "vdd"}
+    cells, copies = 0, []
+    for name, tokens in subckt_elements(REPLICA, "replica_column").items():
+        if not name.startswith("X"):
+            continue
+        if instance_of(tokens) == "sram_cell":
+            cells += tokens[3] == "rwl"
+        elif "rwl" in tokens[1:5]:
+            if any(node not in rename for node in tokens[1:5]):
+                raise MeasurementError(f"replica column: {name} joins rwl to a node that no deck holds")
+            copies.append(" ".join([f"{name}C"] + [rename[node] for node in tokens[1:5]] + tokens[5:]))
+    return cells, copies
+
+
 def replica_row_load(netlist: str):
-    """What the replica column puts on rwl, for a deck without the column."""
-    lines = load("RWON", "rwl", "0", [(BITCELL, "sram_cell", "XPG1", REPLICA_READ_CELLS)])
-    lines += load("RWOFF", "rwl", "vdd", [(BITCELL, "sram_cell", "XPG2", REPLICA_READ_CELLS)])
+    """What the replica column puts on rwl, for a deck without the column.
+
+    The devices that match rwl to a real row load it as much as the cells'
+    own gates. Left out, they made the replica row 10 ps early at tt, so
+    the model placed sense enable early and its split fell short of the
+    macro's.
+    """
+    cells, copies = replica_row_devices()
+    if cells != REPLICA_READ_CELLS:
+        raise MeasurementError(f"replica column: {cells} cells on rwl, expected {REPLICA_READ_CELLS}")
+    lines = load("RWON", "rwl", "0", [(BITCELL, "sram_cell", "XPG1", cells)])
+    lines += load("RWOFF", "rwl", "vdd", [(BITCELL, "sram_cell", "XPG2", cells)])
+    lines += copies
     lines.append(capacitor(REPLICA, "replica_column", "CRWL", "rwl"))
-    wire = REPLICA_READ_CELLS * cell_wire(netlist, "wl")
+    wire = cells * cell_wire(netlist, "wl")
     if wire > 0:
         lines.append(f"CRWW rwl 0 {wire * 1e15:.4f}f")
     return lines
 
 
-def footer_share(reading_cells: int):
-    """The footer switch's share of a read row, for a deck with fewer cells.
+def footer_share(reading_cells: int, sharing_cells: int, idle_held: int, netlist: str):
+    """The footer switch's share of a read, for a deck with fewer cells.
 
-    Every read draws the current of a whole row and of the replica's eight
-    cells through the one footer, which lifts avss. A deck that reads
-    reading_cells of them gets that share of the switch's width and of the
-    grid capacitance, so that avss rises as in the macro. The rest of the
+    Every read draws the current of the cells that read at once through
+    the one footer, which lifts avss. A deck that reads reading_cells of
+    sharing_cells gets that share of the switch's width, of the grid
+    capacitance and of the idle cells on avss, so that avss rises as in the
+    macro; idle_held counts the idle cells that the deck holds itself. The
+    replica row ends at the detector, before the selected row is up, so a
+    row reads alone and the replica's cells read alone. The idle cells'
+    drivers and wire hold most of the capacitance on avss. The rest of the
     switch stays on fen as a gate load.
     """
-    share = reading_cells / (COLUMNS + REPLICA_READ_CELLS)
+    share = reading_cells / sharing_cells
+    idle = round(share * (ROWS * COLUMNS + REPLICA_CELLS - sharing_cells)) - idle_held
+    if idle < 0:
+        raise MeasurementError(f"a deck reading {reading_cells} cells holds too many idle ones ({idle_held})")
     tokens = element(FOOTER, "array_footer", "XSW")
     switch_width = width(FOOTER, "array_footer", "XSW") * share
     fingers = max(1, round(int(parameter(tokens, "ng")) * share))
     others = [t for t in tokens[6:] if not t.lower().startswith(("w=", "ng="))]
     switch = ["XSW avss fen 0 0", tokens[5], f"w={switch_width:.3f}u"] + others + [f"ng={fingers}"]
     rest = (1 - share) * width(FOOTER, "array_footer", "XSW")
-    return [
+    lines = [
         " ".join(switch),
         device_copy(FOOTER, "array_footer", "XCL", "XCL", "avss 0 0 vdd"),
         capacitor(TOP, "atalis_sram32x8", "CAVSS", "avss", share),
-        f"XLFEN 0 fen 0 0 {tokens[5]} w={rest:.3f}u {' '.join(others)}",
     ]
+    if rest > 0:
+        lines.append(f"XLFEN 0 fen 0 0 {tokens[5]} w={rest:.3f}u {' '.join(others)}")
+    if idle:
+        lines += [
+            scaled_copy(BITCELL, "sram_cell", "XPD1", "XIDLEON", "avss vdd avss 0", idle),
+            scaled_copy(BITCELL, "sram_cell", "XPD2", "XIDLEOFF", "vdd avss avss 0", idle),
+            f"CIDLE avss 0 {idle * cell_wire(netlist, 'avss') * 1e15:.4f}f",
+        ]
+    return lines
 
 
 def pulses(name: str, node: str, accesses, rising: bool, vdd: float, delay_ns: float = 0.0):
@@ -350,13 +420,15 @@ def enable_sources(vdd: float, accesses):
     return pwl("armb", "armb", arm, vdd) + pwl("stopb", "stopb", stop, vdd)
 
 
-def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
+def rail(vdd: float, accesses, reading_cells: int, sharing_cells: int, idle_held: int, netlist: str,
+         release, precharge_edge=None):
     """Footer gate, wordline enable, the wordline rail, the row enable and the
     replica row driver, as in the control, for a deck with one real wl_driver.
 
     actb falls at the start of each access and rises at its end; fen, wlenb,
     the rail and the footer follow through copies of the control's own
-    drivers. Precharge and the arming are released with actb. Where the
+    drivers. Precharge and the arming are released release[0] and
+    release[1] ns after actb, as the control deck measured them. Where the
     accesses end, the stop ends the rows through the row enable and precharge
     returns along precharge_edge PRECHARGE_AFTER_NS later; otherwise the stop
     stays low and precharge stays released.
@@ -366,20 +438,22 @@ def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
         raise ValueError("either every access of a deck ends or none does")
     if ending and precharge_edge is None:
         raise ValueError("accesses that end need the precharge return edge")
+    precharged = [(start + release[0], end) for start, end in accesses]
+    armed = [(start + release[1], end) for start, end in accesses]
     lines = ["* footer gate and precharge release"]
     lines += pulses("actb", "actb", accesses, False, vdd)
     if ending:
-        lines += precharge_source(vdd, accesses, precharge_edge)
+        lines += precharge_source(vdd, precharged, precharge_edge)
     else:
-        lines += pulses("pcb", "pcb", accesses, True, vdd)
-    lines += pulses("arm", "arm", accesses, True, vdd, PRECHARGE_AFTER_NS + DISARM_AFTER_NS)
+        lines += pulses("pcb", "pcb", precharged, True, vdd)
+    lines += pulses("arm", "arm", armed, True, vdd, PRECHARGE_AFTER_NS + DISARM_AFTER_NS)
     lines.append(device_copy(CONTROL, "timing_control", "XPF1", "XPF1", "fen actb vdd vdd"))
     lines.append(device_copy(CONTROL, "timing_control", "XNF1", "XNF1", "fen actb 0 0"))
     lines.append(capacitor(CONTROL, "timing_control", "CFEN", "fen"))
-    lines += footer_share(reading_cells)
+    lines += footer_share(reading_cells, sharing_cells, idle_held, netlist)
 
     lines.append("* arming and the held stop")
-    lines += enable_sources(vdd, [(start, end if ending else None) for start, end in accesses])
+    lines += enable_sources(vdd, [(start, end if ending else None) for start, end in armed])
     lines.append(device_copy(CONTROL, "timing_control", "XPTB", "XPTB", "stop stopb vdd vdd"))
     lines.append(device_copy(CONTROL, "timing_control", "XNTB", "XNTB", "stop stopb 0 0"))
 
@@ -574,7 +648,7 @@ CONTROL_NAMES = tuple(
     f"{event}_{state}" for state in STATES
     for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
                   "select_at", "enable_at")
-) + ("clock_active", "detector_precharge", "precharge_at", "detector_fall_at",
+) + ("clock_active", "active_precharge", "active_arm", "detector_precharge", "precharge_at", "detector_fall_at",
      "detector_clear", "detector_amplifiers") + tuple(
     f"precharge_{level}" for level in PRECHARGE_LEVELS
 )
@@ -658,7 +732,8 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(spcb) v(xctl.act) v(xctl.clr)",
+        "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(spcb) v(arm) v(xctl.act) v(xctl.actb) "
+        "v(xctl.clr)",
         f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
     ]
     for state, index in zip(STATES, (1, 3)):
@@ -676,6 +751,8 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
         ]
     lines += [
         f"meas tran clock_active trig v(clk) val={level} rise=1 targ v(xctl.act) val={level} rise=1",
+        f"meas tran active_precharge trig v(xctl.actb) val={level} fall=1 targ v(pcb) val={level} rise=1",
+        f"meas tran active_arm trig v(xctl.actb) val={level} fall=1 targ v(arm) val={level} rise=1",
         f"meas tran detector_precharge trig v(det) val={level} rise=1 targ v(pcb) val={level} fall=1",
         f"meas tran precharge_at when v(pcb)={level} fall=1",
         f"meas tran detector_fall_at when v(det)={level} fall=1",
@@ -722,13 +799,14 @@ DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPW5")
 DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNW5")
 
 
-def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
+def replica_deck(vdd: float, header: str, netlist: str, edge, release) -> str:
     accesses = [(RAIL_AT_NS + index * PERIOD_NS, RAIL_AT_NS + index * PERIOD_NS + READ_LENGTH_NS)
                 for index in range(len(STATES))]
     lines = ["atalis_sram32x8 characterization, replica column"]
     lines += includes(header, netlist, "replica_column.spice")
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
-    lines += rail(vdd, accesses, REPLICA_READ_CELLS, edge)
+    lines += rail(vdd, accesses, REPLICA_READ_CELLS, REPLICA_READ_CELLS, REPLICA_CELLS - REPLICA_READ_CELLS,
+                  netlist, release, edge)
 
     lines.append("* row 9")
     lines += static("pa", "pa", True, vdd)
@@ -806,17 +884,17 @@ def latch_inputs(dout: str, doutb: str):
     return lines
 
 
-def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: float) -> str:
+def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: float, release) -> str:
     lines = [f"atalis_sram32x8 characterization, column read of {data}"] + includes(header, netlist)
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
-    lines += rail(vdd, [(RAIL_AT_NS, None)], 1)
+    lines += rail(vdd, [(RAIL_AT_NS, None)], COLUMNS, COLUMNS, ROWS - 1, netlist, release)
     lines += replica_row_load(netlist)
 
     lines.append("* row 9 driver and the rest of its row")
     lines += static("pa", "pa", True, vdd)
     lines += static("pb", "pb", True, vdd)
     lines.append("XWL9 pa pb wlenb wl wlvdd vdd 0 wl_driver")
-    lines += row_load("ROW", "wl", COLUMNS - 1, netlist)
+    lines += read_row("wl", COLUMNS - 1, netlist)
     lines.append(capacitor(ARRAY, "sram_array", f"CWL{ROW}", "wl"))
 
     lines.append("* column 0 and its tile wire")
@@ -1117,12 +1195,12 @@ def check_selects(address: dict, control: dict):
 
 
 def read_column(decks: Decks, vdd: float, header: str, netlist: str, code: int,
-                target: float, at_ns: float, latch: dict):
+                target: float, at_ns: float, latch: dict, release):
     """Both reads of one code, sense enable target seconds after the wordline,
     each with its output latch's delay added."""
     reads = []
     for data in (1, 0):
-        output = decks.run("column", f"column_{code}_{data}", column_deck(vdd, header, netlist, data, at_ns))
+        output = decks.run("column", f"column_{code}_{data}", column_deck(vdd, header, netlist, data, at_ns, release))
         values = read_results(output, ["wordline_sense", "split"])
         if abs(values["wordline_sense"] - target) > PLACEMENT_S:
             raise MeasurementError(f"column deck, code {code}: sense enable placed "
@@ -1153,7 +1231,8 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
                                                     control[f"clock_replica_{state}"]):
             raise MeasurementError(f"control deck, {state} read: the detector fired before the wordlines rose")
     check_precharge(control)
-    replica = decks.simulate("replica", "replica", replica_deck(vdd, header, netlist, precharge_edge(control)),
+    release = (1e9 * control["active_precharge"], 1e9 * control["active_arm"])
+    replica = decks.simulate("replica", "replica", replica_deck(vdd, header, netlist, precharge_edge(control), release),
                              replica_names())
     clock_sense, after_wordline = sense_timing(control, replica)
 
@@ -1165,7 +1244,7 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
     sensed = [target for target in after_wordline if target > 0]
     if sensed:
         guess = RAIL_AT_NS + 1e9 * max(sensed) + 0.5
-        placed = decks.simulate("column", "column_place", column_deck(vdd, header, netlist, 1, guess),
+        placed = decks.simulate("column", "column_place", column_deck(vdd, header, netlist, 1, guess, release),
                                 ["wordline_at", "sense_at"])
         driver = placed["sense_at"] - guess * 1e-9
     splits, sense_q, unresolved = [], [], []
@@ -1178,7 +1257,7 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
             sense_q.append(COLUMN_STOP_AFTER_NS * 1e-9 + slowest_latch)
             continue
         at_ns = 1e9 * (placed["wordline_at"] + target - driver)
-        split, delay = read_column(decks, vdd, header, netlist, code, target, at_ns, latch)
+        split, delay = read_column(decks, vdd, header, netlist, code, target, at_ns, latch, release)
         splits.append(split)
 
         # A read that never resolves fails in the model on its split. Its

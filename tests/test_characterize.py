@@ -57,12 +57,22 @@ def test_column_wire_takes_other_lines_to_ground():
     assert not any("CNEXT1 " in line for line in lines)
 
 
-def test_footer_share_scales_the_switch():
-    one = ch.footer_share(1)
+def test_footer_share_scales_the_switch_and_the_idle_cells(tmp_path):
+    netlist = schematic_netlist(tmp_path)
+    one = ch.footer_share(1, 24, 0, netlist)
     assert one[0] == "XSW avss fen 0 0 sg13_lv_nmos w=1.250u l=0.13u ng=1"
-    replica = ch.footer_share(8)
+    assert "XIDLEON avss vdd avss 0 sg13_lv_nmos w=4.200u l=0.13u" in one
+    replica = ch.footer_share(8, 24, 8, netlist)
     assert replica[0] == "XSW avss fen 0 0 sg13_lv_nmos w=10.000u l=0.13u ng=3"
-    assert replica[-1] == "XLFEN 0 fen 0 0 sg13_lv_nmos w=20.000u l=0.13u"
+    assert replica[3] == "XLFEN 0 fen 0 0 sg13_lv_nmos w=20.000u l=0.13u"
+    assert "XIDLEOFF vdd avss avss 0 sg13_lv_nmos w=31.500u l=0.13u" in replica
+
+
+def test_footer_share_refuses_more_idle_cells_than_its_share(tmp_path):
+    with pytest.raises(MeasurementError, match="too many idle"):
+        ch.footer_share(1, 24, 20, schematic_netlist(tmp_path))
+    alone = ch.footer_share(16, 16, 15, schematic_netlist(tmp_path))
+    assert not any(line.startswith("XLFEN") for line in alone)
 
 
 # ============================================================================
@@ -208,9 +218,9 @@ def test_detector_source_falls_in_every_read():
 
 def test_rail_with_ending_accesses_needs_the_precharge_edge():
     with pytest.raises(ValueError, match="precharge return edge"):
-        ch.rail(1.2, [(0.3, 1.8)], 8)
+        ch.rail(1.2, [(0.3, 1.8)], 8, 8, 8, "cells.spice", (0.2, 0.3))
     with pytest.raises(ValueError, match="every access"):
-        ch.rail(1.2, [(0.3, 1.8), (10.3, None)], 8, [(0.0, 1.0)])
+        ch.rail(1.2, [(0.3, 1.8), (10.3, None)], 8, 8, 8, "cells.spice", (0.2, 0.3), [(0.0, 1.0)])
 
 
 def test_column_result_takes_smaller_split_and_slower_q_in_both_orders():
@@ -353,8 +363,8 @@ def test_decks_stay_within_their_device_counts(tmp_path):
     decks = {
         "address": ch.address_deck(1.2, str(header), netlist),
         "control": ch.control_deck(1.2, str(header), netlist, address_times()),
-        "replica": ch.replica_deck(1.2, str(header), netlist, EDGE),
-        "column": ch.column_deck(1.2, str(header), netlist, 1, 1.0),
+        "replica": ch.replica_deck(1.2, str(header), netlist, EDGE, (0.2, 0.3)),
+        "column": ch.column_deck(1.2, str(header), netlist, 1, 1.0, (0.2, 0.3)),
         "latch": ch.latch_deck(1.2, str(header), netlist),
         "snm": ch.snm_deck(1.2, str(header), netlist),
     }
