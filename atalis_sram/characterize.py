@@ -622,6 +622,7 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     lines += load("PCB", "pcb", "vdd",
                   [(precharge, "precharge", device, COLUMNS) for device in ("XPB", "XPBB", "XPEQ")]
                   + [(REPLICA, "replica_column", "XPRE", 1)])
+    lines += load("PCBF", "pcb", "0", [(column_io, "column_io", "XNF", BITS)])
     lines += load("SPCB", "spcb", "vdd", [(amplifier, "sense_amp", device, BITS) for device in ("XPP1", "XPP2", "XPEQ")])
     lines += load("ARM", "arm", "vdd", [(REPLICA, "replica_column", "XPRA", 1)])
     lines += load("SAEP", "sae", "vdd", [(amplifier, "sense_amp", device, BITS) for device in ("XPI1", "XPI2")])
@@ -631,7 +632,7 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
                                                   for device in ("XPR0", "XPR0B")])
     for node in ("wr0", "wr1"):
         lines += load(node.upper(), node, "0", [(column_io, "column_io", device, BITS)
-                                                for device in ("XNW0", "XNW0B")])
+                                                for device in ("XNW0", "XNW0B", "XNH1", "XNH1B")])
 
     lines.append("* rows 8 and 9, other drivers on the enable and rail")
     for row, select in ((8, "pa0"), (9, "pa1")):
@@ -718,8 +719,8 @@ def precharge_edge(control: dict):
 
 
 # the control's gates on the detector: arming, stop, sense enable, write chain
-DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPW5")
-DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNW5")
+DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2")
+DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1")
 
 
 def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:
@@ -828,9 +829,9 @@ def column_deck(vdd: float, header: str, netlist: str, data: int, sense_at_ns: f
 
     lines.append("* column mux and write driver, column 1 of the pair precharged")
     for name, high in (("rdb0", False), ("rdb1", True), ("wr0", False), ("wr1", False),
-                       ("weq", False), ("din", False), ("dinb", True)):
+                       ("din", False), ("dinb", True)):
         lines += static(name, name, high, vdd)
-    lines.append("XIO bl blb vdd vdd rdb0 rdb1 wr0 wr1 weq din dinb sa sab vdd 0 column_io")
+    lines.append("XIO bl blb vdd vdd rdb0 rdb1 wr0 wr1 pcb din dinb sa sab vdd 0 column_io")
 
     lines += sense_enable(vdd, sense_at_ns, 1)
     lines.append("* sense amplifier into the output latch's gates")

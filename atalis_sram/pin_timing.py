@@ -110,12 +110,12 @@ def flop(name: str, pin: str, q: str, qb: str):
     return f"X{name} {pin} clk {q} {qb} vdd 0 input_flop"
 
 
-def column_ios(count: int, weq: str):
+def column_ios(count: int, pcb: str):
     lines = []
     for bit in range(count):
         lines.append(
             f"XIO{bit} bl{2 * bit} blb{2 * bit} bl{2 * bit + 1} blb{2 * bit + 1} rdb0 rdb1 wr0 wr1 "
-            f"{weq} d{bit}q d{bit}qb sa{bit} sab{bit} vdd 0 column_io")
+            f"{pcb} d{bit}q d{bit}qb sa{bit} sab{bit} vdd 0 column_io")
     return lines
 
 
@@ -129,14 +129,14 @@ def registers():
     ce = Register(
         "ce", ("ce",), (("xctl.actb", False),), ("xctl",),
         tuple(control_instance() + ["XFOOT avss fen vdd 0 array_footer", "CAVSS avss 0 50f"] + precharge
-              + ties({"weq": 0, "a0q": 0, "a0qb": 1, "det": 0})),
+              + column_ios(BITS, "pcb")
+              + ties({"weq": 0, "a0q": 0, "a0qb": 1, "det": 0})
+              + ties({f"d{b}q": 0 for b in range(BITS)}) + ties({f"d{b}qb": 1 for b in range(BITS)})),
     )
     we = Register(
         "we", ("we",), (("weq", True),), ("xfwe",),
-        tuple([flop("FWE", "we", "weq", "weqb")] + control_instance() + column_ios(BITS, "weq")
-              + ties({"ce": 0, "a0q": 0, "a0qb": 1, "det": 0})
-              + ties({f"d{b}q": 0 for b in range(BITS)}) + ties({f"d{b}qb": 1 for b in range(BITS)})
-              + bitline_ties(BITS)),
+        tuple([flop("FWE", "we", "weq", "weqb")] + control_instance()
+              + ties({"ce": 0, "a0q": 0, "a0qb": 1, "det": 0})),
     )
     addr0 = Register(
         "addr0", ("addr0",), (("a0q", True), ("a0qb", False)), ("xfa0",),
@@ -152,8 +152,8 @@ def registers():
     )
     din = Register(
         "din", ("din0",), (("d0q", True), ("d0qb", False)), ("xfd0",),
-        tuple([flop("FD0", "din0", "d0q", "d0qb")] + column_ios(1, "weq")
-              + ties({"weq": 0, "rdb0": 1, "rdb1": 1, "wr0": 0, "wr1": 0}) + bitline_ties(1)),
+        tuple([flop("FD0", "din0", "d0q", "d0qb")] + column_ios(1, "pcb")
+              + ties({"pcb": 0, "rdb0": 1, "rdb1": 1, "wr0": 0, "wr1": 0}) + bitline_ties(1)),
     )
     return [ce, we, addr0, row, din]
 

@@ -103,14 +103,14 @@ XPC15 bl15 blb15 pcb vdd precharge
 * Data path, bit i on columns 2i and 2i+1
 * ============================================================================
 
-XIO0 bl0  blb0  bl1  blb1  rdb0 rdb1 wr0 wr1 weq d0q d0qb sa0 sab0 vdd vss column_io
-XIO1 bl2  blb2  bl3  blb3  rdb0 rdb1 wr0 wr1 weq d1q d1qb sa1 sab1 vdd vss column_io
-XIO2 bl4  blb4  bl5  blb5  rdb0 rdb1 wr0 wr1 weq d2q d2qb sa2 sab2 vdd vss column_io
-XIO3 bl6  blb6  bl7  blb7  rdb0 rdb1 wr0 wr1 weq d3q d3qb sa3 sab3 vdd vss column_io
-XIO4 bl8  blb8  bl9  blb9  rdb0 rdb1 wr0 wr1 weq d4q d4qb sa4 sab4 vdd vss column_io
-XIO5 bl10 blb10 bl11 blb11 rdb0 rdb1 wr0 wr1 weq d5q d5qb sa5 sab5 vdd vss column_io
-XIO6 bl12 blb12 bl13 blb13 rdb0 rdb1 wr0 wr1 weq d6q d6qb sa6 sab6 vdd vss column_io
-XIO7 bl14 blb14 bl15 blb15 rdb0 rdb1 wr0 wr1 weq d7q d7qb sa7 sab7 vdd vss column_io
+XIO0 bl0  blb0  bl1  blb1  rdb0 rdb1 wr0 wr1 pcb d0q d0qb sa0 sab0 vdd vss column_io
+XIO1 bl2  blb2  bl3  blb3  rdb0 rdb1 wr0 wr1 pcb d1q d1qb sa1 sab1 vdd vss column_io
+XIO2 bl4  blb4  bl5  blb5  rdb0 rdb1 wr0 wr1 pcb d2q d2qb sa2 sab2 vdd vss column_io
+XIO3 bl6  blb6  bl7  blb7  rdb0 rdb1 wr0 wr1 pcb d3q d3qb sa3 sab3 vdd vss column_io
+XIO4 bl8  blb8  bl9  blb9  rdb0 rdb1 wr0 wr1 pcb d4q d4qb sa4 sab4 vdd vss column_io
+XIO5 bl10 blb10 bl11 blb11 rdb0 rdb1 wr0 wr1 pcb d5q d5qb sa5 sab5 vdd vss column_io
+XIO6 bl12 blb12 bl13 blb13 rdb0 rdb1 wr0 wr1 pcb d6q d6qb sa6 sab6 vdd vss column_io
+XIO7 bl14 blb14 bl15 blb15 rdb0 rdb1 wr0 wr1 pcb d7q d7qb sa7 sab7 vdd vss column_io
 
 XSA0 sa0 sab0 sae spcb do0 dob0 vdd vss sense_amp
 XSA1 sa1 sab1 sae spcb do1 dob1 vdd vss sense_amp

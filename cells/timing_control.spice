@@ -206,22 +206,20 @@ XNE4 sae  saeb vss vss sg13_lv_nmos w=1.00u l=0.13u
 * Write chain, precharge return and clear
 * ============================================================================
 
-* detw: the detector delayed by the write pulse's extra time, six inverters
-* whose long pull-ups slow the rising edge only; they idle off, where the
-* length also cuts their leakage. At ff_hot the replica fires before the row
-* is fully up, so the chain alone sets how long the row is written.
-XPW5 dw1  det  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNW5 dw1  det  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW6 dw2  dw1  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
-XNW6 dw2  dw1  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW7 dw3  dw2  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNW7 dw3  dw2  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPWB dw4  dw3  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
-XNWC dw4  dw3  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPWD dw5  dw4  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNWE dw5  dw4  vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW8 detw dw5  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
-XNW8 detw dw5  vss vss sg13_lv_nmos w=0.15u l=0.13u
+* detw: the write stop, timed from the rail reaching its level. The first
+* inverter trips near vdd minus a PMOS threshold; the next two add the time
+* that the flip needs at sf_cold, ss_cold and fs_hot, in a long PMOS on the
+* rising edge and a narrow NMOS on the falling one, so the delay tracks both
+* device types. The last stage is strong, because a slow detw fights the
+* stop latch's pull-up and delays the stop by as much again.
+XPW5 dw1  wlvdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNW5 dw1  wlvdd vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPW6 dw2  dw1   vdd vdd sg13_lv_pmos w=0.30u l=0.18u
+XNW6 dw2  dw1   vss vss sg13_lv_nmos w=0.30u l=0.13u
+XPW7 dw3  dw2   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW7 dw3  dw2   vss vss sg13_lv_nmos w=0.20u l=0.13u
+XPW8 detw dw3   vdd vdd sg13_lv_pmos w=0.80u l=0.26u
+XNW8 detw dw3   vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * stopd: the stop delayed past the wordline's fall, for precharge
 XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -262,24 +260,31 @@ XNS12 rn1  a0qb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPS13 rdb1 rn1  vdd vdd sg13_lv_pmos w=1.00u l=0.26u
 XNS13 rdb1 rn1  vss vss sg13_lv_nmos w=0.50u l=0.13u
 
-* wr0 = pcb & we & !a0, wr1 = pcb & we & a0: the write driver is on from
-* precharge release, before the row opens, until precharge returns
-XPG01 wn0 pcb  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG02 wn0 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG03 wn0 a0qb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNG01 wn0 pcb  xg01 vss sg13_lv_nmos w=0.60u l=0.13u
-XNG02 xg01 weq xg02 vss sg13_lv_nmos w=0.60u l=0.13u
-XNG03 xg02 a0qb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG04 wr0 wn0 vdd vdd sg13_lv_pmos w=2.00u l=0.40u
-XNG04 wr0 wn0 vss vss sg13_lv_nmos w=1.00u l=0.13u
-XPG11 wn1 pcb  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG12 wn1 weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG13 wn1 a0q  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNG11 wn1 pcb  xg11 vss sg13_lv_nmos w=0.60u l=0.13u
-XNG12 xg11 weq xg12 vss sg13_lv_nmos w=0.60u l=0.13u
-XNG13 xg12 a0q  vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPG14 wr1 wn1 vdd vdd sg13_lv_pmos w=2.00u l=0.40u
-XNG14 wr1 wn1 vss vss sg13_lv_nmos w=1.00u l=0.13u
+* wr0 = act & we & !a0 & !stop, wr1 = act & we & a0 & !stop: the driver is
+* on one gate after the active state, ahead of the row, and off at the stop,
+* four gates before precharge returns. act arrives last, so it is nearest the
+* output. wr0 and wr1 each drive sixteen write-mux gates and eight clamps
+* and idle low, so their pull-ups are 0.26 um long to cut the off current.
+XPG01 wn0  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG02 wn0  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG03 wn0  a0qb  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG05 wn0  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u
+XNG01 wn0  act   xg01 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG02 xg01 weq   xg02 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG03 xg02 a0qb  xg03 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG05 xg03 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u
+XPG04 wr0  wn0   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u
+XNG04 wr0  wn0   vss  vss sg13_lv_nmos w=1.00u l=0.13u
+XPG11 wn1  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG12 wn1  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG13 wn1  a0q   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG15 wn1  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u
+XNG11 wn1  act   xg11 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG12 xg11 weq   xg12 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG13 xg12 a0q   xg13 vss sg13_lv_nmos w=1.00u l=0.13u
+XNG15 xg13 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u
+XPG14 wr1  wn1   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u
+XNG14 wr1  wn1   vss  vss sg13_lv_nmos w=1.00u l=0.13u
 
 * control wires
 CPCB  pcb   vss 30f

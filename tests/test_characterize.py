@@ -274,7 +274,7 @@ def test_start_line_on_a_missing_node_fails(tmp_path):
 def test_loads_are_summed_by_model_and_length():
     lines = ch.load("DET", "det", "vdd", [(ch.CONTROL, "timing_control", device, 1)
                                           for device in ("XPE2", "XPW5", "XPH")])
-    assert lines == ["XLDET0 vdd det vdd vdd sg13_lv_pmos w=0.900u l=0.13u",
+    assert lines == ["XLDET0 vdd det vdd vdd sg13_lv_pmos w=1.600u l=0.13u",
                      "XLDET1 vdd det vdd vdd sg13_lv_pmos w=8.000u l=0.26u"]
 
 

@@ -161,11 +161,12 @@ def test_each_register_drives_the_blocks_of_the_macro():
     def count(name, cell):
         return sum(line.split()[-1] == cell for line in register(name).body)
 
-    assert count("we", "timing_control") == 1 and count("we", "column_io") == BITS
+    assert count("we", "timing_control") == 1 and count("we", "column_io") == 0
     assert count("addr0", "timing_control") == 1
     assert count("addr_row", "predecoder") == 1 and count("addr_row", "input_flop") == 4
     assert count("din", "column_io") == 1
     assert count("ce", "precharge") == COLUMNS and count("ce", "array_footer") == 1
+    assert count("ce", "column_io") == BITS
 
 
 # ============================================================================
