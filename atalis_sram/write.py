@@ -395,9 +395,11 @@ def evaluate(accesses, time, waves, vdd, trips, final_cells):
         1 for cell, value in expected.items()
         if cell not in written and (final_cells[cell] > vdd / 2) != bool(value)
     )
+    # The falling row couples the low node a few millivolts below ground,
+    # which counts as ground.
     figures = {
         "lost_writes": sum(r.lost for r in results),
-        "write_low_node_pct": 100 * max(r.low_node for r in results) / vdd,
+        "write_low_node_pct": 100 * max(0.0, max(r.low_node for r in results)) / vdd,
         "write_high_margin_mv": 1000 * min(r.high_margin for r in results),
         "driver_lead_ps": 1e12 * min(r.lead for r in results),
         "write_cells": len(results),

@@ -80,7 +80,7 @@ Every row of the specification is met. The targets of the rebuilt read path that
 
 ## 4. Read path
 
-The read control was rebuilt for margin after the second landing, so that the trim sets the split at sense enable, the wordline falls with sense enable, and precharge returns as soon as the row is down. An access is armed once the replica detector has been seen low, so a detector still high from the access before can neither stop nor clear it. The replica row is driven one strong stage after the row enable, while a real row waits for the wordline rail and its pass device, so the replica leads every row, and PMOS trim switches add its load from the first millivolt of its fall. Sense enable is one gate after the detector. In parallel the held stop raises wlenb, which pulls the rail down and turns on every row's kill device. Bitline and replica precharge return four stages after the stop, the amplifiers' own precharge after sense enable falls, and the clear follows the precharge's return by one gate. A write has its own stop, the detector delayed by a write chain, and its drivers are on from precharge release. The design notes "Read path with margin" and "Read path with margin: failures met" give the circuit and the failures met on the way.
+The read control was rebuilt for margin after the second landing, so that the trim sets the split at sense enable, the wordline falls with sense enable, and precharge returns as soon as the row is down. An access is armed once the replica detector has been seen low, so a detector still high from the access before can neither stop nor clear it. The replica row is driven one strong stage after the row enable, while a real row waits for the wordline rail and its pass device, so the replica leads every row, and PMOS trim switches add its load from the first millivolt of its fall. Sense enable is one gate after the detector. In parallel the held stop raises wlenb, which pulls the rail down and turns on every row's kill device. Bitline and replica precharge return four stages after the stop, the amplifiers' own precharge after sense enable falls, and the clear follows the precharge's return by one gate. A write has its own stop, timed from the wordline rail, and its drivers are on from the active state until the stop, with keepers that hold the twin line at vdd (design note "Write integrity"). The design notes "Read path with margin" and "Read path with margin: failures met" give the circuit and the failures met on the way.
 
 The table below gives the events of one read, in ns after the clock edge at the macro pin, before and after the rebuild (`make groups`, which runs the macro bench's pattern with one supply per block group; extracted bitcell, tile loads, schematic periphery; after on commit e3fd63b). Before, it is the read of row 9 at code 1, the code then chosen at every corner (commit 016cd09). After, it is the read of row 6 at code 4, the code chosen at tt.
 

@@ -54,7 +54,7 @@ A rising edge of clk with ce high and we low starts a read. The input registers 
 
 ### 3.2 Write
 
-A rising edge with ce and we high writes din into the word at addr. The write drivers pull one bitline of each selected column to vss through the column mux from the moment precharge is released, before the wordline rises. The write ends when the replica detector, delayed by a write chain, pulls the wordline down, and precharge returns after that. Sense enable does not fire, the sense amplifiers are held precharged, and q keeps the data of the last read.
+A rising edge with ce and we high writes din into the word at addr. The write drivers are enabled one gate after the active state and pull one bitline of each selected column to vss through the column mux before the wordline rises. Cross-coupled keepers hold the other line of the pair at vdd, so the cell flips while its row is open, and clamps hold the lines of the unselected column of each pair near vdd minus an NMOS threshold. The write stop follows the wordline rail reaching its level by a short delay, ends the row and turns the drivers off, and precharge returns four gates later. Sense enable does not fire, the sense amplifiers are held precharged, and q keeps the data of the last read.
 
 ### 3.3 Idle and standby
 
