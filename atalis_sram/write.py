@@ -3,13 +3,7 @@
 # ----------------------------------------------------------------------------
 """Write cells of one bit's pair of columns in turn and judge each as its row falls.
 
-The deck holds columns 0 and 1 with their sixteen cells each, their
-precharges, the bit's column mux and write driver, sense amplifier and
-output latch, the row decode with all sixteen drivers, the control, the
-replica column and the footer. The other seven bits load the control's
-shared nets with their gates. The first write runs at a relaxed period, the
-later accesses at the corner's own minimum cycle plus 10 percent, with a
-read between the writes.
+The other seven bits are present only as gates on the control's shared nets.
 """
 
 import dataclasses
@@ -18,17 +12,16 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    MeasurementError, control_latches, crossings, environment, hold_high, includes,
+    COLUMNS, MeasurementError, control_latches, crossings, environment, hold_high, includes,
     minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.characterize import (
-    ARRAY, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
+    ARRAY, REPLICA_READ_CELLS, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
 )
 from atalis_sram.macro import Access, clock_pwl, edge_times_ns, pin_levels, pwl
 
 ROWS = 16
 BIT_COLUMNS = (0, 1)
-REPLICA_READ_CELLS = 8
 RELAXED_PERIOD_NS = 6.0
 CYCLE_GUARD = 1.10
 LOW_NODE_SHARE = 0.10
@@ -220,7 +213,7 @@ def deck(accesses, code: int, vdd: float, header: str, netlist: str) -> str:
     lines += [instance_line(tokens) for tokens in instances("wl_driver")]
     lines.append("* the other fourteen columns' access gates on every row")
     for row in range(ROWS):
-        lines += row_load(f"ROW{row}", f"wl{row}", 16 - len(BIT_COLUMNS), netlist)
+        lines += row_load(f"ROW{row}", f"wl{row}", COLUMNS - len(BIT_COLUMNS), netlist)
 
     lines += ["", "* columns 0 and 1"]
     for row in range(ROWS):

@@ -13,22 +13,22 @@ XPR1B sab rdb1 blb1 vdd sg13_lv_pmos w=0.60u l=0.13u
 * twin-line keepers
 * The written line turns on the keeper of its twin, which then holds the twin
 * at vdd against the selected cell for the whole pulse, so the cell is never
-* read first. In a read the low line stays above vdd minus a PMOS threshold
-* until sense, and the keeper it drives only tops up the high line.
-XPK0  bl0  blb0 vdd  vdd sg13_lv_pmos w=0.50u l=0.13u
-XPK0B blb0 bl0  vdd  vdd sg13_lv_pmos w=0.50u l=0.13u
-XPK1  bl1  blb1 vdd  vdd sg13_lv_pmos w=0.50u l=0.13u
-XPK1B blb1 bl1  vdd  vdd sg13_lv_pmos w=0.50u l=0.13u
+* read first. In a read the keeper that the falling line turns on only tops
+* up the high line, which is at vdd already.
+XPK0  bl0  blb0 vdd  vdd sg13_lv_pmos w=0.30u l=0.13u  $ outdrives a cell's read current, small junction
+XPK0B blb0 bl0  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u  $ outdrives a cell's read current, small junction
+XPK1  bl1  blb1 vdd  vdd sg13_lv_pmos w=0.30u l=0.13u  $ outdrives a cell's read current, small junction
+XPK1B blb1 bl1  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u  $ outdrives a cell's read current, small junction
 
 * half-selected clamps
 * While one column of the pair is written, its twin column's cells are
 * half-selected and would pull one line of their pair to ground. These hold
 * that line near vdd minus an NMOS threshold instead. They idle with vdd on
 * both sides, so they do not leak.
-XNH0  bl0  wr1  vdd  vss sg13_lv_nmos w=0.50u l=0.13u
-XNH0B blb0 wr1  vdd  vss sg13_lv_nmos w=0.50u l=0.13u
-XNH1  bl1  wr0  vdd  vss sg13_lv_nmos w=0.50u l=0.13u
-XNH1B blb1 wr0  vdd  vss sg13_lv_nmos w=0.50u l=0.13u
+XNH0  bl0  wr1  vdd  vss sg13_lv_nmos w=0.30u l=0.13u  $ line above 0.2 V at ss_cold, small junction
+XNH0B blb0 wr1  vdd  vss sg13_lv_nmos w=0.30u l=0.13u  $ line above 0.2 V at ss_cold, small junction
+XNH1  bl1  wr0  vdd  vss sg13_lv_nmos w=0.30u l=0.13u  $ line above 0.2 V at ss_cold, small junction
+XNH1B blb1 wr0  vdd  vss sg13_lv_nmos w=0.30u l=0.13u  $ line above 0.2 V at ss_cold, small junction
 
 * write mux
 XNW0  bl0  wr0 wbl  vss sg13_lv_nmos w=0.80u l=0.13u
@@ -43,5 +43,5 @@ XNW1B blb1 wr1 wblb vss sg13_lv_nmos w=0.80u l=0.13u
 * one gate after the active state.
 XND   wbl  dinb xd  vss sg13_lv_nmos w=1.60u l=0.13u
 XNDB  wblb din  xd  vss sg13_lv_nmos w=1.60u l=0.13u
-XNF   xd   pcb  vss vss sg13_lv_nmos w=1.00u l=0.13u
+XNF   xd   pcb  vss vss sg13_lv_nmos w=1.00u l=0.13u  $ narrow, each 1 um on pcb delays the row 3 ps
 .ends column_io

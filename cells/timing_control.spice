@@ -207,18 +207,18 @@ XNE4 sae  saeb vss vss sg13_lv_nmos w=1.00u l=0.13u
 * ============================================================================
 
 * detw: the write stop, timed from the rail reaching its level. The first
-* inverter trips near vdd minus a PMOS threshold; the next two add the time
-* that the flip needs at sf_cold, ss_cold and fs_hot, in a long PMOS on the
-* rising edge and a narrow NMOS on the falling one, so the delay tracks both
-* device types. The last stage is strong, because a slow detw fights the
-* stop latch's pull-up and delays the stop by as much again.
-XPW5 dw1  wlvdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XNW5 dw1  wlvdd vss vss sg13_lv_nmos w=0.15u l=0.13u
-XPW6 dw2  dw1   vdd vdd sg13_lv_pmos w=0.30u l=0.18u
+* inverter trips near vdd minus a PMOS threshold. The rest is kept short,
+* because the rail's rise and the stop latch's write side already hold the
+* row up 0.53 ns (ss_cold), 0.43 ns (sf_cold) and 0.30 ns (fs_hot) past the
+* flip. The last stage is strong, because a slow detw fights the stop
+* latch's pull-up and delays the stop by as much again.
+XPW5 dw1  wlvdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u  $ trip high, idles on
+XNW5 dw1  wlvdd vss vss sg13_lv_nmos w=0.15u l=0.13u  $ trip high, idles off
+XPW6 dw2  dw1   vdd vdd sg13_lv_pmos w=0.30u l=0.18u  $ idles off, long
 XNW6 dw2  dw1   vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPW7 dw3  dw2   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNW7 dw3  dw2   vss vss sg13_lv_nmos w=0.20u l=0.13u
-XPW8 detw dw3   vdd vdd sg13_lv_pmos w=0.80u l=0.26u
+XNW7 dw3  dw2   vss vss sg13_lv_nmos w=0.20u l=0.13u  $ idles off, narrow
+XPW8 detw dw3   vdd vdd sg13_lv_pmos w=0.80u l=0.26u  $ sharp edge into the latch, long for leakage
 XNW8 detw dw3   vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * stopd: the stop delayed past the wordline's fall, for precharge
@@ -268,22 +268,22 @@ XNS13 rdb1 rn1  vss vss sg13_lv_nmos w=0.50u l=0.13u
 XPG01 wn0  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG02 wn0  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG03 wn0  a0qb  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG05 wn0  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u
-XNG01 wn0  act   xg01 vss sg13_lv_nmos w=1.00u l=0.13u
+XPG05 wn0  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u  $ ends the write
+XNG01 wn0  act   xg01 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
 XNG02 xg01 weq   xg02 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG03 xg02 a0qb  xg03 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG05 xg03 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u
-XPG04 wr0  wn0   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u
+XPG04 wr0  wn0   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u  $ about 35 fF, idles off
 XNG04 wr0  wn0   vss  vss sg13_lv_nmos w=1.00u l=0.13u
 XPG11 wn1  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG12 wn1  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG13 wn1  a0q   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
-XPG15 wn1  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u
-XNG11 wn1  act   xg11 vss sg13_lv_nmos w=1.00u l=0.13u
+XPG15 wn1  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u  $ ends the write
+XNG11 wn1  act   xg11 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
 XNG12 xg11 weq   xg12 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG13 xg12 a0q   xg13 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG15 xg13 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u
-XPG14 wr1  wn1   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u
+XPG14 wr1  wn1   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u  $ about 35 fF, idles off
 XNG14 wr1  wn1   vss  vss sg13_lv_nmos w=1.00u l=0.13u
 
 * control wires

@@ -6,13 +6,13 @@ A write now flips its cell while the row is open at all five corners. The write 
 
 | Corner  | Lost before | Lost after | Low node before (%) | Low node after (%) | Margin before (mV) | Margin after (mV) | Lead before (ps) | Lead after (ps) |
 |---------|-------------|------------|---------------------|--------------------|--------------------|-------------------|------------------|-----------------|
-| tt      | 2 of 4      | 0          | 5.7                 | 0                  | -161               | 639               | -266             | 107             |
-| ss_cold | 0           | 0          | 2.3                 | 0                  | 44                 | 537               | -374             | 144             |
-| ff_hot  | 2 of 4      | 0          | 7.7                 | 0                  | -195               | 752               | -213             | 78              |
-| sf_cold | 1 of 4      | 0          | 5.9                 | 0                  | -44                | 524               | -331             | 89              |
-| fs_hot  | 2 of 4      | 0          | 4.3                 | 0                  | -138               | 757               | -223             | 113             |
+| tt      | 2 of 4      | 0          | 5.7                 | 0                  | -161               | 639               | -266             | 121             |
+| ss_cold | 0           | 0          | 2.3                 | 0                  | 44                 | 537               | -374             | 164             |
+| ff_hot  | 2 of 4      | 0          | 7.7                 | 0                  | -195               | 753               | -213             | 90              |
+| sf_cold | 1 of 4      | 0          | 5.9                 | 0                  | -44                | 524               | -331             | 106             |
+| fs_hot  | 2 of 4      | 0          | 4.3                 | 0                  | -138               | 757               | -223             | 127             |
 
-With the kit's mismatch, two samples of the old circuit at tt lost 1 and 2 of the 4 writes; three samples of the new circuit at tt lost none. The lines of the unselected column of the pair now stay above 266 mV (ss_cold) to 479 mV (ff_hot) in a write, where they reached ground before.
+With the kit's mismatch, two samples of the old circuit at tt lost 1 and 2 of the 4 writes. Three samples of the new circuit at each of the five corners lost none, and the smallest high-node margin over them was 511 mV (sf_cold). The lines of the unselected column of the pair now stay above 215 mV (ss_cold) to 405 mV (ff_hot) in a write, where they reached ground before.
 
 ## 2. Cause
 
@@ -20,10 +20,10 @@ The write-mux gates followed precharge release through a NAND3 and a weak pull-u
 
 ## 3. Fix
 
-The driver is enabled from act through a NAND4 (act, weq, the column's address, stopb) and a 5.0/0.26 um pull-up on each write-mux gate, and the stop turns it off four gates before precharge returns. Cross-coupled 0.5 um PMOS keepers on each pair hold the twin line at vdd once the written line falls. NMOS clamps gated by the other column's write-mux gate hold the half-selected lines near vdd minus a threshold. They have vdd on both sides between accesses, so they add no leakage.
+The driver is enabled from act through a NAND4 (act, weq, the column's address, stopb) and a 5.0/0.26 um pull-up on each write-mux gate, and the stop turns it off four gates before precharge returns. Cross-coupled 0.3 um PMOS keepers on each pair hold the twin line at vdd once the written line falls. 0.3 um NMOS clamps gated by the other column's write-mux gate hold the half-selected lines near vdd minus a threshold. Both have vdd on both sides between accesses, so they add no leakage. Their junctions load every bitline in a read, so they are kept small. At 0.5 um each the trim on the model chose code 6 at tt. At 0.3 um it chooses code 5, as it does with neither, so the move from code 4 before the change comes from the rest of it, of which the 22 ps later row is the largest read-side part.
 
 Two failures were met on the way. With act alone the written line fell only 30 to 100 ps ahead of the row, because the driver's foot was gated by weq and its register's output rose over about 0.7 ns into eight 2.4 um gates. The foot is now gated by pcb (1.0 um), which rises one gate after the active state, and weq drives only the control. The extra pcb load delays the row by 22 ps at tt. A first chain from the rail ended in a 0.15/0.40 um pull-up, and detw rose so slowly against the stop latch's pull-up that the row fell 0.28 ns later at tt than with the present chain, whose last stage is strong.
 
 ## 4. Open points
 
-The row is up 0.45 ns at tt and 0.69 ns at ss_cold, against 0.11 and 0.17 ns from the row's rise to the flip. Most of the rest is the stop latch's write side, two 1.0 um NMOS in series against the stop's load and the 6 um pull-up of wlenb, which takes 0.3 ns at tt from detw to the row's fall. The chain from the rail to detw is already near its shortest, so a shorter pulse needs a wider write pull-down in the stop latch.
+The row is up 0.45 ns at tt and 0.69 ns at ss_cold, against 0.11 and 0.17 ns from the row's rise to the flip. Most of the rest is the stop latch's write side, two 1.0 um NMOS in series against the stop's load and the 6 um pull-up of wlenb, which takes 0.3 ns at tt from detw to the row's fall. The chain from the rail to detw is already near its shortest, so a shorter pulse needs a wider write pull-down in the stop latch. The minimum-cycle table still holds code 4 at tt and must be measured again with the pin-timing bench.
