@@ -342,16 +342,15 @@ def footer_share(reading_cells: int, sharing_cells: int, idle_held: int, netlist
     the one footer, which lifts avss. A deck that reads reading_cells of
     sharing_cells gets that share of the switch's width, of the grid
     capacitance and of the idle cells on avss, so that avss rises as in the
-    macro; idle_held counts the idle cells that the deck holds itself. The
-    replica row ends at the detector, before the selected row is up, so a
-    row reads alone and the replica's cells read alone. The idle cells'
-    drivers and wire hold most of the capacitance on avss. The rest of the
-    switch stays on fen as a gate load.
+    macro; idle_held counts the idle cells that the deck holds itself, and a
+    deck that holds more than its share keeps them all. The replica row
+    ends at the detector, before the selected row is up, so a row reads
+    alone and the replica's cells read alone. The idle cells' drivers and
+    wire hold most of the capacitance on avss. The rest of the switch stays
+    on fen as a gate load.
     """
     share = reading_cells / sharing_cells
-    idle = round(share * (ROWS * COLUMNS + REPLICA_CELLS - sharing_cells)) - idle_held
-    if idle < 0:
-        raise MeasurementError(f"a deck reading {reading_cells} cells holds too many idle ones ({idle_held})")
+    idle = max(0, round(share * (ROWS * COLUMNS + REPLICA_CELLS - sharing_cells)) - idle_held)
     tokens = element(FOOTER, "array_footer", "XSW")
     switch_width = width(FOOTER, "array_footer", "XSW") * share
     fingers = max(1, round(int(parameter(tokens, "ng")) * share))

@@ -16,7 +16,7 @@ from atalis_sram.bench import (
     minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.characterize import (
-    ARRAY, REPLICA_READ_CELLS, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
+    ARRAY, REPLICA_CELLS, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
 )
 from atalis_sram.macro import Access, clock_pwl, edge_times_ns, pin_levels, pwl
 
@@ -203,9 +203,11 @@ def deck(accesses, code: int, vdd: float, header: str, netlist: str) -> str:
     lines += ["", "* control, footer and replica"]
     lines += [instance_line(instances("timing_control")[0])]
     lines.append(capacitor(TOP, "atalis_sram32x8", "CWLV", "wlvdd"))
-    # the switch and grid in the share of the two columns and the replica's
-    # cells, so that avss rises as in the macro
-    lines += footer_share(len(BIT_COLUMNS) + REPLICA_READ_CELLS)
+    # the switch and grid in the share of the two columns, so that avss
+    # rises as in the macro; the replica reads before the row and not in a
+    # write, so the row's sixteen cells share the footer alone
+    idle_held = ROWS * len(BIT_COLUMNS) - len(BIT_COLUMNS) + REPLICA_CELLS
+    lines += footer_share(len(BIT_COLUMNS), COLUMNS, idle_held, netlist)
     lines += [instance_line(instances("replica_column")[0])]
 
     lines += ["", "* row decode, every driver"]

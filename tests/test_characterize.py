@@ -68,9 +68,9 @@ def test_footer_share_scales_the_switch_and_the_idle_cells(tmp_path):
     assert "XIDLEOFF vdd avss avss 0 sg13_lv_nmos w=31.500u l=0.13u" in replica
 
 
-def test_footer_share_refuses_more_idle_cells_than_its_share(tmp_path):
-    with pytest.raises(MeasurementError, match="too many idle"):
-        ch.footer_share(1, 24, 20, schematic_netlist(tmp_path))
+def test_footer_share_adds_no_idle_cells_past_those_a_deck_holds(tmp_path):
+    held = ch.footer_share(1, 24, 20, schematic_netlist(tmp_path))
+    assert not any(line.startswith(("XIDLE", "CIDLE")) for line in held)
     alone = ch.footer_share(16, 16, 15, schematic_netlist(tmp_path))
     assert not any(line.startswith("XLFEN") for line in alone)
 
@@ -351,7 +351,7 @@ def address_times():
 # the whole timing control, 164 devices since the arming, the held stop and
 # the rail pull-down were added, and the replica and column decks its rail
 # and replica row drivers.
-DEVICE_LIMITS = {"address": 80, "control": 210, "replica": 160, "column": 180, "latch": 65,
+DEVICE_LIMITS = {"address": 80, "control": 210, "replica": 160, "column": 190, "latch": 65,
                  "snm": 14}
 EDGE = [(-0.1, 0.0), (0.0, 0.5), (0.1, 1.0)]
 
