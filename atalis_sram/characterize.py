@@ -717,9 +717,10 @@ def precharge_edge(control: dict):
     return [(1e9 * (time - middle), fallen) for time, fallen in select_edge(times, PRECHARGE_LEVELS)]
 
 
-# the control's gates on the detector: arming, stop, sense enable, write chain
-DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPW5")
-DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNW5")
+# the control's gates on the detector: arming, stop, sense enable, write chain,
+# replica row
+DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPW5", "XPRW1")
+DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNW5", "XNRW3")
 
 
 def replica_deck(vdd: float, header: str, netlist: str, edge) -> str:

@@ -43,9 +43,10 @@ CRBLB rbl vdd 0.000f
 * ============================================================================
 
 * Precharge, with a second device that holds the line at vdd until the
-* access is armed. Equalizer, read mux and write mux drains of a real line,
+* access is armed. The precharge is sized for the code-7 load, which it
+* restores to 0.9 vdd within 0.25 ns at ss_cold. Equalizer, read mux and write mux drains of a real line,
 * the last as a junction only so that it does not leak.
-XPRE rbl pcb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XPRE rbl pcb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XPRA rbl arm vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPDM rbl vdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XNDM rbl vss rbl vss sg13_lv_nmos w=0.80u l=0.13u

@@ -37,7 +37,7 @@ XPT3 mb  ckb s   vdd sg13_lv_pmos w=0.60u l=0.13u
 XPS1 ys  s   vdd vdd sg13_lv_pmos w=1.20u l=0.18u
 XPS2 sb  clr ys  vdd sg13_lv_pmos w=1.20u l=0.18u
 XNS1 sb  s   vss vss sg13_lv_nmos w=0.15u l=0.13u
-XNS2 sb  clr vss vss sg13_lv_nmos w=0.60u l=0.13u
+XNS2 sb  clr vss vss sg13_lv_nmos w=1.20u l=0.13u
 XPS3 sf  sb  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XNS3 sf  sb  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XNT4 sf  ckb s   vss sg13_lv_nmos w=0.15u l=0.13u
@@ -50,8 +50,8 @@ XPA1 actb sb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 XNA1 actb sb  vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * act, off the wordline path
-XPA2 act  actb vdd vdd sg13_lv_pmos w=0.45u l=0.26u
-XNA2 act  actb vss vss sg13_lv_nmos w=0.50u l=0.13u
+XPA2 act  actb vdd vdd sg13_lv_pmos w=0.60u l=0.26u
+XNA2 act  actb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * ============================================================================
 * Arming
@@ -94,7 +94,7 @@ XPQ8 rdarm  rdarmb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
 XNQ8 rdarm  rdarmb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPQ3 yw   armb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPQ4 wrarm rd  yw  vdd sg13_lv_pmos w=0.60u l=0.13u
-XNQ3 wrarm armb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XNQ3 wrarm armb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XNQ4 wrarm rd   vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ============================================================================
@@ -109,7 +109,7 @@ XNQ4 wrarm rd   vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPP1 yp   actb  vdd vdd sg13_lv_pmos w=7.00u l=0.18u
 XPP2 pcb  stopd yp  vdd sg13_lv_pmos w=7.00u l=0.18u
 XNP1 pcb  actb  vss vss sg13_lv_nmos w=1.00u l=0.13u
-XNP2 pcb  stopd vss vss sg13_lv_nmos w=1.00u l=0.13u
+XNP2 pcb  stopd vss vss sg13_lv_nmos w=1.50u l=0.13u
 
 * fen: footer gate, about 50 fF
 XPF1 fen  actb vdd vdd sg13_lv_pmos w=4.00u l=0.26u
@@ -157,36 +157,43 @@ XNW9 xr2   stopb vss vss sg13_lv_nmos w=3.00u l=0.13u
 XPH  wlvdd wlenb vdd vdd sg13_lv_pmos w=8.00u l=0.26u
 XNH  wlvdd wlenb vss vss sg13_lv_nmos w=2.00u l=0.13u
 
-* replica row, rwl = nor(rwlenb, armb, stop): one strong stage after the
+* replica row, rwl = nor(rwlenb, armb, det): one strong stage after the
 * enable against the rail and pass device of a real row, so the replica
-* leads every row by about the detector's and sense enable's own delay
-XPRW1 yrw1 stop   vdd  vdd sg13_lv_pmos w=3.00u l=0.13u
+* leads every row by about the detector's and sense enable's own delay.
+* The detector ends it directly, a stop stage earlier than the rows, which
+* shortens the replica bitline's time at ground.
+XPRW1 yrw1 det    vdd  vdd sg13_lv_pmos w=3.00u l=0.13u
 XPRW2 yrw2 armb   yrw1 vdd sg13_lv_pmos w=3.00u l=0.13u
 XPRW3 rwl  rwlenb yrw2 vdd sg13_lv_pmos w=3.00u l=0.13u
 XNRW1 rwl  rwlenb vss  vss sg13_lv_nmos w=0.60u l=0.13u
 XNRW2 rwl  armb  vss  vss sg13_lv_nmos w=0.60u l=0.13u
-XNRW3 rwl  stop  vss  vss sg13_lv_nmos w=1.00u l=0.13u
+XNRW3 rwl  det   vss  vss sg13_lv_nmos w=0.80u l=0.13u
 
 * ============================================================================
 * Stop and sense enable
 * ============================================================================
 
-* stop = arm & (stop | rdarm & det | wrarm & detw), held until disarmed. A
-* read stops on the detector itself; a write stops after the write chain.
-XPT5 yt1  arm   vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-XPT6 yt1  stop  vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-XPT7 yt2  rdarm yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
-XPT8 yt2  det   yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
+* stop = act & (stop | rdarm & det | wrarm & detw), held until the active
+* state ends. A read stops on the detector itself, a write after the write
+* chain. The reset pull-up and the foot of the hold and write terms take act,
+* so a disarm releases the stop at once rather than after wrarm or the
+* detector falls. The read term has no foot since rdarm falls with the clear.
+* act is used rather than arm because arm's rise must lead the detector and
+* cannot take the extra load.
+XPTC stopb act   vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+XPT6 yt1   stop  vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT7 yt2   rdarm yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
+XPT8 yt2   det   yt1 vdd sg13_lv_pmos w=1.20u l=0.13u
 XPT9 stopb wrarm yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
 XPTA stopb detw  yt2 vdd sg13_lv_pmos w=1.20u l=0.13u
-XNT5 stopb arm   xt1 vss sg13_lv_nmos w=0.30u l=0.13u
-XNT6 xt1   stop  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNT5 xt0   act   vss vss sg13_lv_nmos w=2.00u l=0.13u
+XNT6 stopb stop  xt0 vss sg13_lv_nmos w=0.30u l=0.13u
 XNT7 stopb det   xt2 vss sg13_lv_nmos w=3.00u l=0.13u
 XNT8 xt2   rdarm vss vss sg13_lv_nmos w=3.00u l=0.13u
-XNT9 stopb detw  xt3 vss sg13_lv_nmos w=1.00u l=0.13u
-XNTA xt3   wrarm vss vss sg13_lv_nmos w=1.00u l=0.13u
-XPTB stop stopb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
-XNTB stop stopb vss vss sg13_lv_nmos w=0.30u l=0.13u
+XNT9 stopb detw  xt3 vss sg13_lv_nmos w=1.50u l=0.13u
+XNTA xt3   wrarm xt0 vss sg13_lv_nmos w=1.50u l=0.13u
+XPTB stop stopb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNTB stop stopb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * saeb = !(rdarm & (det | sae)): sense enable one gate after the detector,
 * in parallel with the stop, and held by its own feedback once the replica
@@ -223,26 +230,31 @@ XNWE dw5  dw4  vss vss sg13_lv_nmos w=0.15u l=0.13u
 XPW8 detw dw5  vdd vdd sg13_lv_pmos w=0.15u l=0.18u
 XNW8 detw dw5  vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* stopd: the stop delayed past the wordline's fall, for precharge
-XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XND2 sd1  stop vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.30u l=0.18u
-XND3 sd2  sd1  vss vss sg13_lv_nmos w=0.30u l=0.13u
+* stopd: the stop delayed past the wordline's fall, for precharge; about
+* 0.26 ns at ss_cold, the wordline's half-supply fall is 0.17 ns
+XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XND2 sd1  stop vss vss sg13_lv_nmos w=0.60u l=0.13u
+XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XND3 sd2  sd1  vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPD4 sd3  sd2  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.30u l=0.13u
-XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=0.45u l=0.18u
-XND5 stopd sd3 vss vss sg13_lv_nmos w=0.60u l=0.13u
+XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.60u l=0.13u
+XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.50u l=0.13u
+XND5 stopd sd3 vss vss sg13_lv_nmos w=1.20u l=0.13u
 
-* clr = stop & stopd, so the clear follows the precharge's return by one
-* gate and falls one gate after the stop is released. The stop chain and
-* the clear set the sense-enable pulse, which must outlast the output
-* latch's clear, about 0.6 ns at ss_cold.
-XPK1 clrb stop  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+* clr = stop & stopd & arm, so the clear follows the precharge's return by
+* one gate and ends one gate after the disarm, two gates before the stop is
+* released. clrb rises only once arm is low, so rdarm cannot return and
+* fire sense enable a second time while the detector is still high. The
+* clear sets the sense-enable pulse, which must outlast the amplifier and
+* output latch, about 0.5 ns at ss_cold.
+XPK1 clrb stop  vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XPK2 clrb stopd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNK1 clrb stop  xc  vss sg13_lv_nmos w=0.60u l=0.13u
-XNK2 xc   stopd vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPK3 clr  clrb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
-XNK3 clr  clrb vss vss sg13_lv_nmos w=0.50u l=0.13u
+XPK4 clrb arm   vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XNK2 clrb stopd xc  vss sg13_lv_nmos w=1.50u l=0.13u
+XNK1 xc   stop  xc2 vss sg13_lv_nmos w=1.50u l=0.13u
+XNK4 xc2  arm   vss vss sg13_lv_nmos w=1.50u l=0.13u
+XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.50u l=0.13u
+XNK3 clr  clrb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * ============================================================================
 * Column select
