@@ -384,8 +384,12 @@ def rail(vdd: float, accesses, reading_cells: int, precharge_edge=None):
     lines.append(device_copy(CONTROL, "timing_control", "XNTB", "XNTB", "stop stopb 0 0"))
 
     lines.append("* wordline enable and rail, with the other fifteen drivers")
+    # every deck reads, so the row enable's write input stays high and its
+    # pull-up XPW0 is left out
+    lines += static("rd", "rd", True, vdd)
     for device, nodes in (("XPW1", "rwlenb pcb vdd vdd"), ("XPW2", "rwlenb fen vdd vdd"),
-                          ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
+                          ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen xw1 0"),
+                          ("XNW1", "xw1 rd 0 0"),
                           ("XPW3", "wlenb pcb vdd vdd"), ("XPW4", "wlenb fen vdd vdd"),
                           ("XPW9", "wlenb stopb vdd vdd"), ("XNWA", "wlenb pcb xr1 0"),
                           ("XNWB", "xr1 fen xr2 0"), ("XNW9", "xr2 stopb 0 0"),

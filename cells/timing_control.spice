@@ -80,7 +80,7 @@ XNR6 arm  armb vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * read and write arming, settled long before the detector fires
 XPD1 rd   weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XND1 rd   weq  vss vss sg13_lv_nmos w=0.15u l=0.13u
+XND1 rd   weq  vss vss sg13_lv_nmos w=0.30u l=0.13u
 * rdarm = arm & rd & clrb, about 10 fF of gates in the stop and sense-enable
 * stacks; its inverter is wide because it must be up well before the
 * detector fires, and it falls on the clear to end sense enable
@@ -132,11 +132,14 @@ XNE7 xk   saen vss vss sg13_lv_nmos w=0.60u l=0.13u
 * Wordline enable, rail and replica row
 * ============================================================================
 
-* rwlenb = nand(pcb, fen), the replica row's enable
+* rwlenb = nand(pcb, fen, rd), the replica row's enable. The replica serves
+* reads alone, so a write leaves its bitline at vdd and its detector low.
 XPW1 rwlenb pcb  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPW2 rwlenb fen  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNW2 rwlenb pcb  xw2 vss sg13_lv_nmos w=1.50u l=0.13u
-XNW3 xw2    fen  vss vss sg13_lv_nmos w=1.50u l=0.13u
+XPW0 rwlenb rd   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XNW2 rwlenb pcb  xw2 vss sg13_lv_nmos w=2.00u l=0.13u
+XNW3 xw2    fen  xw1 vss sg13_lv_nmos w=2.00u l=0.13u
+XNW1 xw1    rd   vss vss sg13_lv_nmos w=2.00u l=0.13u
 
 * wlenb = nand(pcb, fen, stopb): the rail waits for precharge release and the
 * footer gate, and falls on the stop, which is the detector itself in a
@@ -239,18 +242,16 @@ XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.50u l=0.13u
 XND5 stopd sd3 vss vss sg13_lv_nmos w=1.20u l=0.13u
 
-* clr = stop & stopd & arm, so the clear follows the precharge's return by
-* one gate and ends one gate after the disarm, two gates before the stop is
-* released. clrb rises only once arm is low, so rdarm cannot return and
-* fire sense enable a second time while the detector is still high. The
-* clear sets the sense-enable pulse, which must outlast the amplifier and
-* output latch, about 0.5 ns at ss_cold.
-XPK1 clrb stop  vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+* clr = stopd & arm, so the clear follows the precharge's return by one gate
+* and ends one gate after the disarm, two gates before the stop is released.
+* clrb rises only once arm is low, so rdarm cannot return and fire sense
+* enable a second time while the detector is still high. stopd falls long
+* before the next access is armed. The clear sets the sense-enable pulse,
+* which must outlast the amplifier and output latch, about 0.5 ns at ss_cold.
 XPK2 clrb stopd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPK4 clrb arm   vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XNK2 clrb stopd xc  vss sg13_lv_nmos w=1.50u l=0.13u
-XNK1 xc   stop  xc2 vss sg13_lv_nmos w=1.50u l=0.13u
-XNK4 xc2  arm   vss vss sg13_lv_nmos w=1.50u l=0.13u
+XNK4 xc   arm   vss vss sg13_lv_nmos w=1.50u l=0.13u
 XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.50u l=0.13u
 XNK3 clr  clrb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
