@@ -80,7 +80,7 @@ XNR6 arm  armb vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * read and write arming, settled long before the detector fires
 XPD1 rd   weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XND1 rd   weq  vss vss sg13_lv_nmos w=0.30u l=0.13u
+XND1 rd   weq  vss vss sg13_lv_nmos w=0.20u l=0.13u
 * rdarm = arm & rd & clrb, about 10 fF of gates in the stop and sense-enable
 * stacks; its inverter is wide because it must be up well before the
 * detector fires, and it falls on the clear to end sense enable
@@ -195,7 +195,7 @@ XNT7 stopb det   xt2 vss sg13_lv_nmos w=3.00u l=0.13u
 XNT8 xt2   rdarm vss vss sg13_lv_nmos w=3.00u l=0.13u
 XNT9 stopb detw  xt3 vss sg13_lv_nmos w=1.50u l=0.13u
 XNTA xt3   wrarm xt0 vss sg13_lv_nmos w=1.50u l=0.13u
-XPTB stop stopb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XPTB stop stopb vdd vdd sg13_lv_pmos w=0.80u l=0.18u
 XNTB stop stopb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * saeb = !(rdarm & (det | sae)): sense enable one gate after the detector,
@@ -234,12 +234,12 @@ XNW8 detw dw3   vss vss sg13_lv_nmos w=0.30u l=0.13u
 * stopd: the stop delayed past the wordline's fall, for precharge; about
 * 0.26 ns at ss_cold, the wordline's half-supply fall is 0.17 ns
 XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XND2 sd1  stop vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XND2 sd1  stop vss vss sg13_lv_nmos w=0.45u l=0.13u
+XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.45u l=0.18u
 XND3 sd2  sd1  vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPD4 sd3  sd2  vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.50u l=0.13u
+XND4 sd3  sd2  vss vss sg13_lv_nmos w=0.45u l=0.13u
+XPD5 stopd sd3 vdd vdd sg13_lv_pmos w=1.20u l=0.18u
 XND5 stopd sd3 vss vss sg13_lv_nmos w=1.20u l=0.13u
 
 * clr = stopd & arm, so the clear follows the precharge's return by one gate
@@ -252,7 +252,7 @@ XPK2 clrb stopd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPK4 clrb arm   vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XNK2 clrb stopd xc  vss sg13_lv_nmos w=1.50u l=0.13u
 XNK4 xc   arm   vss vss sg13_lv_nmos w=1.50u l=0.13u
-XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.50u l=0.13u
+XPK3 clr  clrb vdd vdd sg13_lv_pmos w=1.20u l=0.18u
 XNK3 clr  clrb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * ============================================================================
