@@ -231,8 +231,8 @@ XNW7 dw3  dw2   vss vss sg13_lv_nmos w=0.20u l=0.13u
 XPW8 detw dw3   vdd vdd sg13_lv_pmos w=0.80u l=0.26u
 XNW8 detw dw3   vss vss sg13_lv_nmos w=0.30u l=0.13u
 
-* stopd: the stop delayed past the wordline's fall, for precharge; about
-* 0.26 ns at ss_cold, the wordline's half-supply fall is 0.17 ns
+* stopd: the stop delayed past the wordline's fall, for precharge; 0.36 ns
+* at ss_cold, where the row is at half supply 0.15 ns after the stop
 XPD2 sd1  stop vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XND2 sd1  stop vss vss sg13_lv_nmos w=0.45u l=0.13u
 XPD3 sd2  sd1  vdd vdd sg13_lv_pmos w=0.45u l=0.18u
