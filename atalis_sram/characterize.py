@@ -457,8 +457,12 @@ def rail(vdd: float, accesses, reading_cells: int, sharing_cells: int, idle_held
     lines.append(device_copy(CONTROL, "timing_control", "XNTB", "XNTB", "stop stopb 0 0"))
 
     lines.append("* wordline enable and rail, with the other fifteen drivers")
+    # every deck reads, so the row enable's write input stays high and its
+    # pull-up XPW0 is left out
+    lines += static("rd", "rd", True, vdd)
     for device, nodes in (("XPW1", "rwlenb pcb vdd vdd"), ("XPW2", "rwlenb fen vdd vdd"),
-                          ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen 0 0"),
+                          ("XNW2", "rwlenb pcb xw2 0"), ("XNW3", "xw2 fen xw1 0"),
+                          ("XNW1", "xw1 rd 0 0"),
                           ("XPW3", "wlenb pcb vdd vdd"), ("XPW4", "wlenb fen vdd vdd"),
                           ("XPW9", "wlenb stopb vdd vdd"), ("XNWA", "wlenb pcb xr1 0"),
                           ("XNWB", "xr1 fen xr2 0"), ("XNW9", "xr2 stopb 0 0"),
@@ -794,9 +798,9 @@ def precharge_edge(control: dict):
     return [(1e9 * (time - middle), fallen) for time, fallen in select_edge(times, PRECHARGE_LEVELS)]
 
 
-# the control's gates on the detector: arming, stop, sense enable, write chain
-DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2")
-DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1")
+# the control's gates on the detector: arming, stop, sense enable, replica row
+DETECTOR_PMOS = ("XPR2", "XPT8", "XPE2", "XPRW1")
+DETECTOR_NMOS = ("XNR2", "XNT7", "XNE1", "XNRW3")
 
 
 def replica_deck(vdd: float, header: str, netlist: str, edge, release) -> str:
