@@ -28,8 +28,12 @@ XR13 rbl vdd vss rq13 vdd vdd avss vss sram_cell
 XR14 rbl vdd vss rq14 vdd vdd avss vss sram_cell
 XR15 rbl vdd vss rq15 vdd vdd avss vss sram_cell
 
-* rwl matched to a real row: 16 more access gates
-XRWG rwl vss vss vss sg13_lv_nmos w=3.20u l=0.13u
+* rwl matched to a real row: 16 more access gates, half facing a stored 0 and
+* half a stored 1, as the cells' own. Drawn with the drain on rwl, they
+* loaded it with a junction only, and the replica row rose about 5 ps early
+* at tt.
+XRWG  vss rwl vss vss sg13_lv_nmos w=1.60u l=0.13u
+XRWGB vdd rwl vdd vss sg13_lv_nmos w=1.60u l=0.13u
 
 * row and column wire of the extracted tile, set by scripts/make_array.py;
 * the coupling to the next column's bitline goes to vss, and that to the
@@ -44,12 +48,15 @@ CRBLB rbl vdd 0.000f
 
 * Precharge, with a second device that holds the line at vdd until the
 * access is armed. The precharge is sized for the code-7 load, which it
-* restores to 0.9 vdd within 0.25 ns at ss_cold. Equalizer, read mux and write mux drains of a real line,
-* the last as a junction only so that it does not leak.
+* restores to 0.9 vdd within 0.25 ns at ss_cold. The line carries a real
+* line's drains: 1.9 um of PMOS with the two precharge devices (precharge,
+* equalizer, read mux and keeper), the write mux and half-select clamp as an
+* NMOS junction only so that it does not leak, and the twin keeper's gate.
 XPRE rbl pcb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XPRA rbl arm vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XPDM rbl vdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XNDM rbl vss rbl vss sg13_lv_nmos w=0.80u l=0.13u
+XPDM rbl vdd vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XNDM rbl vss rbl vss sg13_lv_nmos w=1.10u l=0.13u
+XPKG vdd rbl vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 
 * ============================================================================
 * Trim loads

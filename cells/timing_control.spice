@@ -82,15 +82,17 @@ XNR6 arm  armb vss vss sg13_lv_nmos w=0.30u l=0.13u
 XPD1 rd   weq  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XND1 rd   weq  vss vss sg13_lv_nmos w=0.20u l=0.13u
 * rdarm = arm & rd & clrb, about 10 fF of gates in the stop and sense-enable
-* stacks; its inverter is wide because it must be up well before the
-* detector fires, and it falls on the clear to end sense enable
+* stacks, falling on the clear to end sense enable. It must be at full level
+* before the detector fires, or sense enable waits for it and the trim loses
+* its hold on the split; with a 0.6/0.18 um pull-up and 0.6 um stack it was
+* still at 0.74 vdd (tt) and 0.69 vdd (ss_cold) as the detector crossed.
 XPQ1 rdarmb arm  vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPQ2 rdarmb rd   vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XPQ7 rdarmb clrb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XNQ1 rdarmb arm  xq1 vss sg13_lv_nmos w=0.60u l=0.13u
-XNQ2 xq1    rd   xq2 vss sg13_lv_nmos w=0.60u l=0.13u
-XNQ7 xq2    clrb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XPQ8 rdarm  rdarmb vdd vdd sg13_lv_pmos w=0.60u l=0.18u
+XNQ1 rdarmb arm  xq1 vss sg13_lv_nmos w=1.00u l=0.13u
+XNQ2 xq1    rd   xq2 vss sg13_lv_nmos w=1.00u l=0.13u
+XNQ7 xq2    clrb vss vss sg13_lv_nmos w=1.00u l=0.13u
+XPQ8 rdarm  rdarmb vdd vdd sg13_lv_pmos w=2.00u l=0.18u  $ full 40 ps ahead of the detector, idles off
 XNQ8 rdarm  rdarmb vss vss sg13_lv_nmos w=0.60u l=0.13u
 XPQ3 yw   armb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 XPQ4 wrarm rd  yw  vdd sg13_lv_pmos w=0.60u l=0.13u
