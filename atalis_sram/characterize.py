@@ -651,7 +651,7 @@ CONTROL_NAMES = tuple(
     f"{event}_{state}" for state in STATES
     for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
                   "select_at", "enable_at")
-) + ("clock_active", "active_precharge", "active_arm", "detector_precharge", "precharge_at", "detector_fall_at",
+) + ("clock_active", "clock_close", "active_precharge", "active_arm", "detector_precharge", "precharge_at", "detector_fall_at",
      "detector_clear", "detector_amplifiers") + tuple(
     f"precharge_{level}" for level in PRECHARGE_LEVELS
 )
@@ -669,9 +669,12 @@ def detector_source(vdd: float):
     return pwl("rbl", "rbl", points, vdd)
 
 
-def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
+def control_deck(vdd: float, header: str, netlist: str, address: dict, write: bool = False) -> str:
+    """The control deck's reads, or with write set its writes, in which the
+    replica stays quiet and the detector low."""
     edges = clock_edges()
-    lines = ["atalis_sram32x8 characterization, control path"] + includes(header, netlist)
+    lines = [f"atalis_sram32x8 characterization, control path, {'writes' if write else 'reads'}"]
+    lines += includes(header, netlist)
     lines += ["", f"Vdd vdd 0 {vdd:.4f}", ""]
     lines += clock(vdd, REGISTERS - 1, True)
 
@@ -682,9 +685,9 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     lines += select_source("pa1", "pa1", address, 9, vdd)
     lines += static("pb2", "pb2", True, vdd)
 
-    lines.append("* control, reads of column 0")
+    lines.append("* control, accesses of column 0")
     lines += static("ce", "ce", True, vdd)
-    lines += static("weq", "weq", False, vdd)
+    lines += static("weq", "weq", write, vdd)
     lines += static("a0", "a0q", False, vdd)
     lines += static("a0b", "a0qb", True, vdd)
     lines.append("XCTL clk ce weq a0q a0qb det pcb spcb fen wlenb rwl arm sae rdb0 rdb1 wr0 wr1 wlvdd "
@@ -723,7 +726,7 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
     lines += replica_row_load(netlist)
 
     lines.append("* detector copy, fed by a replica bitline that falls late in each read")
-    lines += detector_source(vdd)
+    lines += steady("rbl", "rbl", 1.0, vdd) if write else detector_source(vdd)
     lines.append(device_copy(REPLICA, "replica_column", "XPD1", "XPD1", "det rbl vdd vdd"))
     lines.append(device_copy(REPLICA, "replica_column", "XND1", "XND1", "det rbl 0 0"))
 
@@ -737,9 +740,18 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
         ".control",
         "set num_threads=1",
         "save v(clk) v(pa1) v(wlenb) v(wl9) v(rwl) v(det) v(sae) v(pcb) v(spcb) v(arm) v(xctl.act) v(xctl.actb) "
-        "v(xctl.clr)",
-        f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n",
+        "v(xctl.clr) v(xctl.ck)",
     ]
+    if write:
+        lines += [
+            f"tran 10p {edges[0] + CONTROL_STOP_AFTER_NS:.4f}n",
+            f"meas tran write_clear trig v(clk) val={level} rise=1 targ v(xctl.clr) val={level} fall=1",
+            f"meas tran write_precharge trig v(clk) val={level} rise=1 targ v(pcb) val={level} fall=1",
+            f"meas tran write_replica_max max v(rwl)",
+            ".endc", ".end", "",
+        ]
+        return "\n".join(lines)
+    lines.append(f"tran 10p {edges[-1] + CONTROL_STOP_AFTER_NS:.4f}n")
     for state, index in zip(STATES, (1, 3)):
         lines += [
             f"meas tran clock_wordline_{state} trig v(clk) val={level} rise={index} "
@@ -755,6 +767,7 @@ def control_deck(vdd: float, header: str, netlist: str, address: dict) -> str:
         ]
     lines += [
         f"meas tran clock_active trig v(clk) val={level} rise=1 targ v(xctl.act) val={level} rise=1",
+        f"meas tran clock_close trig v(clk) val={level} rise=1 targ v(xctl.ck) val={level} rise=1",
         f"meas tran active_precharge trig v(xctl.actb) val={level} fall=1 targ v(pcb) val={level} rise=1",
         f"meas tran active_arm trig v(xctl.actb) val={level} fall=1 targ v(arm) val={level} rise=1",
         f"meas tran detector_precharge trig v(det) val={level} rise=1 targ v(pcb) val={level} fall=1",
@@ -1093,16 +1106,22 @@ def access_times(clock_sense: dict, sense_q):
     return [max(clock_sense[state][code] for state in STATES) + sense_q[code] for code in CODES]
 
 
-def cycle_times(control: dict, replica: dict):
-    """Minimum cycle per code: from a read's clock edge to the later of the
-    clear's release and the replica detector's fall, less the clock to the
-    next access's active state.
+WRITE_NAMES = ("write_clear", "write_precharge", "write_replica_max")
 
-    The detector rises at the later of the two read states. The clear runs
-    from it as in the control deck, and the amplifiers' precharge returns;
-    precharge returns after it as well, and the replica bitline then recovers
-    until the detector falls as in the replica deck, which the next access
-    needs before it is armed.
+
+def cycle_times(control: dict, replica: dict, write: dict):
+    """Minimum cycle per code: from an access's clock edge to the later of
+    the clear's release and the replica detector's fall, less the clock to
+    the closing of the active flop's master at the next edge.
+
+    The master is held idle while the clear is on, so an edge whose master
+    closes before the clear has ended is lost. In a read the detector rises
+    at the later of the two read states, the clear runs from it as in the
+    control deck, and the amplifiers' precharge returns; precharge returns
+    after it as well, and the replica bitline then recovers until the
+    detector falls as in the replica deck, which the next access needs
+    before it is armed. A write's clear comes from its own stop, timed from
+    the wordline rail, and it sets the cycle of a read that follows it.
     """
     cycles = []
     for code in CODES:
@@ -1110,7 +1129,7 @@ def cycle_times(control: dict, replica: dict):
                        for state in STATES)
         ready = max(control["detector_clear"], control["detector_amplifiers"],
                     control["detector_precharge"] + replica[f"precharge_detector_{code}"])
-        cycles.append(detector + ready - control["clock_active"])
+        cycles.append(max(detector + ready, write["write_clear"]) - control["clock_close"])
     return cycles
 
 
@@ -1240,7 +1259,11 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
                              replica_names())
     clock_sense, after_wordline = sense_timing(control, replica)
 
-    cycles = cycle_times(control, replica)
+    write = decks.simulate("control", "control_write", control_deck(vdd, header, netlist, address, True),
+                           WRITE_NAMES)
+    if write["write_replica_max"] > vdd / 2:
+        raise MeasurementError("control deck: the replica row rose in a write")
+    cycles = cycle_times(control, replica, write)
 
     # output latch, sense enable driver delay, then each code
     latch = decks.simulate("latch", "latch", latch_deck(vdd, header, netlist), LATCH_NAMES)
@@ -1286,6 +1309,7 @@ def characterize(folder: pathlib.Path, vdd: float, header: str, netlist: str) ->
         events={
             **{f"{name}_ns": 1e9 * value for name, value in address.items()},
             **{f"{name}_ns": 1e9 * value for name, value in control.items()},
+            **{f"{name}_ns": 1e9 * value for name, value in write.items() if name != "write_replica_max"},
             **{f"{name}_ns": 1e9 * value for name, value in replica.items()},
             **{f"{name}_ns": 1e9 * value for name, value in latch.items()},
             **{f"sense_q_{code}_ns": 1e9 * value for code, value in zip(CODES, sense_q)},

@@ -122,50 +122,61 @@ def test_missing_replica_code_fails():
         ch.sense_timing(control, replica)
 
 
-def cycle_timing(first_replica, repeat_replica, clear=1.20, amplifiers=1.10):
+def cycle_timing(first_replica, repeat_replica, clear=1.20, amplifiers=1.10, write_clear=1.50):
     control, replica = timing(first_replica, repeat_replica, 0.82, 0.80)
-    control.update({"detector_precharge": 0.35, "clock_active": 0.49,
+    control.update({"detector_precharge": 0.35, "clock_close": 0.09,
                     "detector_clear": clear, "detector_amplifiers": amplifiers})
     for code in ch.CODES:
         replica[f"precharge_detector_{code}"] = 0.30 + 0.06 * code
-    return control, replica
+    return control, replica, {"write_clear": write_clear}
 
 
 def test_cycle_known_answer():
     cycles = ch.cycle_times(*cycle_timing(0.15, 0.14))
-    assert cycles[0] == pytest.approx(0.79 + 0.15 + 1.20 - 0.49)
-    assert cycles[7] == pytest.approx(0.79 + 0.22 + 1.20 - 0.49)
+    assert cycles[0] == pytest.approx(0.79 + 0.15 + 1.20 - 0.09)
+    assert cycles[7] == pytest.approx(0.79 + 0.22 + 1.20 - 0.09)
 
 
 def test_cycle_takes_the_later_detector_in_both_orders():
-    assert ch.cycle_times(*cycle_timing(0.15, 0.14))[1] == pytest.approx(0.94 + 0.01 + 1.20 - 0.49)
-    assert ch.cycle_times(*cycle_timing(0.15, 0.24))[1] == pytest.approx(1.00 + 0.01 + 1.20 - 0.49)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14))[1] == pytest.approx(0.94 + 0.01 + 1.20 - 0.09)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.24))[1] == pytest.approx(1.00 + 0.01 + 1.20 - 0.09)
 
 
 def test_cycle_takes_the_latest_of_clear_amplifiers_and_recovery():
-    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.20, 1.30))[0] == pytest.approx(0.94 + 1.30 - 0.49)
-    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.30, 1.20))[0] == pytest.approx(0.94 + 1.30 - 0.49)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.20, 1.30))[0] == pytest.approx(0.94 + 1.30 - 0.09)
+    assert ch.cycle_times(*cycle_timing(0.15, 0.14, 1.30, 1.20))[0] == pytest.approx(0.94 + 1.30 - 0.09)
     recovery = ch.cycle_times(*cycle_timing(0.15, 0.14, 0.50, 0.40))
-    assert recovery[0] == pytest.approx(0.94 + 0.35 + 0.30 - 0.49)
-    assert recovery[7] == pytest.approx(1.01 + 0.35 + 0.72 - 0.49)
+    assert recovery[0] == pytest.approx(0.94 + 0.35 + 0.30 - 0.09)
+    assert recovery[7] == pytest.approx(1.01 + 0.35 + 0.72 - 0.09)
 
 
-def test_cycle_subtracts_the_active_state():
-    control, replica = cycle_timing(0.15, 0.14)
-    before = ch.cycle_times(control, replica)[2]
-    control["clock_active"] = 0.59
-    assert ch.cycle_times(control, replica)[2] == pytest.approx(before - 0.10)
+def test_a_later_write_clear_sets_the_cycle_of_every_code():
+    cycles = ch.cycle_times(*cycle_timing(0.15, 0.14, write_clear=2.60))
+    assert cycles == pytest.approx([2.60 - 0.09] * len(ch.CODES))
+    cycles = ch.cycle_times(*cycle_timing(0.15, 0.14, write_clear=2.20))
+    assert cycles[0] == pytest.approx(2.20 - 0.09)
+    assert cycles[7] == pytest.approx(0.79 + 0.22 + 1.20 - 0.09)
+
+
+def test_cycle_subtracts_the_closing_of_the_master():
+    control, replica, write = cycle_timing(0.15, 0.14)
+    before = ch.cycle_times(control, replica, write)[2]
+    control["clock_close"] = 0.19
+    assert ch.cycle_times(control, replica, write)[2] == pytest.approx(before - 0.10)
 
 
 def test_missing_cycle_figure_fails():
-    control, replica = cycle_timing(0.15, 0.14)
+    control, replica, write = cycle_timing(0.15, 0.14)
     del replica["precharge_detector_6"]
     with pytest.raises(KeyError):
-        ch.cycle_times(control, replica)
-    control, replica = cycle_timing(0.15, 0.14)
+        ch.cycle_times(control, replica, write)
+    control, replica, write = cycle_timing(0.15, 0.14)
     del control["detector_clear"]
     with pytest.raises(KeyError):
-        ch.cycle_times(control, replica)
+        ch.cycle_times(control, replica, write)
+    control, replica, _ = cycle_timing(0.15, 0.14)
+    with pytest.raises(KeyError):
+        ch.cycle_times(control, replica, {})
 
 
 def test_detector_falling_before_precharge_fails():
