@@ -154,12 +154,41 @@ def minimum_cycle(path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> float:
     return max(row["cycle_ns"] for row in minimum_cycle_rows(path).values())
 
 
-def corner_cycle(corner: str, path: pathlib.Path = MINIMUM_CYCLE_TABLE) -> float:
-    """The minimum clock period in ns of one corner's row."""
+CORNERS_FILE = ROOT / "signoff" / "sram.limits.toml"
+
+
+def corner_cycle(corner: str, vdd: float, temp: float, path: pathlib.Path = MINIMUM_CYCLE_TABLE,
+                 corners: pathlib.Path = CORNERS_FILE) -> float:
+    """The minimum clock period in ns that a run is held to.
+
+    A run at a corner's own supply and temperature takes that corner's row.
+    A run elsewhere, at a crossing of the ranges, takes the macro's minimum
+    cycle, because no row was measured there and a corner's row can be
+    shorter than the crossing needs.
+    """
+    import tomllib
+
     rows = minimum_cycle_rows(path)
     if corner not in rows:
         raise MeasurementError(f"minimum cycle: no row for corner {corner!r}")
-    return rows[corner]["cycle_ns"]
+    try:
+        lock = tomllib.loads(pathlib.Path(corners).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"corners: {error}") from error
+    own = [entry for entry in lock.get("corner", []) if entry.get("name") == corner]
+    if len(own) != 1:
+        raise MeasurementError(f"corners: {corner!r} is not one corner of {pathlib.Path(corners).name}")
+    if math.isclose(own[0]["vdd"], vdd, abs_tol=1e-6) and math.isclose(own[0]["temp"], temp, abs_tol=1e-6):
+        return rows[corner]["cycle_ns"]
+    return max(row["cycle_ns"] for row in rows.values())
+
+
+def temperature() -> float:
+    """The run's temperature that the sign-off tool gives."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
 
 
 # ============================================================================

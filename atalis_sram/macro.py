@@ -27,7 +27,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    MINIMUM_CYCLE_TABLE, corner_cycle, environment, final_cell_measures, idle_control, includes, macro_ports,
+    MINIMUM_CYCLE_TABLE, corner_cycle, environment, temperature, final_cell_measures, idle_control, includes, macro_ports,
     output_latch_states,
     read_results, read_waves, run_ngspice_klu_first,
 )
@@ -411,7 +411,7 @@ def main() -> int:
         folder, vdd, header, netlist = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "")
         chosen, model = model_code(folder, corner, vdd, header, netlist)
-        fast_period = CYCLE_GUARD * corner_cycle(corner)
+        fast_period = CYCLE_GUARD * corner_cycle(corner, vdd, temperature())
         accesses = pattern(chosen, fast_period)
         text = deck(accesses, vdd, header, netlist)
         output = run_ngspice_klu_first(folder, "macro", text)

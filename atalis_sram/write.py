@@ -13,7 +13,7 @@ import sys
 
 from atalis_sram.bench import (
     COLUMNS, MeasurementError, control_latches, crossings, environment, hold_high, includes,
-    minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
+    corner_cycle, minimum_cycle_rows, read_results, temperature, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.characterize import (
     ARRAY, REPLICA_CELLS, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
@@ -422,11 +422,8 @@ def main() -> int:
     try:
         folder, vdd, header, netlist = environment()
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        rows = minimum_cycle_rows()
-        if corner not in rows:
-            raise MeasurementError(f"corner {corner!r} has no row in the minimum-cycle table")
-        fast_period = CYCLE_GUARD * rows[corner]["cycle_ns"]
-        code = rows[corner]["chosen_code"]
+        fast_period = CYCLE_GUARD * corner_cycle(corner, vdd, temperature())
+        code = minimum_cycle_rows()[corner]["chosen_code"]
 
         run_ngspice(folder, "trip", trip_deck(vdd, header, netlist))
         sweep, (qbo, qo) = read_waves(folder / "trip.dat", 2)

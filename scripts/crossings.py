@@ -60,8 +60,8 @@ class Bench:
 
 
 # Weights are rough run times in seconds, used only to start the long runs
-# first. The snm bench leaves its mismatch row out, while sa_offset keeps
-# its 30 samples because its only row is a sigma.
+# first. The snm and write benches leave their mismatch rows out, while
+# sa_offset keeps its 30 samples because its only row is a sigma.
 BENCHES = [
     Bench("snm",        "cell read margin",        ("--samples", "0"), 5),
     Bench("write_trip", "cell and column write",   (),                 2),
@@ -69,6 +69,7 @@ BENCHES = [
     Bench("standby",    "footer and clamp",        (),                 40),
     Bench("leakage",    "whole macro idle",        (),                 60),
     Bench("powerup",    "timing control start-up", (),                 250),
+    Bench("write",      "write path",              ("--samples", "0"), 45),
 ]
 MACRO = Bench("macro", "whole macro", (), 400)
 

@@ -166,10 +166,40 @@ def test_a_missing_or_empty_table_fails(tmp_path):
         bench.minimum_cycle(tmp_path / "empty.txt")
 
 
-def test_corner_cycle_reads_the_corner_own_row(tmp_path):
-    path = tmp_path / "minimum_cycle.txt"
+CORNERS = """[[corner]]
+name = "tt"
+vdd = 1.20
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+vdd = 1.08
+temp = -20
+"""
+
+
+def test_corner_cycle_reads_the_corner_own_row_at_its_own_supply_and_temperature(tmp_path):
+    path, corners = tmp_path / "minimum_cycle.txt", tmp_path / "corners.toml"
     path.write_text(TABLE)
-    assert bench.corner_cycle("tt", path) == pytest.approx(2.530)
-    assert bench.corner_cycle("ss_cold", path) == pytest.approx(3.105)
+    corners.write_text(CORNERS)
+    assert bench.corner_cycle("tt", 1.2, 27, path, corners) == pytest.approx(2.530)
+    assert bench.corner_cycle("ss_cold", 1.08, -20, path, corners) == pytest.approx(3.105)
+
+
+def test_corner_cycle_takes_the_longest_row_at_a_crossing(tmp_path):
+    path, corners = tmp_path / "minimum_cycle.txt", tmp_path / "corners.toml"
+    path.write_text(TABLE)
+    corners.write_text(CORNERS)
+    assert bench.corner_cycle("tt", 1.08, 27, path, corners) == pytest.approx(3.105)
+    assert bench.corner_cycle("tt", 1.2, 85, path, corners) == pytest.approx(3.105)
+
+
+def test_corner_cycle_fails_without_the_corner(tmp_path):
+    path, corners = tmp_path / "minimum_cycle.txt", tmp_path / "corners.toml"
+    path.write_text(TABLE)
+    corners.write_text(CORNERS)
     with pytest.raises(MeasurementError, match="no row for corner"):
-        bench.corner_cycle("nocorner", path)
+        bench.corner_cycle("nocorner", 1.2, 27, path, corners)
+    path.write_text(TABLE + "ff_hot 3 2.1 2.2 2.2\n")
+    with pytest.raises(MeasurementError, match="not one corner"):
+        bench.corner_cycle("ff_hot", 1.32, 85, path, corners)
