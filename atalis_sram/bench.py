@@ -86,10 +86,15 @@ def idle_control(vdd: float):
 CONTROL_LATCHES = (("xctl.armb", "arm"), ("xctl.stopb", "xctl.stop"), ("xctl.saeb", "sae"))
 
 
-def control_latches(vdd: float, prefix: str = ""):
-    """Start lines for the control's arming, stop and sense-enable latches, idle."""
+def control_latches(vdd: float, prefix: str = "", armed: bool = False):
+    """Start lines for the control's arming, stop and sense-enable latches,
+    idle, or armed for a control that starts active with the detector low,
+    where the disarmed start fights the arming and the operating point
+    fails."""
     lines = []
     for high, low in CONTROL_LATCHES:
+        if armed and high.endswith("armb"):
+            high, low = low, high
         lines += hold_high(prefix + high, prefix + low, vdd)
     return lines
 

@@ -207,7 +207,7 @@ def register_deck(register: Register, old: int, new: int, change_ns: float, mode
         high, low = (f"{slave}.s", f"{slave}.sb") if old == 0 else (f"{slave}.sb", f"{slave}.s")
         lines += hold_high(high, low, vdd)
     if any(line.startswith("XCTL ") for line in register.body):
-        lines += control_latches(vdd)
+        lines += control_latches(vdd, armed="xctl" in register.slaves and old == 1)
 
     nodes = ["clk"] + list(register.pins) + [node for node, _ in register.outputs]
     vectors = " ".join(f"v({node})" for node in nodes)

@@ -419,3 +419,137 @@ review of that plan in the design review of the architecture, in that order.
        the registers and output latches, which leave the path alone, in
        another.
      - bitline_split row; split printed at every code.
+
+5. Review of the write path and recovery
+========================================
+
+The landed read path was reviewed from its netlists and from waveforms of the
+macro deck with the control's nodes saved, and the plan drawn from that
+review was read once more before the work. Rows R39 to R50 are findings 32 to
+43 of the fourth review and of the review of that plan in the design review
+of the architecture, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The write-mux gates rose 134 to 250 ps after the selected row, so the
+       row read the cell first, the twin line floated down with the written
+       one, and the cell was left with both nodes low as its row fell. With
+       the kit's mismatch, a written word lost up to 25 of 48 bits.
+     - serious
+     - The driver is enabled from the active state through a NAND4 with the
+       stop and a 5.0/0.26 um pull-up, so the written line leads the row by
+       90 to 164 ps; cross-coupled 0.3 um keepers hold the twin line at
+       vdd. The write bench lost 1 or 2 of 4 writes at four corners before,
+       and none after, nominal and with three mismatch samples a corner.
+     - ``write`` bench (write_lost, write_low_node, write_high_margin,
+       write_lost_mismatch rows); planted fault write_driver_pullup_long.
+   * - R40
+     - The replica bitline swung to ground in every read and was discharged
+       through every write, and its recovery set a 4.66 ns cycle at
+       ss_cold.
+     - serious
+     - The replica row ends at the detector and is enabled for reads only;
+       its precharge is 1.0 um. The replica still reaches about 16 mV at
+       ss_cold, since its eight cells pull it from the trip to ground in
+       about the time the detector and the row's turn-off take, but its
+       restore is off the path that sets the cycle.
+     - ``pin_timing`` bench (minimum cycle at the chosen code and code 7);
+       ``model`` bench (no replica rise in a write).
+   * - R41
+     - The write pulse was the detector through six inverters sized for
+       ff_hot, so at ss_cold the row stayed up 0.92 ns.
+     - serious
+     - The write stop detw follows the wordline rail reaching its level
+       through four inverters. The row is up 0.45 ns at tt and 0.69 ns at
+       ss_cold, of which the stop latch's write side takes about 0.3 ns.
+     - ``write`` bench (row up and down per write); ``pin_timing`` bench.
+   * - R42
+     - Every unselected column discharged one line to ground in a write.
+     - minor
+     - 0.3 um NMOS clamps gated by the other column's write-mux gate hold
+       those lines at 215 mV (ss_cold) to 405 mV (ff_hot) or more, and the
+       pulse is shorter. Energy per write at tt fell from 2.333 to about
+       1.9 pJ.
+     - ``write`` bench (half_selected_low_mv); ``macro`` bench
+       (write_energy_pj).
+   * - R43
+     - The macro bench ran its fast pairs at 1.1 times the longest row of the
+       minimum-cycle table at every corner, so four of the five rows were
+       held by no transistor run, and the planted clear slip weakened a
+       pull-up in parallel with one on the delayed stop.
+     - serious
+     - The macro and write benches run at their corner's own row plus 10
+       percent, and at a crossing of the ranges, where no row was measured,
+       at the longest row. The clear's release is now the arm-side pull-up
+       alone, and the recovery slip weakens it.
+     - readback row at each corner's minimum cycle; write_lost row; planted
+       faults clear_release_slow and clear_arm_pullup_long.
+   * - R44
+     - The model's split was 42 to 62 mV below the transistors'.
+     - minor
+     - Three causes, found by comparing the model's decks with the macro's
+       waveforms at tt: the control deck left out the replica row's matching
+       devices, which were also wired as drains, so the replica row rose 10
+       to 16 ps early; the column deck's row of fixed-bias gate loads rose
+       40 mV slow at its top; the column deck released precharge with actb
+       and shared the footer with the replica cells, which no longer read
+       with the row. The read arming rdarm also reached only 0.69 to 0.74
+       vdd as the detector crossed, so sense enable waited for it in the
+       macro and not in the model; it is now full 40 ps ahead. The split
+       error at tt is 6 mV.
+     - ``macro`` bench (model_split_error_mv at every corner).
+   * - R45
+     - Planted faults aimed at the whole-macro bench reran it at every
+       corner, 1222 s of a CI run.
+     - minor
+     - Recovery and write slips aim at the write bench's nominal row, about
+       40 s a corner.
+     - CI time in the README.
+   * - R46
+     - A stop that reset on the detector's fall would never be held in a
+       write, where the detector stays low, so stopd would fall under an
+       active state and precharge release twice.
+     - serious
+     - The stop is held until the active state ends and is reset by act;
+       the detector's fall only arms the next access.
+     - ``write`` bench (a second write and a read at the minimum cycle);
+       readback rows.
+   * - R47
+     - A driver enabled from the active state would still be on while
+       precharge returned, four to five stages before the active state ends.
+     - serious
+     - The driver's NAND takes stopb, so the stop turns it off four gates
+       before precharge returns.
+     - ``write`` bench; ``macro`` bench (write_energy_pj).
+   * - R48
+     - A write delay sized at sf_cold and judged at 90 percent of supply
+       would fail at ss_cold and fs_hot, where the access device lifts the
+       new high node only to vdd minus a threshold.
+     - serious
+     - A written cell counts when its new low node is under 10 percent of
+       supply and its new high node above the other half-cell's trip point
+       as its row falls; the delay from the rail was checked at all five
+       corners.
+     - write_low_node and write_high_margin rows at every corner.
+   * - R49
+     - A write bench that judged only its first write would fix its figures
+       before recovery starts, so a recovery slip would move no row.
+     - serious
+     - The write bench writes four cells, the last three and a read at the
+       corner's minimum cycle plus 10 percent, and counts a lost write.
+     - write_lost row; planted fault clear_arm_pullup_long.
+   * - R50
+     - Twenty mismatch samples a corner of a 45 s deck, with slips rerunning
+       them, would take about 200 CPU-min.
+     - serious
+     - Three samples a corner, each written cell with its own draw, and the
+       slips aimed at the nominal row.
+     - CI time in the README.
