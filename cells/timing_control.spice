@@ -53,6 +53,12 @@ XNA1 actb sb  vss vss sg13_lv_nmos w=1.50u l=0.13u
 XPA2 act  actb vdd vdd sg13_lv_pmos w=0.60u l=0.26u
 XNA2 act  actb vss vss sg13_lv_nmos w=1.00u l=0.13u
 
+* actw, the write drivers' own copy of act. act carries the stop's reset
+* pull-up and foot, and through it the written line led the row by only
+* 1 ps at sf_cold in a write after a read at the minimum cycle.
+XPA3 actw actb vdd vdd sg13_lv_pmos w=1.20u l=0.18u  $ idles off
+XNA3 actw actb vss vss sg13_lv_nmos w=0.50u l=0.13u
+
 * ============================================================================
 * Arming
 * ============================================================================
@@ -277,24 +283,24 @@ XNS13 rdb1 rn1  vss vss sg13_lv_nmos w=0.50u l=0.13u
 
 * wr0 = act & we & !a0 & !stop, wr1 = act & we & a0 & !stop: the driver is
 * on one gate after the active state, ahead of the row, and off at the stop,
-* four gates before precharge returns. act arrives last, so it is nearest the
-* output. wr0 and wr1 each drive sixteen write-mux gates and eight clamps
+* four gates before precharge returns. actw arrives last, so it is nearest
+* the output. wr0 and wr1 each drive sixteen write-mux gates and eight clamps
 * and idle low, so their pull-ups are 0.26 um long to cut the off current.
-XPG01 wn0  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG01 wn0  actw  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG02 wn0  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG03 wn0  a0qb  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG05 wn0  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u  $ ends the write
-XNG01 wn0  act   xg01 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
+XNG01 wn0  actw  xg01 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
 XNG02 xg01 weq   xg02 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG03 xg02 a0qb  xg03 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG05 xg03 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u
 XPG04 wr0  wn0   vdd  vdd sg13_lv_pmos w=5.00u l=0.26u  $ about 35 fF, idles off
 XNG04 wr0  wn0   vss  vss sg13_lv_nmos w=1.00u l=0.13u
-XPG11 wn1  act   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
+XPG11 wn1  actw  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG12 wn1  weq   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG13 wn1  a0q   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u
 XPG15 wn1  stopb vdd  vdd sg13_lv_pmos w=0.60u l=0.13u  $ ends the write
-XNG11 wn1  act   xg11 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
+XNG11 wn1  actw  xg11 vss sg13_lv_nmos w=1.00u l=0.13u  $ four stacked into 5 um of pull-up
 XNG12 xg11 weq   xg12 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG13 xg12 a0q   xg13 vss sg13_lv_nmos w=1.00u l=0.13u
 XNG15 xg13 stopb vss  vss sg13_lv_nmos w=1.00u l=0.13u

@@ -362,7 +362,7 @@ def address_times():
 # the whole timing control, 164 devices since the arming, the held stop and
 # the rail pull-down were added, and the replica and column decks its rail
 # and replica row drivers.
-DEVICE_LIMITS = {"address": 80, "control": 210, "replica": 160, "column": 190, "latch": 65,
+DEVICE_LIMITS = {"address": 80, "control": 215, "replica": 160, "column": 190, "latch": 65,
                  "snm": 14}
 EDGE = [(-0.1, 0.0), (0.0, 0.5), (0.1, 1.0)]
 
