@@ -27,7 +27,7 @@ import sys
 
 from atalis_sram.bench import (
     BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    MINIMUM_CYCLE_TABLE, corner_cycle, environment, temperature, final_cell_measures, idle_control, includes, macro_ports,
+    MINIMUM_CYCLE_TABLE, corner_cycle, environment, minimum_cycle_rows, temperature, final_cell_measures, idle_control, includes, macro_ports,
     output_latch_states,
     read_results, read_waves, run_ngspice_klu_first,
 )
@@ -68,6 +68,8 @@ FIGURES = (
     "model_access_error_pct",
     "model_split_mv",
     "model_split_error_mv",
+    "model_cycle_ns",
+    "model_cycle_error_pct",
     "steps_per_cycle",
 )
 
@@ -412,6 +414,7 @@ def main() -> int:
         corner = os.environ.get("SIGNOFF_CORNER", "")
         chosen, model = model_code(folder, corner, vdd, header, netlist)
         fast_period = CYCLE_GUARD * corner_cycle(corner, vdd, temperature())
+        pin_cycle = minimum_cycle_rows()[corner]["cycle_ns"]
         accesses = pattern(chosen, fast_period)
         text = deck(accesses, vdd, header, netlist)
         output = run_ngspice_klu_first(folder, "macro", text)
@@ -430,6 +433,10 @@ def main() -> int:
     figures["model_access_error_pct"] = 100 * abs(model.access_ns[chosen] - figures["access_ns"]) / figures["access_ns"]
     figures["model_split_mv"] = model.split_mv[chosen]
     figures["model_split_error_mv"] = abs(model.split_mv[chosen] - figures["split_chosen_mv"])
+    # the longer of the chosen code's cycle and code 7's, as the pin-timing
+    # bench takes it, a write followed by a read included
+    figures["model_cycle_ns"] = max(model.cycle_ns[chosen], model.cycle_ns[SLOWEST_CODE])
+    figures["model_cycle_error_pct"] = 100 * abs(figures["model_cycle_ns"] - pin_cycle) / pin_cycle
     extra = sorted(name for name in figures if name.startswith("split_code"))
     extra += [name for name in ("faster_readback_errors", "faster_split_mv") if name in figures]
     for name in FIGURES + tuple(extra):
