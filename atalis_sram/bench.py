@@ -108,6 +108,21 @@ def output_latch_states(word: int, vdd: float, prefix: str = "xm"):
     return lines
 
 
+def transient(vectors, stored, step_ps: float, stop_ns: float):
+    """The control block's transient: vectors are saved and written to
+    waves.dat, stored only saved, and the point count printed."""
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(list(vectors) + list(stored)),
+        f"tran {step_ps:g}p {stop_ns}n",
+        "wrdata waves.dat " + " ".join(vectors),
+        "let points = length(time)",
+        'echo "points = $&points"',
+    ]
+
+
 def final_cell_measures(at_ns: float, prefix: str = "xm.xarr"):
     return [
         f"meas tran cell_{r}_{c} find v({prefix}.q{r}_{c}) at={at_ns}n"

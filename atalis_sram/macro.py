@@ -26,10 +26,9 @@ import os
 import sys
 
 from atalis_sram.bench import (
-    BITS, COLUMNS, ROWS, MeasurementError, cell_names, cell_states, crossings,
-    MINIMUM_CYCLE_TABLE, corner_cycle, environment, minimum_cycle_rows, temperature, final_cell_measures, idle_control, includes, macro_ports,
-    output_latch_states,
-    read_results, read_waves, run_ngspice_klu_first,
+    BITS, COLUMNS, ROWS, MINIMUM_CYCLE_TABLE, MeasurementError, cell_names, cell_states, corner_cycle, crossings,
+    environment, final_cell_measures, idle_control, includes, macro_ports, minimum_cycle_rows, output_latch_states,
+    read_results, read_waves, run_ngspice_klu_first, temperature, transient,
 )
 from atalis_sram.characterize import characterize, write_parameters
 from atalis_sram.march import MarchError
@@ -246,16 +245,7 @@ def deck(accesses, vdd: float, header: str, netlist: str) -> str:
 
     saved = probes()
     cell_nodes = [f"v(xm.xarr.q{r}_{c})" for r in range(ROWS) for c in range(COLUMNS)]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(f"v({name})" for name in saved) + " i(Vdd) " + " ".join(cell_nodes),
-        f"tran {STEP_PS}p {stop_ns}n",
-        "wrdata waves.dat " + " ".join(f"v({name})" for name in saved) + " i(Vdd)",
-        "let points = length(time)",
-        'echo "points = $&points"',
-    ]
+    lines += transient([f"v({name})" for name in saved] + ["i(Vdd)"], cell_nodes, STEP_PS, stop_ns)
     # a measure at the run's last time point can fall outside it by rounding
     lines += final_cell_measures(stop_ns - 0.05)
     lines += [".endc", ".end", ""]

@@ -12,8 +12,8 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    COLUMNS, MeasurementError, control_latches, crossings, environment, hold_high, includes,
-    corner_cycle, minimum_cycle_rows, read_results, temperature, read_waves, run_ngspice, run_ngspice_klu_first,
+    COLUMNS, MeasurementError, control_latches, corner_cycle, crossings, environment, hold_high, includes,
+    minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first, temperature, transient,
 )
 from atalis_sram.characterize import (
     ARRAY, REPLICA_CELLS, TOP, capacitor, footer_share, load, row_load, spice_lines, subckt_elements,
@@ -246,16 +246,7 @@ def deck(accesses, code: int, vdd: float, header: str, netlist: str) -> str:
 
     saved = probes(accesses)
     cells = [f"v(q{r}_{c})" for r in range(ROWS) for c in BIT_COLUMNS]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(f"v({name})" for name in saved) + " " + " ".join(cells),
-        f"tran 10p {stop_ns}n",
-        "wrdata waves.dat " + " ".join(f"v({name})" for name in saved),
-        "let points = length(time)",
-        'echo "points = $&points"',
-    ]
+    lines += transient([f"v({name})" for name in saved], cells, 10, stop_ns)
     lines += [f"meas tran cell_{r}_{c} find v(q{r}_{c}) at={stop_ns - 0.05}n"
               for r in range(ROWS) for c in BIT_COLUMNS]
     lines += [".endc", ".end", ""]
