@@ -445,8 +445,8 @@ of the architecture, in that order.
        the kit's mismatch, a written word lost up to 25 of 48 bits.
      - serious
      - The driver is enabled from the active state through a NAND4 with the
-       stop and a 5.0/0.26 um pull-up, so the written line leads the row by
-       90 to 164 ps; cross-coupled 0.3 um keepers hold the twin line at
+       stop and a 5.0/0.26 um pull-up, from a copy of the active state of its
+       own, so the written line leads the row by 155 to 279 ps; cross-coupled 0.3 um keepers hold the twin line at
        vdd. The write bench lost 1 or 2 of 4 writes at four corners before,
        and none after, nominal and with three mismatch samples a corner.
      - ``write`` bench (write_lost, write_low_node, write_high_margin,
@@ -457,7 +457,8 @@ of the architecture, in that order.
        ss_cold.
      - serious
      - The replica row ends at the detector and is enabled for reads only;
-       its precharge is 1.0 um. The replica still reaches about 16 mV at
+       its precharge is 1.0 um. The minimum cycle is 2.879 ns at ss_cold
+       (pin_timing bench, 4.660 ns before). The replica still reaches about 16 mV at
        ss_cold, since its eight cells pull it from the trip to ground in
        about the time the detector and the row's turn-off take, but its
        restore is off the path that sets the cycle.
@@ -468,16 +469,17 @@ of the architecture, in that order.
        ff_hot, so at ss_cold the row stayed up 0.92 ns.
      - serious
      - The write stop detw follows the wordline rail reaching its level
-       through four inverters. The row is up 0.45 ns at tt and 0.69 ns at
-       ss_cold, of which the stop latch's write side takes about 0.3 ns.
+       through four inverters. The row is up 0.43 ns at tt and 0.66 ns at
+       ss_cold (write bench, CI run on 8231264), of which the stop latch's
+       write side takes about 0.3 ns.
      - ``write`` bench (row up and down per write); ``pin_timing`` bench.
    * - R42
      - Every unselected column discharged one line to ground in a write.
      - minor
      - 0.3 um NMOS clamps gated by the other column's write-mux gate hold
        those lines at 215 mV (ss_cold) to 405 mV (ff_hot) or more, and the
-       pulse is shorter. Energy per write at tt fell from 2.333 to about
-       1.9 pJ.
+       pulse is shorter. Energy per write at tt fell from 2.333 to 1.897 pJ
+       (macro bench, CI run on 8231264).
      - ``write`` bench (half_selected_low_mv); ``macro`` bench
        (write_energy_pj).
    * - R43
@@ -504,7 +506,8 @@ of the architecture, in that order.
        with the row. The read arming rdarm also reached only 0.69 to 0.74
        vdd as the detector crossed, so sense enable waited for it in the
        macro and not in the model; it is now full 40 ps ahead. The split
-       error at tt is 6 mV.
+       error is 4.6 to 16.9 mV at the five corners (macro bench, CI run on
+       8231264).
      - ``macro`` bench (model_split_error_mv at every corner).
    * - R45
      - Planted faults aimed at the whole-macro bench reran it at every

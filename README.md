@@ -45,7 +45,7 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the project's benches through `signoff run signoff/sram.toml` on commit e3fd63b (its spec stage), with the macro bench run again at the five corners on commit 318dd55, whose circuits are the same, after its readback check was made to accept a read that follows a failed read below the chosen code (`signoff sim`). The tile rows come from the CI run on a clean clone of commit c052872, since the tile is unchanged. Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, and the macro reads at the chosen code, every slower code and code 1.
+The figures below come from the CI run on a clean clone of commit 8231264 (`signoff run signoff/sram.toml` and `signoff/tile.toml`, section 10). Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 2 at tt, 1 at ss_cold, 4 at ff_hot, 2 at sf_cold and 2 at fs_hot, and the macro reads at the chosen code, every slower code and code 1.
 
 | Row | Limit | Figure | Margin | Where | Bench | Netlist |
 |-----|-------|--------|--------|-------|-------|---------|
@@ -54,33 +54,37 @@ The figures below come from the project's benches through `signoff run signoff/s
 | Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 115.5 mV | 189 % | ff_hot, 1.08 V | snm | extracted cell |
 | Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | 3.5 % | tt | snm_supply | extracted cell |
 | Write trip on the bitline, worst | at least 200 mV | 341.3 mV | 71 % | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
-| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.950 nA | 5.0 % | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
-| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.254 nA | 75 % | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.981 nA | 1.9 % | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.271 nA | 73 % | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
 | Sense-amplifier offset sigma, 30 samples | at most 15 mV | 9.62 to 9.90 mV | 34 % | all five corners | sa_offset | schematic |
 | Readback errors, typical, chosen and slower codes, relaxed and at the minimum cycle plus 10 % | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
 | Cells changed by reads | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
-| Bitline split at sense enable, least over the chosen and slower codes | at least 60 mV | 168.1 mV (189.1 mV at tt) | 180 % | sf_cold | macro | extracted cell, tile loads, schematic periphery |
-| Clock to data out at the chosen code | at most 4 ns | 2.176 ns (1.422 ns at tt) | 46 % | ss_cold | macro | extracted cell, tile loads, schematic periphery |
-| Energy per read | at most 2.5 pJ | 2.147 pJ | 14 % | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
+| Bitline split at sense enable, least over the chosen and slower codes | at least 60 mV | 126.0 mV (143.7 mV at tt) | 110 % | sf_cold | macro | extracted cell, tile loads, schematic periphery |
+| Clock to data out at the chosen code | at most 4 ns | 2.232 ns (1.453 ns at tt) | 44 % | ss_cold | macro | extracted cell, tile loads, schematic periphery |
+| Energy per read | at most 2.5 pJ | 2.258 pJ | 9.7 % | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
 | Timing control idle after a supply ramp | 0 | 0 | | all five corners | powerup | extracted cell, schematic periphery |
 | Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | 133 % | sf_cold | standby | extracted cell, schematic footer |
 | Settled standby avss (project row) | at most 500 mV | 344.7 to 461.8 mV | 7.6 % | all five corners | standby | extracted cell, schematic footer |
 | Tile DRC, LVS and kit-rule measurements | as specified | met | | drawn tile | drc, lvs, kit_rules | drawn tile |
-| Model against transistors on access time | at most 10 % | 0.63 % | 94 % | tt | macro | model from block decks against the macro on transistors |
+| Model against transistors on access time | at most 10 % | 0.79 % | 92 % | sf_cold | macro | model from block decks against the macro on transistors |
 | March C- failures on the model, chosen and slower codes | 0 | 0 | | all five corners | model | model from block decks |
 | Self-checking bench of the March C- controller | 0 | 0 | | no corner | bist | model, controller RTL |
 | Controller outputs unknown after reset | 0 | 0 | | no corner | bist | controller RTL |
 | Routing violations of the controller | 0 | 0 | | slow and fast libraries | flow | routed controller |
 | Setup slack, slow library, 5 % derate | at least 0 | 4.880 ns | | slow library | flow | routed controller |
 | Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | | fast library | flow | routed controller |
+| Writes lost or incomplete as the row falls (project row) | 0 | 0 | | all five corners | write | extracted cell, tile loads, schematic periphery |
+| Written cell's new low node as its row falls (project row) | at most 10 % | 0.10 % | 99 % | ff_hot | write | extracted cell, tile loads, schematic periphery |
+| Written cell's new high node above the half-cell trip (project row) | at least 0 mV | 521.8 mV | | sf_cold | write | extracted cell, tile loads, schematic periphery |
+| Writes lost under mismatch, 3 samples a corner (project row) | 0 | 0 | | all five corners | write | extracted cell, tile loads, schematic periphery |
 
-The leakage row is met by 5.0 percent. The registers and output latches were resized to take 19.9 nA off (section 4), but the arming, the held stop, the rail's pull-down and the write chain that the rebuilt control needs spend about as much again, so the figure is where it was; the target of 0.85 nA per bit is missed and listed. The SNM spread is a stretch row and gates nothing; the cell is unchanged. The split at the chosen code lies between 168 and 221 mV at the five corners, inside the 90 to 250 mV that the trim is meant to hold, and grows by 30 to 40 mV per code. The low bitline falls a further 131 to 194 mV after sense enable (180 mV at tt, `bitline_overshoot_mv`), and the wordline reaches half supply 40 to 128 ps after sense enable (72 ps at tt, 40 ps at ff_hot, `wordline_fall_ps`, worst over all reads). A write costs 2.333 pJ at tt (`write_energy_pj`). The model's split at the corner's own supply is 42 to 62 mV below the transistors' at the chosen code, so the trim is conservative. The crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges".
+The leakage row is met by 1.9 percent, because the rebuilt write path and recovery added idle-off devices to the control (0.950 nA per bit before, commit 496fad7): the read arming's wider pull-up, the write drivers' copy of the active state and the stop's reset. The target of 0.85 nA per bit is missed and listed, and the leakage row is the one that any further device in the periphery must be weighed against. The SNM spread is a stretch row and gates nothing; the cell is unchanged. The split at the chosen code lies between 126 and 160 mV at the five corners, inside the 90 to 250 mV that the trim is meant to hold, and grows by 19 to 45 mV per code. The low bitline falls a further 213 to 253 mV after sense enable (249 mV at tt, `bitline_overshoot_mv`), and the wordline reaches half supply 59 to 159 ps after sense enable (93 ps at tt, 59 ps at ff_hot, `wordline_fall_ps`, worst over all reads). A write costs 1.897 pJ at tt (`write_energy_pj`, 2.333 pJ before). The model's split at the corner's own supply is 4.6 to 16.9 mV below the transistors' at the chosen code (`model_split_error_mv`), and its minimum cycle is within 0.2 to 3.8 percent of the pin-timing bench's (`model_cycle_error_pct`). The crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges".
 
-Every row of the specification is met. The targets of the rebuilt read path that were missed, and the read energy at one crossing of the ranges, stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing, the minimum cycle and the split against trim code at every corner.
+Every row of the specification is met, and so are the write bench's project rows. The targets of the rebuilt read path that were missed, the read energy at one crossing of the ranges, and the one planted slip that moves no row stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing, the minimum cycle and the split against trim code at every corner.
 
 ## 4. Read path
 
-The read control was rebuilt for margin after the second landing, so that the trim sets the split at sense enable, the wordline falls with sense enable, and precharge returns as soon as the row is down. An access is armed once the replica detector has been seen low, so a detector still high from the access before can neither stop nor clear it. The replica row is driven one strong stage after the row enable, while a real row waits for the wordline rail and its pass device, so the replica leads every row, and PMOS trim switches add its load from the first millivolt of its fall. Sense enable is one gate after the detector. In parallel the held stop raises wlenb, which pulls the rail down and turns on every row's kill device. Bitline and replica precharge return four stages after the stop, the amplifiers' own precharge after sense enable falls, and the clear follows the precharge's return by one gate. A write has its own stop, timed from the wordline rail, and its drivers are on from the active state until the stop, with keepers that hold the twin line at vdd (design note "Write integrity"). The design notes "Read path with margin" and "Read path with margin: failures met" give the circuit and the failures met on the way.
+The read control was rebuilt for margin after the second landing, so that the trim sets the split at sense enable, the wordline falls with sense enable, and precharge returns as soon as the row is down. An access is armed once the replica detector has been seen low, so a detector still high from the access before can neither stop nor clear it. The replica row is driven one strong stage after the row enable, while a real row waits for the wordline rail and its pass device, so the replica leads every row, and PMOS trim switches add its load from the first millivolt of its fall. Sense enable is one gate after the detector. In parallel the held stop raises wlenb, which pulls the rail down and turns on every row's kill device. Bitline and replica precharge return four stages after the stop, the amplifiers' own precharge after sense enable falls, and the clear follows the precharge's return by one gate. The design notes "Read path with margin" and "Read path with margin: failures met" give the circuit and the failures met on the way. The write path and the recovery were rebuilt after that (section 4.1).
 
 The table below gives the events of one read, in ns after the clock edge at the macro pin, before and after the rebuild (`make groups`, which runs the macro bench's pattern with one supply per block group; extracted bitcell, tile loads, schematic periphery; after on commit e3fd63b). Before, it is the read of row 9 at code 1, the code then chosen at every corner (commit 016cd09). After, it is the read of row 6 at code 4, the code chosen at tt.
 
@@ -118,6 +122,34 @@ The wordline now falls 0.07 ns after sense enable at tt (0.11 ns before), and bi
 
 The sense amplifiers, resized for an offset sigma near 10 mV, take 0.41 pJ less, and the bitline restore 0.13 pJ less, since the low bitline now falls from vdd by the split and its further fall rather than to near ground. The control takes 0.13 pJ more: arming, the held stop, the rail's pull-down and the write chain switch on every access. The registers and output latches, resized for leakage (design note "Leakage of the registers and output latches"), take 19.9 nA less, which the new control's 17.8 nA spends again. The targets of the rebuild that were missed (energy per read 2.0 pJ, leakage 0.85 nA per bit, the wordline's fall within 60 ps of sense enable at tt, and a minimum cycle of 3.2 ns) stand in `signoff/pending` with their best figures, and the design note "Read path with margin" gives the attempts and the reasons.
 
+### 4.1 Write path and recovery
+
+A write now flips its cell while its row is open. The write-mux gates are driven from actw, the write drivers' own copy of the active state, through a NAND4 with the write enable, the column address and the stop, so the written line falls ahead of the selected row, and the stop turns the drivers off four gates before precharge returns. Cross-coupled 0.3 um PMOS keepers on each pair hold the twin line at vdd once the written line falls, so the cell is never read first, and 0.3 um NMOS clamps gated by the other column's write-mux gate hold the half-selected column's lines above about 0.2 V. The write stop follows the wordline rail reaching its level through four inverters, so the pulse no longer depends on the replica, which is enabled for reads only and ends at the detector. The stop is held until the active state ends and is reset by act, and the clear (stopd and arm) ends one gate after the disarm. The read arming is at full level 40 ps ahead of the detector, so sense enable follows the detector alone. The design notes "Write integrity", "Replica and recovery", "Replica and recovery: failures met" and "Write driver's lead lost on merging the recovery" give the circuit, each attempt at the cycle and the failures met.
+
+The write bench writes four cells of bit 0 in turn, 0s and 1s in both columns and in rows of all four predecode groups, the first at 6 ns and the rest, with a read between them, at the corner's own row of the minimum-cycle table plus 10 percent. Each write is judged as its row falls through half supply. Its figures and events are given below, in ns after the clock edge where a time (write bench, CI run on 8231264, nominal, the worst of the four writes; the events are those of the first).
+
+| Corner  | Lost | New low node (%) | High node above trip (mV) | Driver lead (ps) | Half-selected line, least (mV) | Row up | Flip | Row down |
+|---------|------|------------------|---------------------------|------------------|--------------------------------|--------|------|----------|
+| tt      | 0    | 0                | 634                       | 207              | 305                            | 0.983  | 1.086 | 1.411   |
+| ss_cold | 0    | 0                | 534                       | 279              | 221                            | 1.455  | 1.624 | 2.116   |
+| ff_hot  | 0    | 0.10             | 745                       | 155              | 411                            | 0.741  | 0.815 | 1.066   |
+| sf_cold | 0    | 0                | 522                       | 203              | 235                            | 1.189  | 1.333 | 1.751   |
+| fs_hot  | 0    | 0.08             | 747                       | 204              | 392                            | 0.876  | 0.958 | 1.239   |
+
+Before the repair (the same bench on commit 496fad7's circuit) 1 or 2 of the 4 writes were lost at tt, ff_hot, sf_cold and fs_hot, the driver trailed the row by 213 to 374 ps, and the high node was 195 mV below the trip at worst (design note "Write integrity"). With the kit's mismatch, three samples a corner, each written cell with its own draw, lost no write, and the least high-node margin was 512 mV (sf_cold, CI run).
+
+The minimum clock period, from the pin-timing bench at the chosen code and code 7 with a write followed by a read (`make pins` on commit baaf494), is given below before and after.
+
+| Corner  | Before (ns) | After (ns) |
+|---------|-------------|------------|
+| tt      | 3.043       | 1.951      |
+| ss_cold | 4.660       | 2.879      |
+| ff_hot  | 2.215       | 1.474      |
+| sf_cold | 3.718       | 2.381      |
+| fs_hot  | 2.668       | 1.713      |
+
+The macro's minimum cycle is 2.879 ns, inside the 3.2 ns target. It is set by the read that follows a write, whose edge is lost if the active flop's master closes before the write's clear has ended. The macro and write benches run their fast accesses at each corner's own row plus 10 percent, and at a crossing of the ranges, where no row was measured, at the longest row. At tt, energy per read is 2.258 pJ (2.147 before), energy per write 1.897 pJ (2.333), the wordline falls 93 ps after sense enable (72) and the low bitline a further 249 mV (180); leakage at ff_hot is 0.981 nA per bit (0.950). The read costs more, and its low bitline falls further after sense enable; the split of that energy among the block groups was not measured again (`make groups` was not run on this circuit). The replica bitline still falls to about 16 mV at ss_cold, since its eight cells pull it from the trip to ground in about the time the detector and the row's turn-off take, but its restore is no longer on the path that sets the cycle.
+
 ## 5. Bitcell tile
 
 The core is drawn as the tile `sram_tile`: 4 x 4 live cells in a ring of dummy cells, 36 placements of one bitcell mirrored about every shared edge, with substrate and NWell ties and 0.5 um vdd and vss straps on Metal1 and Metal2 in a ring outside. `scripts/draw_tile.py` draws it with gdstk under the kit's ordinary rules, and `make build` writes it to `build/gds/`. Each row shares one poly wordline across all six cells, so the side dummies sit on the live wordlines with their bitlines on vdd, and the tile schematic `cells/sram_tile.spice` says the same.
@@ -145,13 +177,13 @@ The cell has r = 2.1 (driver 0.42/0.13 um against access 0.20/0.13 um) and a lon
 
 ## 7. Model, trim and self-test
 
-The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. The control deck holds the whole timing control, 205 devices in all, and the others at most 171; one supply takes 44 to 46 s of CPU time (model bench, `signoff run` on commit e3fd63b). The file also gives each code's minimum cycle. The model also reads the minimum-cycle table `tables/minimum_cycle.txt`, which `make pins` writes from the pin-timing bench at the five corners, and fails every access that comes sooner than the longer of the two. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
+The real-number model `rtl/atalis_sram32x8_model.sv` has the macro's name and pins and reads its timing per corner, supply and trim code from a parameter file. `atalis_sram/characterize.py` writes that file from six short block decks through the sign-off tool's corner header and netlist: the address register and predecoder, the timing control with the wordline and replica row drivers, the replica column at each code, one column with its precharge, mux and sense amplifier, the output latch, and a read-SNM butterfly. The control deck holds the whole timing control, 212 devices in all, and runs once with reads and once with writes, and the others hold at most 184; one supply takes 43 to 46 s of CPU time (model bench, CI run on commit 8231264). The file also gives each code's minimum cycle, the later of a read's recovery and a write's clear. The model also reads the minimum-cycle table `tables/minimum_cycle.txt`, which `make pins` writes from the pin-timing bench at the five corners, and fails every access that comes sooner than the longer of the two. The access time and split of each code are composed from the decks' delays, and the datasheet gives the model's use.
 
-The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at the chosen code, at every slower code and at code 1, then writes and reads back at the minimum cycle of the table plus 10 percent at the chosen and every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors.
+The production trim (`python3 -m atalis_sram.trim`) runs March C- on the model through the self-test controller at 1.08 V, steps the code up from 0, takes the first code that passes and adds one guard step. It fails with a message when no code passes, when the first passing code is 7, or when a march cannot be run or read. The `model` bench characterizes the blocks at 1.08 V, runs the trim and then the full march at the chosen code and every slower one. The `macro` bench does the same characterization and trim, reads on transistors at the chosen code, at every slower code and at code 1, then writes and reads back at the corner's own row of the minimum-cycle table plus 10 percent at the chosen and every slower code, and characterizes the model a second time at the corner's own supply to compare it with the transistors. The `write` bench writes four cells of one bit's columns with the control, the row decoders and the replica column around them, the later writes at the corner's row plus 10 percent, and judges each as its row falls.
 
 The self-test controller `rtl/march_cminus.sv` runs March C- (backgrounds 0x00 and 0xff, 320 accesses) on the macro's pins, one access per clock, with start, done and a sticky fail. The `bist` bench runs it in Icarus on the fault-free model and on copies of the model with each fault of `tests/cases/bist_faults.txt` edited in, and a reset test checks every output for X or Z. The `flow` bench takes the controller through the PDK's stock OpenROAD flow (`flow/config.mk`, slow and fast libraries, a 10 ns clock and a 5 percent derate) and reads the routed design's violations and worst slacks.
 
-The production trim chooses code 4 at tt, 3 at ss_cold, 6 at ff_hot, 4 at sf_cold and 5 at fs_hot, where the model's split at 1.08 V is 124 to 145 mV; at code 0 it is 6 to 64 mV (model bench, `signoff run` on commit e3fd63b). The datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Three planted faults are caught in CI: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row, where the model now fails every read whose sense enable comes before the wordline is up) and the controller comparing seven bits of q (bist_bench row). A fourth, the clear's stop-side pull-up drawn 0.15/1.00 um, was meant to hold the clear past the next edge at the minimum cycle, but moved no row in the CI run on commit 318dd55, and it stands in `signoff/pending` as a listed miss. The tile configuration has its own layout fault.
+The production trim chooses code 2 at tt, 1 at ss_cold, 4 at ff_hot, 2 at sf_cold and 2 at fs_hot, where the model's split at 1.08 V is 119 to 155 mV; at code 0 it is 27 to 131 mV (model bench, CI run on commit 8231264). The datasheet lists the split against code at every corner. The bist bench flags 17 of the 19 faults of its list. The two it misses are listed as misses: a coupling fault within one word, which the solid 0x00 and 0xff backgrounds never excite, and a deceptive read disturb, which March C- cannot see. Five planted faults are caught in CI: the bitcell's driver and access widths exchanged (read_snm row), the wordline driver's pull-up drawn ten times too long (model_march row, where the model fails every read whose sense enable comes before the wordline is up), the controller comparing seven bits of q (bist_bench row), the write drivers' pull-ups drawn 1.30 um long instead of 0.26 um, which loses every write of the write bench, and the clear's arm-side pull-up drawn 0.15/1.00 um, which ends the clear late and loses a write at the minimum cycle (both write_lost row). A sixth, the clear's stopd-side pull-up drawn 0.15/1.00 um, moves no row, because the arm-side pull-up beside it ends the clear while stopd is still high; it stands in `signoff/pending` as a listed miss. The tile configuration has its own layout fault.
 
 ## 8. Use
 
@@ -177,7 +209,7 @@ The repository is laid out as below.
 |---------------------|------------------------------------------------------------------|
 | `cells/`            | One hand-written subcircuit per block and the tile schematic; `sram_array.spice` and the replica column's wire capacitors are generated by `scripts/make_array.py` |
 | `benches/`          | ngspice decks of the deck benches                                |
-| `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, block characterization, the production trim, and the command benches (macro, model, leakage, powerup, standby post, bist, flow, pin_timing) |
+| `atalis_sram/`      | SNM measurement, cell sizing, the kit-rule measurement, block characterization, the production trim, and the command benches (macro, write, model, leakage, powerup, standby post, bist, flow, pin_timing) |
 | `rtl/`              | Real-number model of the macro, March C- controller and their testbenches |
 | `flow/`             | Stock OpenROAD flow settings and constraints of the controller |
 | `scripts/`          | Tile drawing, wire-load table, array generator, sizing tables, per-group measurement, crossing runs, minimum-cycle table, datasheet plots |
@@ -188,6 +220,4 @@ The repository is laid out as below.
 
 ## 10. Run time
 
-The CI run on a clean clone of commit 318dd55 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 233 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its four planted faults) took 36 min 44 s of wall time and 131 min of CPU time (7770 s user, 71 s system) on eight cores, above the 2 CPU hours that the project allows itself. Its spec stage passed all 22 rows in 861 s, and its faults stage took 1287 s and failed on two faults: the slow clear release moved no row, and the wordline fault stopped the model bench instead of failing its march. The run ended there, before the tile configuration. The macro bench now writes and reads back at the minimum cycle at the chosen and every slower code, which made each corner's run 10 to 12 min of wall time, and the fault aimed at the readback row reruns it at every corner, about 55 min of CPU time. The wordline fault was fixed in commit 60d78c7, and the slow clear release is listed in `signoff/pending`. One characterization takes 44 to 46 s of CPU time (model bench), the controller's flow 67 s (flow bench), and the pin-timing bench 2093 to 2216 s per corner (outside CI, `make pins`).
-
-A second CI run, on a clean clone of commit 60d78c7 with the wordline fault fixed and the slow clear release listed, passed its 233 pytest cases and all 22 rows of the sram configuration (spec stage 640 s), caught three of the four planted faults and ended `SIGNOFF OPEN` for sram with only that listed miss open, and `SIGNOFF PASS` for the tile. It took 32 min 21 s of wall time and 123 min of CPU time (7289 s user, 67 s system), still above the 2 CPU hours.
+The CI run on a clean clone of commit 8231264 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 247 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its six planted faults, and on `signoff/tile.toml`) took 19 min 58 s of wall time and 106 min of CPU time (6298 s user, 70 s system) on eight cores, inside the 2 CPU hours that the project allows itself. Its spec stage passed all 26 rows in 973 s, and its faults stage took 154 s, where the fault aimed at the macro bench's readback row had taken 1287 s on commit 318dd55: the recovery and write slips now aim at the write bench's nominal row. It ended `SIGNOFF OPEN` for sram, with only the listed clear slip open, and `SIGNOFF PASS` for the tile. One write-bench run takes 26 to 31 s of CPU time, and its nominal row and 15 mismatch samples 602 s in all; one characterization takes 43 to 46 s (model bench), and the pin-timing bench 1699 to 1814 s per corner (outside CI, `make pins`). The crossings ran alongside this CI run on the same machine, which slowed its wall time but is not in its CPU time.

@@ -22,4 +22,4 @@ A write's recovery sets the cycle of the read that follows it. The active flop's
 - rdarm's stack is 1.0 um and its pull-up 2.0/0.18 um, so it is full 40 ps before the detector at tt and ss_cold, and sense enable follows the detector alone.
 - A second control deck runs writes, in which the replica stays quiet, and the model's cycle per code is the later of the read's ready time and the write's clear, less the clock to the closing of the master.
 
-The split error at tt fell from 52.5 to 6.0 mV (macro bench, commit 0dd339e on the merged control before the rdarm change). At tt the model's cycle is 1.89 to 1.98 ns against the pin-timing bench's 1.90 to 1.92 ns (model characterization at 1.2 V on the merged control). The split at every corner and the cycle against the table are printed by the macro bench (model_split_error_mv, model_cycle_error_pct).
+The split error is now 4.6 to 16.9 mV at the five corners (6.3 mV at tt), and the model's cycle is 0.2 to 3.8 percent from the pin-timing bench's (macro bench, model_split_error_mv and model_cycle_error_pct, CI run on commit 8231264).
