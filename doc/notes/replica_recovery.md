@@ -102,4 +102,18 @@ Leakage at ff_hot is 0.965 nA per bit (leakage bench), against 0.947 nA with the
 
 The replica bitline still reaches ground in a read (16 mV at ss_cold). The eight replica cells take it from the detector's trip to ground in about 0.25 ns at ss_cold, while the detector follows the line's half-supply crossing by 0.15 ns and the row falls 0.2 ns after the detector. Ending the row at the detector therefore shortens the time that the line spends at ground but not its swing. A swing of a few hundred millivolts would need a faster detector or fewer replica cells, and both move the split. The restore is off the cycle's critical path, because the detector's fall only arms the next access.
 
-A clock edge that comes before the previous access has cleared is ignored. At 0.8 times the minimum cycle the edge of the write came during the first read's clear, so the write was lost and the array differed from the pattern in 8 cells (pin-timing bench, tt and ss_cold). Nothing flags such an edge. The datasheet must state the minimum cycle as a hard requirement, or the write must be completed or refused in a way that a bench shows.
+A clock edge that comes before the previous access has cleared is ignored. At 0.8 times the minimum cycle the edge of the write came during the first read's clear, so the write was lost and the array differed from the pattern in 8 cells (pin-timing bench, tt and ss_cold). The macro flags no such edge. The datasheet states the minimum cycle as a hard requirement, and the real-number model leaves a write that comes too soon as an unknown word, so a logic simulation shows it.
+
+## 6. Final circuit
+
+Two changes followed on the merged control: the read arming rdarm was made to reach full level before the detector (design note "Real-number model: split and cycle against the rebuilt control") and the write drivers were given their own copy of act (design note "Write driver's lead lost on merging the recovery"). `make pins` on commit baaf494 then gave the minimum cycle below at the five corners, at the chosen code and code 7.
+
+| Corner  | Chosen code | Chosen code (ns) | Code 7 (ns) | Before (ns) |
+|---------|-------------|------------------|-------------|-------------|
+| tt      | 2           | 1.951            | 1.945       | 3.043       |
+| ss_cold | 1           | 2.879            | 2.871       | 4.660       |
+| ff_hot  | 4           | 1.456            | 1.474       | 2.215       |
+| sf_cold | 2           | 2.381            | 2.377       | 3.718       |
+| fs_hot  | 2           | 1.713            | 1.706       | 2.668       |
+
+The target of 3.2 ns is met at every corner. In every failing run of the searches the read after the write got no sense enable.
