@@ -14,6 +14,8 @@ A write now flips its cell while the row is open at all five corners. The write 
 
 With the kit's mismatch, two samples of the old circuit at tt lost 1 and 2 of the 4 writes. Three samples of the new circuit at each of the five corners lost none, and the smallest high-node margin over them was 511 mV (sf_cold). The lines of the unselected column of the pair now stay above 215 mV (ss_cold) to 405 mV (ff_hot) in a write, where they reached ground before.
 
+The table was taken on the write path alone, before it was merged with the rebuilt recovery. On the final circuit, with the write drivers on a copy of act of their own, the lead is 155 to 279 ps, the high-node margin 522 to 747 mV and no write is lost at any corner, nominal or in three mismatch samples (write bench, CI run on commit 8231264).
+
 ## 2. Cause
 
 The write-mux gates followed precharge release through a NAND3 and a weak pull-up, so the written line reached half supply 100 to 370 ps after the selected row. The row read the cell first and pulled the line on its low side down, and the driver then pulled only the written line while the twin line floated. Both lines of the pair ended near ground and the cell was left with both nodes low when the row fell.
@@ -26,4 +28,4 @@ Two failures were met on the way. With act alone the written line fell only 30 t
 
 ## 4. Open points
 
-The row is up 0.45 ns at tt and 0.69 ns at ss_cold, against 0.11 and 0.17 ns from the row's rise to the flip. Most of the rest is the stop latch's write side, two 1.0 um NMOS in series against the stop's load and the 6 um pull-up of wlenb, which takes 0.3 ns at tt from detw to the row's fall. The chain from the rail to detw is already near its shortest, so a shorter pulse needs a wider write pull-down in the stop latch. The minimum-cycle table still holds code 4 at tt and must be measured again with the pin-timing bench.
+The row is up 0.45 ns at tt and 0.69 ns at ss_cold, against 0.11 and 0.17 ns from the row's rise to the flip. Most of the rest is the stop latch's write side, two 1.0 um NMOS in series against the stop's load and the 6 um pull-up of wlenb, which takes 0.3 ns at tt from detw to the row's fall. The chain from the rail to detw is already near its shortest, so a shorter pulse needs a wider write pull-down in the stop latch. The pin-timing bench was run again on the final circuit (design note "Replica and recovery", section 6).
