@@ -148,7 +148,7 @@ The minimum clock period, from the pin-timing bench at the chosen code and code 
 | sf_cold | 3.718       | 2.381      |
 | fs_hot  | 2.668       | 1.713      |
 
-The macro's minimum cycle is 2.879 ns, inside the 3.2 ns target. It is set by the read that follows a write, whose edge is lost if the active flop's master closes before the write's clear has ended. The macro and write benches run their fast accesses at each corner's own row plus 10 percent, and at a crossing of the ranges, where no row was measured, at the longest row. At tt, energy per read is 2.258 pJ (2.147 before), energy per write 1.897 pJ (2.333), the wordline falls 93 ps after sense enable (72) and the low bitline a further 249 mV (180); leakage at ff_hot is 0.981 nA per bit (0.950). The read costs more, and its low bitline falls further after sense enable; the split of that energy among the block groups was not measured again (`make groups` was not run on this circuit). The replica bitline still falls to about 16 mV at ss_cold, since its eight cells pull it from the trip to ground in about the time the detector and the row's turn-off take, but its restore is no longer on the path that sets the cycle.
+The macro's minimum cycle is 2.879 ns, inside the 3.2 ns target. It is set by the read that follows a write, whose edge is lost if the active flop's master closes before the write's clear has ended. The macro and write benches run their fast accesses at each corner's own row plus 10 percent, and at a crossing of the ranges, where no row was measured, at the longest row. At tt, energy per read is 2.258 pJ (2.147 before), energy per write 1.897 pJ (2.333), the wordline falls 93 ps after sense enable (72) and the low bitline a further 249 mV (180); leakage at ff_hot is 0.981 nA per bit (0.950). The read costs more, and its low bitline falls further after sense enable; the split of that energy among the block groups was not measured again (`make groups` was not run on this circuit). The crossings of the ranges were run again on this circuit ("Crossings of the supply and temperature ranges", runs started on commit 8231264): every row is met at every crossing except the read energy at ss, 1.32 V, -20 C (2.70 pJ, a limit set at tt alone) and the start-up at ss, 1.08 V, 85 C and fs, 1.08 V, -20 C, where a control forced active at power-up returns to idle later than the powerup bench's check (design note "Start-up at the crossings"); both are listed. The replica bitline still falls to about 16 mV at ss_cold, since its eight cells pull it from the trip to ground in about the time the detector and the row's turn-off take, but its restore is no longer on the path that sets the cycle.
 
 ## 5. Bitcell tile
 
