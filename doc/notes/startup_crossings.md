@@ -6,8 +6,8 @@ After the write path and the recovery were rebuilt, the powerup bench failed at 
 
 ## 2. Cause
 
-The case starts the control active with every bitline, the replica's included, at 0 V. Active, precharge is released, so the replica bitline is restored only through the 0.3 um precharge that the arming gates, which must charge the line and the code-7 trim loads before the detector falls and the access can arm, fire and clear itself. At ss and 85 C, and at fs and -20 C at 1.08 V, that takes longer than the check allows (powerup bench waveforms of act and sense enable).
+The case starts the control active with every bitline, the replica's included, at 0 V, so it must run a whole access before it is idle. The replica bitline is restored only through the 0.3 um precharge that the arming gates, since precharge is released while the control is active. The access then arms, the replica fires at code 7, its slowest, and the stop and clear end it. At ss and 85 C, and at fs and -20 C, at 1.08 V, that takes longer than the check allows (powerup bench waveforms of act and sense enable). How the time divides among these steps was not measured.
 
 ## 3. Fix
 
-Not made. A wider arm-gated precharge restores the line sooner, but its gate loads the arming, which sets the replica row's rise and the clear's end, so the change must be followed by a new pin-timing run and the readback rows at the minimum cycle. The failure stands in `signoff/pending` until then.
+Not found yet. A 1.0 um arm-gated precharge, tried at both crossings on a copy of commit 8231264, moved the end at ss, 1.08 V, 85 C from 4.0 to 3.8 ns after the ramp starts, and both crossings still failed (powerup bench). Any change on the arming must be followed by a new pin-timing run, because the arming sets the replica row's rise and the clear's end. The failure stands in `signoff/pending` until a fix is found.
