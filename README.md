@@ -220,4 +220,4 @@ The repository is laid out as below.
 
 ## 10. Run time
 
-The CI run on a clean clone of commit 8231264 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 247 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its six planted faults, and on `signoff/tile.toml`) took 19 min 58 s of wall time and 106 min of CPU time (6298 s user, 70 s system) on eight cores, inside the 2 CPU hours that the project allows itself. Its spec stage passed all 26 rows in 973 s, and its faults stage took 154 s, where the fault aimed at the macro bench's readback row had taken 1287 s on commit 318dd55: the recovery and write slips now aim at the write bench's nominal row. It ended `SIGNOFF OPEN` for sram, with only the listed clear slip open, and `SIGNOFF PASS` for the tile. One write-bench run takes 26 to 31 s of CPU time, and its nominal row and 15 mismatch samples 602 s in all; one characterization takes 43 to 46 s (model bench), and the pin-timing bench 1699 to 1814 s per corner (outside CI, `make pins`). The crossings ran alongside this CI run on the same machine, which slowed its wall time but is not in its CPU time.
+The CI run on a clean clone of commit 8231264 (`.ci/run` with an empty HOME: set-up, drawing and extraction of the tile, generated files, 247 pytest cases, then `signoff run` on `signoff/sram.toml` at the five corners with mismatch samples and its six planted faults, and on `signoff/tile.toml`) took 19 min 58 s of wall time and 106 min of CPU time (6298 s user, 70 s system) on eight cores, inside the 2 CPU hours that the project allows itself. Its spec stage passed all 26 rows in 973 s, and its faults stage took 154 s, where the fault aimed at the macro bench's readback row had taken 1287 s on commit 318dd55: the recovery and write slips now aim at the write bench's nominal row. It ended `SIGNOFF OPEN` for sram, with only the listed clear slip open, and `SIGNOFF PASS` for the tile. One write-bench run takes 26 to 31 s of CPU time, and its nominal row and 15 mismatch samples 602 s in all; one characterization takes 43 to 46 s (model bench), and the pin-timing bench 1699 to 1814 s per corner (outside CI, `make pins`). The crossings ran alongside this CI run on the same machine, which slowed its wall time but is not in its CPU time. A second CI run, on a clean clone of commit 605c773, whose later commits change only documents and `signoff/pending`, gave the same verdicts and the same 26 rows in 17 min 08 s of wall time and 112 min of CPU time (6641 s user, 68 s system).
