@@ -84,16 +84,8 @@ def check_pattern(accesses):
 
 def instances(block: str):
     """Instance lines of block in the top level, as token lists."""
-    found = []
-    inside = False
-    for line in spice_lines(TOP.read_text()):
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            inside = tokens[1] == "atalis_sram32x8"
-        elif tokens[0].lower() == ".ends":
-            inside = False
-        elif inside and tokens[0].upper().startswith("X") and tokens[-1] == block:
-            found.append(tokens)
+    found = [tokens for name, tokens in subckt_elements(TOP, "atalis_sram32x8").items()
+             if name.startswith("X") and tokens[-1] == block]
     if not found:
         raise MeasurementError(f"no {block} in the top level")
     return found
