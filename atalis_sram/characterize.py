@@ -651,8 +651,8 @@ CONTROL_NAMES = tuple(
     f"{event}_{state}" for state in STATES
     for event in ("clock_wordline", "clock_replica", "clock_detector", "detector_sense",
                   "select_at", "enable_at")
-) + ("clock_active", "clock_close", "active_precharge", "active_arm", "detector_precharge", "precharge_at", "detector_fall_at",
-     "detector_clear", "detector_amplifiers") + tuple(
+) + ("clock_active", "clock_close", "active_precharge", "active_arm", "detector_precharge", "precharge_at",
+     "detector_fall_at", "detector_clear", "detector_amplifiers") + tuple(
     f"precharge_{level}" for level in PRECHARGE_LEVELS
 )
 

@@ -9,8 +9,9 @@ standby state (the transient's operating point holds the high node of every
 cell at vdd, so avss starts at its clamp level), reads a word from standby,
 writes two words and then reads them alternately, once at the chosen code
 and at every slower code, and then once at code 1. Then, at the corner's
-own row of the minimum-cycle table with a guard of 10 percent, it writes the complement of the
-word just read and reads it back, at the chosen code and every slower one.
+own row of the minimum-cycle table (the longest row at a crossing of the
+ranges) with a guard of 10 percent, it writes the complement of the word
+just read and reads it back, at the chosen code and every slower one.
 Each read returns the complement of the one before, so every q bit must
 toggle on every read that follows a good one. At the end every one of the
 256 cells is compared with its expected state.
