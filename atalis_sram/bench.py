@@ -71,14 +71,17 @@ def cell_states(value_of, vdd: float, prefix: str = "xm.xarr"):
 FLOPS = ["xfwe"] + [f"xfa{b}" for b in range(5)] + [f"xfd{b}" for b in range(BITS)]
 
 
-def idle_control(vdd: float):
-    """Start lines for the slaves of every register, holding 0, and the control idle.
+def idle_control(vdd: float, held: int = 0):
+    """Start lines for the slaves of every input register, holding held, and
+    the control idle, whose active flop is cleared after every access.
 
     Masters are left free, because they follow their inputs while the clock is low.
     """
     lines = []
-    for flop in FLOPS + ["xctl"]:
-        lines += hold_high(f"xm.{flop}.s", f"xm.{flop}.sb", vdd)
+    for flop in FLOPS:
+        high, low = f"xm.{flop}.s", f"xm.{flop}.sb"
+        lines += hold_high(high, low, vdd) if held == 0 else hold_high(low, high, vdd)
+    lines += hold_high("xm.xctl.s", "xm.xctl.sb", vdd)
     return lines + control_latches(vdd, "xm.")
 
 

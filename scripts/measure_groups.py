@@ -297,14 +297,13 @@ def stages(accesses, vdd, time, waves, chosen):
     return events
 
 
-def idle_run(folder: pathlib.Path, corner: dict, options: str, schematic=False):
+def idle_run(folder: pathlib.Path, corner: dict, options: str, state, schematic=False):
     folder.mkdir(parents=True, exist_ok=True)
     head = folder / "header.spice"
     head.write_text(header(corner, options))
     cells = netlist(folder, schematic)
     vdd = float(corner["vdd"])
-    # q = 1, the output latches' state that leaks more at ff_hot (leakage bench)
-    text = grouped_deck(leakage.deck(vdd, str(head), str(cells), q_high=True), folder, vdd)
+    text = grouped_deck(leakage.deck(vdd, str(head), str(cells), *state), folder, vdd)
     control = [
         ".control",
         "set num_threads=1",
@@ -368,6 +367,8 @@ def main() -> int:
     parser.add_argument("--out", default=str(ROOT / "build" / "groups"))
     parser.add_argument("--energy", default="tt,ss_cold", help="corners of the read runs")
     parser.add_argument("--idle", default="ff_hot", help="corners of the idle runs")
+    parser.add_argument("--state", default="r0_p0_q1",
+                        help="idle state of the leakage bench: registers, pins and q (r0_p0_q1 holds 0, pins low, q = 0xff)")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--schematic", action="store_true", help="simulate every block's schematic")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the block and top-level netlists")
@@ -383,10 +384,14 @@ def main() -> int:
     drawn = sorted(extracted_cells(args.schematic))
     label = f"extracted {', '.join(drawn)}, other blocks schematic" if drawn else "schematic"
     idles = [c for c in args.idle.split(",") if c]
+    states = {leakage.state_name(*state): state for state in leakage.STATES}
+    if args.state not in states:
+        print(f"measure_groups: no idle state {args.state}; states are {', '.join(states)}", file=sys.stderr)
+        return 1
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         read_jobs = {c: pool.submit(read_run, out / f"read_{c}", table_of[c], options, extra, args.schematic) for c in reads}
-        idle_jobs = {c: pool.submit(idle_run, out / f"idle_{c}", table_of[c], options, args.schematic) for c in idles}
+        idle_jobs = {c: pool.submit(idle_run, out / f"idle_{c}", table_of[c], options, states[args.state], args.schematic) for c in idles}
         try:
             read_results_ = {c: job.result() for c, job in read_jobs.items()}
             idle_results = {c: job.result() for c, job in idle_jobs.items()}
@@ -397,7 +402,7 @@ def main() -> int:
     report = []
     if idle_results:
         run = ", ".join(idle_results)
-        report += [f"Idle current by group, leakage bench state (checkerboard, clock and ce low), "
+        report += [f"Idle current by group, leakage bench state {args.state} (checkerboard, clock and ce low), "
                    f"{run}, {label}, averaged from {leakage.AVERAGE_FROM_NS:g} to {leakage.SETTLE_NS:g} ns.", "",
                    table("Group", "nA", idle_results), ""]
         for corner, values in idle_results.items():
