@@ -541,8 +541,8 @@ def clock(vdd: float, flops: int, control_held: bool):
         capacitor(TOP, "atalis_sram32x8", "CCLK", "clk"),
     ]
     flop = CELLS / "input_flop.spice"
-    pull_up = [(flop, "input_flop", "XPC1", flops)]
-    pull_down = [(flop, "input_flop", "XNC1", flops), (flop, "input_flop", "XNC3", flops)]
+    pull_up = [(flop, "input_flop", name, flops) for name in gate_devices(flop, "input_flop", "clk", "pmos")]
+    pull_down = [(flop, "input_flop", name, flops) for name in gate_devices(flop, "input_flop", "clk", "nmos")]
     if not control_held:
         pull_up.append((CONTROL, "timing_control", "XPC1", 1))
         pull_down.append((CONTROL, "timing_control", "XNC1", 1))

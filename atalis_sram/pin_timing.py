@@ -37,8 +37,9 @@ EDGE_PS      = 60.0     # source ramp of clk and every data pin
 SOURCE_OHMS  = 1000     # data and control pins
 Q_LOAD_FF    = 10.0     # each q pin
 CLOCK_WIRE_FF = 15.0    # clock spine of the top level
-CLOCKED      = 15       # registers on the clock spine
-CLOCK_INPUT_FF = 1.5    # each register left out of a block deck
+INPUT_FLOPS  = 14       # input registers on the clock spine
+FLOP_CLOCK_FF = 4.2     # each input register left out of a block deck
+CONTROL_CLOCK_FF = 1.5  # the timing control, when left out
 
 PUSHOUT      = 0.10     # allowed growth of clock to output
 SETTLED      = 0.10     # output within this share of the supply of its rail at the end
@@ -83,11 +84,13 @@ class Register:
     body: tuple
 
     def clock_load(self) -> str:
-        # Registers outside the deck load the clock pin as capacitors. 1.5 fF
-        # each puts the pin's 10 to 90 percent edge within 7 ps of the whole
-        # macro's at ss_cold and ff_hot; the edges are printed with the figures.
-        present = sum(line.split()[-1] in ("input_flop", "timing_control") for line in self.body)
-        return f"CREG clk 0 {(CLOCKED - present) * CLOCK_INPUT_FF:.2f}f"
+        # Registers outside the deck load the clock pin as capacitors, each in
+        # proportion to the charge that its clock input draws over an edge at
+        # ss_cold; the edges are printed with the figures.
+        flops = sum(line.split()[-1] == "input_flop" for line in self.body)
+        control = any(line.split()[-1] == "timing_control" for line in self.body)
+        load = (INPUT_FLOPS - flops) * FLOP_CLOCK_FF + (0 if control else CONTROL_CLOCK_FF)
+        return f"CREG clk 0 {load:.2f}f"
 
 
 def ties(levels: dict):

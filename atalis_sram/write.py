@@ -25,8 +25,8 @@ BIT_COLUMNS = (0, 1)
 RELAXED_PERIOD_NS = 6.0
 CYCLE_GUARD = 1.10
 LOW_NODE_SHARE = 0.10
-CLOCK_INPUT_FF = 1.5
-REGISTERS = 15
+FLOP_CLOCK_FF = 4.2
+INPUT_FLOPS = 14
 TRIP_STEP_MV = 1.0
 
 FIGURES = ("lost_writes", "write_low_node_pct", "write_high_margin_mv", "driver_lead_ps", "write_cells")
@@ -174,7 +174,7 @@ def deck(accesses, code: int, vdd: float, header: str, netlist: str) -> str:
         "XPC2 clk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u",
         "XNC2 clk clkn 0 0 sg13_lv_nmos w=2u l=0.13u",
         capacitor(TOP, "atalis_sram32x8", "CCLK", "clk"),
-        f"CREG clk 0 {(REGISTERS - len(REGISTER_PINS)) * CLOCK_INPUT_FF:.2f}f",
+        f"CREG clk 0 {(INPUT_FLOPS - len(REGISTER_PINS)) * FLOP_CLOCK_FF:.2f}f",
         "",
         "* pins through 1 kOhm",
     ]

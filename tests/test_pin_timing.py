@@ -144,9 +144,9 @@ def test_register_deck_presets_the_old_value_and_loads_the_clock():
     one = pin_timing.register_deck(din, 1, 0, -0.3, "setup", VDD, "h", "n")
     assert ".ic v(xfd0.s)=1.2000" in zero
     assert ".ic v(xfd0.sb)=1.2000" in one
-    assert "CREG clk 0 21.00f" in zero
-    assert "CREG clk 0 16.50f" in pin_timing.register_deck(register("addr_row"), 0, 1, 0, "setup", VDD, "h", "n")
-    assert "CREG clk 0 19.50f" in pin_timing.register_deck(register("we"), 0, 1, 0, "setup", VDD, "h", "n")
+    assert "CREG clk 0 56.10f" in zero
+    assert "CREG clk 0 43.50f" in pin_timing.register_deck(register("addr_row"), 0, 1, 0, "setup", VDD, "h", "n")
+    assert "CREG clk 0 54.60f" in pin_timing.register_deck(register("we"), 0, 1, 0, "setup", VDD, "h", "n")
 
 
 def test_setup_and_hold_decks_move_the_pin_in_opposite_orders():
