@@ -23,8 +23,8 @@ XNM1 mb  m   xm1 vss sg13_lv_nmos w=0.30u l=0.13u  $ stacked
 XNM3 xm1 m   vss vss sg13_lv_nmos w=0.30u l=0.13u  $ stacked
 
 * master keeper, on while clk is high
-* The keeper closes on clk itself, so mf must follow mb before the edge. Its
-* pull-up sets the setup of a captured 1.
+* The keeper's NMOS turns on with clk itself, so mf must follow mb before the
+* edge. Its pull-up is sized for the setup of a captured 1.
 XPM2 mf  mb  vdd vdd sg13_lv_pmos w=0.20u l=0.35u
 XNM2 mf  mb  xm2 vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper only, stacked
 XNM4 xm2 mb  vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper only, stacked

@@ -563,3 +563,9 @@ of the architecture, in that order.
      - Isolation 2.0 um and mux 1.2 um; the model fails latch splits under
        70 mV.
      - readback_mismatch row.
+   * - R52
+     - Registers holding 1 or facing moved pins leaked 6.5 to 7.7 nA each,
+       1.309 nA per bit at ff_hot.
+     - serious
+     - Slave input and assists footed by clk; idle-off paths stacked or long.
+     - leakage_per_bit row over eight idle states.

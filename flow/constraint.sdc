@@ -24,11 +24,11 @@ set access_max_ns 4.0
 set access_min_ns 0.0
 
 # The macro's worst setup and hold over its pins, pin_timing bench at the
-# five corners (make pins): setup 0.116 ns, hold 0.142 ns (both addr,
-# ss_cold), each rounded up. The bench does not run at the library's hot
-# slow corner, so the setup is given twice its measured value.
-set macro_setup_ns 0.24
-set macro_hold_ns  0.15
+# five corners: setup 0.244 ns (din, ss_cold), hold 0.118 ns (ce, ss_cold),
+# each rounded up. The bench does not run at the library's hot slow corner,
+# so the setup is given twice its measured value.
+set macro_setup_ns 0.49
+set macro_hold_ns  0.12
 
 # ============================================================================
 # System side

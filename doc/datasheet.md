@@ -85,37 +85,37 @@ The code is chosen in production by stepping it up from 0 at 1.08 V, running Mar
 
 ## 4. Pin timing
 
-The setup and hold of every input, the clock to q of the read path and the shortest clock period at which the macro works are given below at the five corners (pin_timing bench, `make pins` on commit 41f72de, the run that wrote the minimum-cycle table of commit aeed99d). Setup and hold come from block testbenches on the schematics, and clock to q and the minimum cycle from the whole macro with the extracted cell and the tile's wire loads, at the code that the production trim chooses at that corner and at code 7.
+The setup and hold of every input, the clock to q of the read path and the shortest clock period at which the macro works are given below at the five corners (pin_timing bench on commit fdfe6d5, the runs that wrote the present minimum-cycle table: `make pins` at ss_cold, ff_hot and sf_cold, and at tt and fs_hot a second run with a 90-minute limit, after the first had run out of its 60 minutes on a loaded machine). Setup and hold come from block testbenches on the schematics, and clock to q and the minimum cycle from the whole macro with the extracted cell and the tile's wire loads, at the code that the production trim chooses at that corner and at code 7.
 
 | Parameter                      | Symbol   | tt     | ss_cold | ff_hot | sf_cold | fs_hot | Unit |
 |--------------------------------|----------|--------|---------|--------|---------|--------|------|
-| ce setup to clk                | t_su,ce  | 0.019  | 0.030   | 0.015  | 0.018  | 0.020  | ns   |
-| ce hold from clk               | t_h,ce   | 0.043  | 0.084   | 0.028  | 0.067  | 0.033  | ns   |
-| we setup to clk                | t_su,we  | 0.065  | 0.113   | 0.056  | 0.083  | 0.066  | ns   |
-| we hold from clk               | t_h,we   | 0.086  | 0.141   | 0.061  | 0.115  | 0.066  | ns   |
-| addr setup to clk              | t_su,a   | 0.069  | 0.116   | 0.056  | 0.083  | 0.070  | ns   |
-| addr hold from clk             | t_h,a    | 0.086  | 0.142   | 0.061  | 0.115  | 0.070  | ns   |
-| din setup to clk               | t_su,d   | 0.070  | 0.109   | 0.057  | 0.079  | 0.071  | ns   |
-| din hold from clk              | t_h,d    | 0.085  | 0.140   | 0.061  | 0.114  | 0.070  | ns   |
-| Chosen trim code               |          | 2      | 1       | 3      | 2      | 2      |      |
-| Clock to q, chosen code        | t_cq     | 1.516  | 2.290   | 1.120  | 1.849  | 1.330  | ns   |
-| Minimum clock period, chosen code |       | 1.937  | 2.869   | 1.463  | 2.400  | 1.694  | ns   |
-| Minimum clock period, code 7   |          | 1.953  | 2.888   | 1.457  | 2.368  | 1.703  | ns   |
-| Minimum clock period           | t_cyc    | 1.953  | 2.888   | 1.463  | 2.400  | 1.703  | ns   |
+| ce setup to clk                | t_su,ce  | 0.007  | 0.005  | 0.013  | 0.003  | 0.013  | ns   |
+| ce hold from clk               | t_h,ce   | 0.060  | 0.118  | 0.035  | 0.087  | 0.044  | ns   |
+| we setup to clk                | t_su,we  | 0.142  | 0.234  | 0.097  | 0.171  | 0.120  | ns   |
+| we hold from clk               | t_h,we   | 0.013  | 0.053  | -0.003 | 0.031  | -0.002 | ns   |
+| addr setup to clk              | t_su,a   | 0.142  | 0.238  | 0.097  | 0.171  | 0.124  | ns   |
+| addr hold from clk             | t_h,a    | 0.014  | 0.055  | 0.002  | 0.033  | 0.002  | ns   |
+| din setup to clk               | t_su,d   | 0.142  | 0.244  | 0.102  | 0.171  | 0.125  | ns   |
+| din hold from clk              | t_h,d    | 0.013  | 0.057  | 0.002  | 0.031  | 0.002  | ns   |
+| Chosen trim code               |          | 1      | 1      | 3      | 2      | 2      |      |
+| Clock to q, chosen code        | t_cq     | 1.535  | 2.348  | 1.135  | 1.891  | 1.349  | ns   |
+| Minimum clock period, chosen code |       | 1.954  | 2.890  | 1.477  | 2.405  | 1.712  | ns   |
+| Minimum clock period, code 7   |          | 1.946  | 2.882  | 1.471  | 2.374  | 1.721  | ns   |
+| Minimum clock period           | t_cyc    | 1.954  | 2.890  | 1.477  | 2.405  | 1.721  | ns   |
 
-The macro's minimum clock period is the longest of these, 2.888 ns, set at ss_cold by code 7. It is kept in `tables/minimum_cycle.txt`, which `make pins` writes and which the real-number model of section 13, the macro bench and the write bench read. The clock period must never be shorter, whatever the corner.
+The macro's minimum clock period is the longest of these, 2.890 ns, set at ss_cold by code 1. It is kept in `tables/minimum_cycle.txt`, which `make pins` writes and which the real-number model of section 13, the macro bench and the write bench read. The clock period must never be shorter, whatever the corner.
 
 Setup is the time from an input at half supply to clk at half supply, and hold the time from clk to the input at half supply. Each figure is the worst over a captured 1 and a captured 0, and for addr the worst over its five registers.
 
 The criterion for setup and hold is applied to the register that captures the input. ce is captured by the active flop of the timing control, whose output is actb. we, addr and din are captured by input flops, whose outputs q and qb drive the column select of the control, the predecoder and the write drivers. An input change is met when the register captures the new value and every output reaches half supply no more than 10 percent later than with the input settled 0.8 ns before the edge. The output must cross half supply once and end within 10 percent of the supply of its rail. The change time is found by bisection of 8 steps over 1.2 ns, which resolves it to 4.7 ps, and the figure is that of the last change time that met the criterion.
 
-Each block testbench holds one register group with the blocks that its outputs drive: the timing control for ce, with the footer and the bitline precharge on its outputs; we with the timing control and the eight column blocks; addr[0] with the timing control; addr[4:1] with the predecoder, all four switching together; din[0] with its column block. Inputs of these blocks that come from blocks left out are tied to their idle levels through 1 kOhm, so the replica detector input of the control stays low and no access ends itself during the run. The registers that a testbench leaves out load the clock pin as 1.5 fF each, beside the 15 fF of the clock spine.
+Each block testbench holds one register group with the blocks that its outputs drive: the timing control for ce, with the footer and the bitline precharge on its outputs; we with the timing control and the eight column blocks; addr[0] with the timing control; addr[4:1] with the predecoder, all four switching together; din[0] with its column block. Inputs of these blocks that come from blocks left out are tied to their idle levels through 1 kOhm, so the replica detector input of the control stays low and no access ends itself during the run. The input registers that a testbench leaves out load the clock pin as 4.2 fF each, and the timing control as 1.5 fF, beside the 15 fF of the clock spine. Each value is in proportion to the charge that the register's clock input draws over an edge at ss_cold.
 
 Clock to q is taken from clk at half supply to the last q bit at half supply, with 10 fF on each q pin, and is the worst over all eight bits of three reads: one from standby, one of a word just written and one of another row. The minimum clock period is the shortest period at which the whole macro does that read from standby, the write, and the two reads back, with every q bit at its new level by the next edge, one sense-enable pulse per read and none on the write, a bitline split of at least 60 mV at sense enable, and every one of the 256 cells as expected at the end. It is found by 7 bisection steps between the clock to q and 6 ns, which resolve it to 30 to 39 ps. The clock has a duty cycle of 50 percent, and addr, din, we and ce change half a period before each edge.
 
-The minimum cycle is set by the read that follows a write. The write's clear ends one gate after its access is disarmed, and the active flop's master is held idle while the clear is on, so an edge whose master closes before the write's clear has ended is lost. The same pattern run once at 0.8 times each corner's minimum cycle fails at every corner, with 11 to 19 failures counted (`below_cycle_failures`). The real-number model of section 13 fails every access that comes sooner than 2.888 ns after the one before, and leaves a write that comes too soon as an unknown word, so a lost write is never silent in a logic simulation.
+The minimum cycle is set by the read that follows a write. The write's clear ends one gate after its access is disarmed, and the active flop's master is held idle while the clear is on, so an edge whose master closes before the write's clear has ended is lost. The same pattern run once at 0.8 times each corner's minimum cycle fails at every corner, with 11 to 19 failures counted (`below_cycle_failures`). The real-number model of section 13 fails every access that comes sooner than 2.890 ns after the one before, and leaves a write that comes too soon as an unknown word, so a lost write is never silent in a logic simulation.
 
-All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. One corner of the bench took 2874 to 3235 s of CPU time in that run.
+All inputs are driven through 1 kOhm from 60 ps ramps. clk is driven by two inverters (2/1 um and 4/2 um) from a 60 ps ramp. The fourteen input registers and the control put about 81 fF on the clock pin (15 fF of it the spine), and with this driver the pin's 10 to 90 percent edge in the whole macro is 255 ps at ss_cold. One corner of the bench took 3135 to 3380 s of CPU time in those runs.
 
 ## 5. Chosen trim codes
 
@@ -221,14 +221,14 @@ A read at the chosen code 2 draws 2.320 pJ from vdd at tt, 1.2 V and 27 C, and a
 
 ## 11. Leakage
 
-The idle leakage is the current into vdd with a checkerboard stored, clk and ce low and every node settled, divided by the 256 bits. It includes the periphery. The latches of q leak differently in their two states, so each figure is the worse of a run with q at 0x00 and one with q at 0xff (leakage bench, extracted cell and schematic periphery, CI run on commit 6226949).
+The idle leakage is the current into vdd with a checkerboard stored, clk and ce low and every node settled, divided by the 256 bits. It includes the periphery. The input registers keep the last edge's we, addr and din, and the pins can move after it, so each figure is the worst of eight runs: every register holding 0 or every register holding 1, the other inputs (we, addr, din and trim) all low or all high, and q at 0x00 or 0xff (leakage bench, extracted cell and schematic periphery, run outside CI on commit fdfe6d5).
 
-| Condition                   | Per bit    | Whole macro |
-|-----------------------------|------------|-------------|
-| ff_hot, 1.32 V, 85 C        | 0.994 nA   | 254.6 nA    |
-| sf models, 1.32 V, 85 C     | 0.278 nA   | 71.3 nA     |
+| Condition                   | Per bit    | Whole macro | Worst state                            |
+|-----------------------------|------------|-------------|----------------------------------------|
+| ff_hot, 1.32 V, 85 C        | 0.990 nA   | 253.4 nA    | registers holding 1, pins low, q 0x00  |
+| sf models, 1.32 V, 85 C     | 0.275 nA   | 70.5 nA     | registers holding 1, pins high, q 0x00 |
 
-The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. The other corners were not run again after the control was rebuilt; they leak far less.
+The specification allows 1 nA per bit at the fast corner, 1.32 V and 85 C. At ff_hot the eight states lie within 1.3 nA of each other (252.2 to 253.4 nA), because every node of the input registers leaks little in both of its states. The other corners were not run again after the control was rebuilt; they leak far less.
 
 ## 12. Area
 
