@@ -45,7 +45,7 @@ The macro's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run on a clean clone of commit 6226949 (`signoff run signoff/sram.toml` and `signoff/tile.toml`, section 10). Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 2 at tt, 1 at ss_cold, 3 at ff_hot, 2 at sf_cold and 2 at fs_hot, and the macro reads at the chosen code, every slower code and code 1.
+The figures below come from the CI run on a clean clone of commit 48e00bd (`signoff run signoff/sram.toml` and `signoff/tile.toml`, section 10). Every bench of the macro configuration simulates the extracted bitcell, and every other block as its schematic; the array and the replica column carry the extracted tile's wire loads. The Netlist column says which. The production trim on the model chooses code 1 at tt, 1 at ss_cold, 3 at ff_hot, 2 at sf_cold and 2 at fs_hot, and the macro reads at the chosen code, every slower code and code 1.
 
 | Row | Limit | Figure | Margin | Where | Bench | Netlist |
 |-----|-------|--------|--------|-------|-------|---------|
@@ -54,19 +54,19 @@ The figures below come from the CI run on a clean clone of commit 6226949 (`sign
 | Read SNM under mismatch, mean minus 3 sigma of 50 samples | at least 40 mV | 115.5 mV | 189 % | ff_hot, 1.08 V | snm | extracted cell |
 | Read SNM spread from 1.08 to 1.32 V (stretch) | at most 20 mV | 19.3 mV | 3.5 % | tt | snm_supply | extracted cell |
 | Write trip on the bitline, worst | at least 200 mV | 341.3 mV | 71 % | ss_cold, -20 C, 1.08 V | write_trip | extracted cell, schematic footer |
-| Idle leakage per bit, checkerboard, settled | at most 1 nA | 0.994 nA | 0.6 % | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
-| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.278 nA | 72 % | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit, checkerboard, settled, worst of eight idle states | at most 1 nA | 0.990 nA | 1.0 % | ff_hot, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
+| Idle leakage per bit at the sf, 1.32 V, 85 C crossing (project row) | at most 1 nA | 0.275 nA | 72 % | sf_cold models, 1.32 V, 85 C | leakage | extracted cell, schematic periphery |
 | Sense-amplifier offset sigma, 30 samples | at most 15 mV | 10.20 to 11.63 mV | 22 % | all five corners | sa_offset | schematic |
 | Readback errors, typical, chosen and slower codes, relaxed and at the minimum cycle plus 10 % | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
 | Cells changed by reads | 0 | 0 | | all five corners | macro | extracted cell, tile loads, schematic periphery |
-| Bitline split at sense enable, least over the chosen and slower codes | at least 60 mV | 165.8 mV (210.6 mV at tt) | 176 % | ff_hot | macro | extracted cell, tile loads, schematic periphery |
-| Clock to data out at the chosen code | at most 4 ns | 2.290 ns (1.516 ns at tt) | 43 % | ss_cold | macro | extracted cell, tile loads, schematic periphery |
-| Energy per read | at most 2.5 pJ | 2.320 pJ | 7.2 % | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
+| Bitline split at sense enable, least over the chosen and slower codes | at least 60 mV | 166.8 mV (182.7 mV at tt) | 178 % | ff_hot | macro | extracted cell, tile loads, schematic periphery |
+| Clock to data out at the chosen code | at most 4 ns | 2.348 ns (1.535 ns at tt) | 41 % | ss_cold | macro | extracted cell, tile loads, schematic periphery |
+| Energy per read | at most 2.5 pJ | 2.330 pJ | 6.8 % | tt, 1.2 V, 27 C | macro | extracted cell, tile loads, schematic periphery |
 | Timing control idle after a supply ramp | 0 | 0 | | all five corners | powerup | extracted cell, schematic periphery |
 | Hold SNM at the standby avss (project row) | at least 130 mV | 303.3 mV | 133 % | sf_cold | standby | extracted cell, schematic footer |
 | Settled standby avss (project row) | at most 500 mV | 344.7 to 461.8 mV | 7.6 % | all five corners | standby | extracted cell, schematic footer |
 | Tile DRC, LVS and kit-rule measurements | as specified | met | | drawn tile | drc, lvs, kit_rules | drawn tile |
-| Model against transistors on access time | at most 10 % | 1.37 % | 86 % | ss_cold | macro | model from block decks against the macro on transistors |
+| Model against transistors on access time | at most 10 % | 1.35 % | 86 % | ss_cold | macro | model from block decks against the macro on transistors |
 | March C- failures on the model, chosen and slower codes | 0 | 0 | | all five corners | model | model from block decks |
 | Self-checking bench of the March C- controller | 0 | 0 | | no corner | bist | model, controller RTL |
 | Controller outputs unknown after reset | 0 | 0 | | no corner | bist | controller RTL |
@@ -75,11 +75,11 @@ The figures below come from the CI run on a clean clone of commit 6226949 (`sign
 | Hold slack, fast library, 5 % derate | at least 0 | 0.040 ns | | fast library | flow | routed controller |
 | Writes lost or incomplete as the row falls (project row) | 0 | 0 | | all five corners | write | extracted cell, tile loads, schematic periphery |
 | Written cell's new low node as its row falls (project row) | at most 10 % | 0.10 % | 99 % | ff_hot | write | extracted cell, tile loads, schematic periphery |
-| Written cell's new high node above the half-cell trip (project row) | at least 0 mV | 521.8 mV | | sf_cold | write | extracted cell, tile loads, schematic periphery |
+| Written cell's new high node above the half-cell trip (project row) | at least 0 mV | 521.9 mV | | sf_cold | write | extracted cell, tile loads, schematic periphery |
 | Writes lost under mismatch, 3 samples a corner (project row) | 0 | 0 | | all five corners | write | extracted cell, tile loads, schematic periphery |
-| Reads misread under mismatch at the chosen code, 8 samples a corner (project row) | 0 | 0, least latch split 61.4 mV | | tt, sf_cold | readback | extracted cell, tile loads, schematic periphery |
+| Reads misread under mismatch at the chosen code, 8 samples a corner (project row) | 0 | 0, least latch split 71.4 mV | | tt, sf_cold | readback | extracted cell, tile loads, schematic periphery |
 
-The leakage row is met by 0.6 percent. The rebuilt write path and recovery had added idle-off devices to the control (0.950 nA per bit before, commit 496fad7), and the sense amplifier's wider isolation and read mux (section 4.2) added 0.013 nA per bit more; where in those devices that current flows was not traced. The target of 0.85 nA per bit is missed and listed, and the leakage row is the one that any further device in the periphery must be weighed against. The energy per read is met by 7.2 percent, 0.062 pJ more than before the amplifier's change. Sense enable now drives 8.55 fF of gate in each amplifier against 3.43, and how the added energy divides among the block groups was not measured (`make groups` was not run on this circuit). The SNM spread is a stretch row and gates nothing; the cell is unchanged. The bitline split at the chosen code lies between 166 and 234 mV at the five corners and grows by 15 to 41 mV per code, and the split on the amplifiers' latch nodes under the kit's mismatch is at least 80.2 mV at tt and 61.4 mV at sf_cold (readback bench), 5.3 offset sigmas at the least. The low bitline falls a further 29 to 147 mV after sense enable (33 mV at tt, `bitline_overshoot_mv`), and the wordline reaches half supply 4 to 75 ps after sense enable (26 ps at tt, `wordline_fall_ps`, worst over all reads). A write costs 1.905 pJ at tt (`write_energy_pj`). The model's bitline split at the corner's own supply is 11.4 to 46.8 mV from the transistors' at the chosen code (`model_split_error_mv`), and its minimum cycle is within 1.9 to 6.8 percent of the pin-timing bench's (`model_cycle_error_pct`). The crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges"; they were not run again on the rebuilt amplifier.
+The leakage row is met by 1.0 percent in the worst of the leakage bench's eight idle states, with the input registers holding 1 and their pins low. The registers were rebuilt so that each leaks 1.6 to 1.9 nA in every state it can be left in, against 1.8 nA in one state and up to 7.7 nA in the others before (design note "Input register: idle leakage in every held state"). Their outputs now arrive sooner, but their setup at ss_cold is 0.244 ns (0.116 before) and their clock inputs double the clock pin's load, which slows the clock edge and adds 58 ps to the clock to q at ss_cold ("atalis_sram32x8 datasheet", section 4). The target of 0.85 nA per bit is missed and listed, and the leakage row is the one that any further device in the periphery must be weighed against. The energy per read is met by 6.8 percent at code 1, the code that the trim now chooses at tt; how it divides among the block groups was not measured (`make groups` was not run on this circuit). The SNM spread is a stretch row and gates nothing; the cell is unchanged. The bitline split at the chosen code lies between 167 and 240 mV at the five corners, and the split on the amplifiers' latch nodes under the kit's mismatch is at least 71.8 mV at tt and 71.4 mV at sf_cold (readback bench). The low bitline falls a further 17 to 147 mV after sense enable (`bitline_overshoot_mv`), and the wordline reaches half supply 4 to 76 ps after sense enable (26 ps at tt, `wordline_fall_ps`). A write costs 1.955 pJ at tt (`write_energy_pj`). The model's bitline split at the corner's own supply is 12.5 to 46.6 mV from the transistors' at the chosen code (`model_split_error_mv`), and its minimum cycle is within 0.9 to 6.7 percent of the pin-timing bench's (`model_cycle_error_pct`). The crossings of the supply and temperature ranges are recorded in "Crossings of the supply and temperature ranges"; they were not run again on the rebuilt amplifier.
 
 Every row of the specification is met, and so are the write bench's project rows. The targets of the rebuilt read path that were missed, the read energy at one crossing of the ranges, and the one planted slip that moves no row stand in `signoff/pending` with their reasons. The "atalis_sram32x8 datasheet" gives every figure for an integrator, with the pin timing, the minimum cycle and the split against trim code at every corner.
 

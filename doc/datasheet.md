@@ -271,7 +271,7 @@ The parameter file is plain text with one row per corner, supply and code. A `#`
 
 Rows for all eight codes must be present for the selected corner and supply. A missing file, plusarg, row or code, a repeated code, or a garbled row (other than eight whole tokens, an integer supply and code and six plain numbers) stops the simulation with `$fatal`. The model bench writes this file as `parameters.txt` in its run folder, from block testbenches at 1.08 V.
 
-The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) q goes to X and takes the addressed word after the access time of the present trim code. A read fails when the code's bitline split is below 90 mV, when its latch split is below 70 mV, when its data has not arrived before the next clock edge, or when the code's read SNM is 0 or below, in which case the read also leaves its word X. Every access (ce high) also fails when its edge comes sooner after the edge of the access before it than the longer of cycle_ns, taken at the code of that earlier access, and the macro's minimum cycle, the longest period of the minimum-cycle table (2.888 ns). A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read's data arrives, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its own cycle_ns is composed from the block testbenches as the later of a read's recovery and a write's clear, less the time the active flop's master takes to close at the next edge, so it covers the read that follows a write; at 1.08 V it is 1.99 to 3.08 ns (model bench, CI run on commit 6226949).
+The model stores din at a write edge (ce and we high). At a read edge (ce high, we low) q goes to X and takes the addressed word after the access time of the present trim code. A read fails when the code's bitline split is below 90 mV, when its latch split is below 70 mV, when its data has not arrived before the next clock edge, or when the code's read SNM is 0 or below, in which case the read also leaves its word X. Every access (ce high) also fails when its edge comes sooner after the edge of the access before it than the longer of cycle_ns, taken at the code of that earlier access, and the macro's minimum cycle, the longest period of the minimum-cycle table (2.890 ns). A failing read sets all eight bits of q to X and adds one to the integer `failed_reads` of the model instance. A write that comes too soon leaves the addressed word X, because the transistors may keep the old word or not, and is not counted. q is X from time 0 until the first read's data arrives, and holds between reads. An unknown address on a write makes every word unknown. An unknown ce counts as a failed read and starts the cycle of an access, and an access at an unknown trim code holds off the next one for the longest cycle_ns of the eight codes. The model checks no setup or hold time of section 4. Its own cycle_ns is composed from the block testbenches as the later of a read's recovery and a write's clear, less the time the active flop's master takes to close at the next edge, so it covers the read that follows a write; at 1.08 V it is 1.99 to 3.08 ns (model bench, CI run on commit 6226949).
 
 The agreement of the model with the transistors at the chosen code is given below (macro bench, CI run on commit 6226949, model characterized a second time at the corner's own supply; the pin-timing cycle is the corner's row of the minimum-cycle table).
 
