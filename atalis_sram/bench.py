@@ -70,6 +70,11 @@ def cell_states(value_of, vdd: float, prefix: str = "xm.xarr"):
 
 FLOPS = ["xfwe"] + [f"xfa{b}" for b in range(5)] + [f"xfd{b}" for b in range(BITS)]
 
+# Clock-pin load of a register that a deck leaves out, in proportion to the
+# charge its clock input draws over an edge at ss_cold
+FLOP_CLOCK_FF = 4.2
+CONTROL_CLOCK_FF = 1.5
+
 
 def idle_control(vdd: float, held: int = 0):
     """Start lines for the slaves of every input register, holding held, and

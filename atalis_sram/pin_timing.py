@@ -20,8 +20,8 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    BITS, COLUMNS, ROWS, MeasurementError, cell_names, control_latches, crossings, environment, final_cell_measures,
-    hold_high,
+    BITS, COLUMNS, CONTROL_CLOCK_FF, FLOP_CLOCK_FF, FLOPS, ROWS, MeasurementError, cell_names, control_latches,
+    crossings, environment, final_cell_measures, hold_high,
     includes, macro_ports, read_results, read_waves, run_ngspice, run_ngspice_klu_first,
 )
 from atalis_sram.macro import (
@@ -37,9 +37,6 @@ EDGE_PS      = 60.0     # source ramp of clk and every data pin
 SOURCE_OHMS  = 1000     # data and control pins
 Q_LOAD_FF    = 10.0     # each q pin
 CLOCK_WIRE_FF = 15.0    # clock spine of the top level
-INPUT_FLOPS  = 14       # input registers on the clock spine
-FLOP_CLOCK_FF = 4.2     # each input register left out of a block deck
-CONTROL_CLOCK_FF = 1.5  # the timing control, when left out
 
 PUSHOUT      = 0.10     # allowed growth of clock to output
 SETTLED      = 0.10     # output within this share of the supply of its rail at the end
@@ -84,12 +81,11 @@ class Register:
     body: tuple
 
     def clock_load(self) -> str:
-        # Registers outside the deck load the clock pin as capacitors, each in
-        # proportion to the charge that its clock input draws over an edge at
-        # ss_cold; the edges are printed with the figures.
+        # Registers outside the deck load the clock pin as capacitors; the
+        # edges are printed with the figures.
         flops = sum(line.split()[-1] == "input_flop" for line in self.body)
         control = any(line.split()[-1] == "timing_control" for line in self.body)
-        load = (INPUT_FLOPS - flops) * FLOP_CLOCK_FF + (0 if control else CONTROL_CLOCK_FF)
+        load = (len(FLOPS) - flops) * FLOP_CLOCK_FF + (0 if control else CONTROL_CLOCK_FF)
         return f"CREG clk 0 {load:.2f}f"
 
 

@@ -12,8 +12,8 @@ import resource
 import sys
 
 from atalis_sram.bench import (
-    COLUMNS, MeasurementError, control_latches, corner_cycle, crossings, environment, hold_high, includes,
-    minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first, temperature, transient,
+    COLUMNS, FLOP_CLOCK_FF, FLOPS, MeasurementError, control_latches, corner_cycle, crossings, environment, hold_high,
+    includes, minimum_cycle_rows, read_results, read_waves, run_ngspice, run_ngspice_klu_first, temperature, transient,
 )
 from atalis_sram.characterize import (
     ARRAY, REPLICA_CELLS, TOP, capacitor, footer_share, gate_devices, load, row_load, spice_lines, subckt_elements,
@@ -25,8 +25,6 @@ BIT_COLUMNS = (0, 1)
 RELAXED_PERIOD_NS = 6.0
 CYCLE_GUARD = 1.10
 LOW_NODE_SHARE = 0.10
-FLOP_CLOCK_FF = 4.2
-INPUT_FLOPS = 14
 TRIP_STEP_MV = 1.0
 
 FIGURES = ("lost_writes", "write_low_node_pct", "write_high_margin_mv", "driver_lead_ps", "write_cells")
@@ -174,7 +172,7 @@ def deck(accesses, code: int, vdd: float, header: str, netlist: str) -> str:
         "XPC2 clk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u",
         "XNC2 clk clkn 0 0 sg13_lv_nmos w=2u l=0.13u",
         capacitor(TOP, "atalis_sram32x8", "CCLK", "clk"),
-        f"CREG clk 0 {(INPUT_FLOPS - len(REGISTER_PINS)) * FLOP_CLOCK_FF:.2f}f",
+        f"CREG clk 0 {(len(FLOPS) - len(REGISTER_PINS)) * FLOP_CLOCK_FF:.2f}f",
         "",
         "* pins through 1 kOhm",
     ]
